@@ -1,0 +1,44 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+export PDK_ROOT
+
+LEAVES := cell4t refcell refdummy blbias csa vsa wdrv vblgen wldrv vddet and2
+NETLISTS := $(LEAVES:%=build/xschem/%.spice)
+
+.PHONY: all netlists clean
+all: netlists seq-rtl
+
+netlists: $(NETLISTS)
+
+# XSCHEM LEAF CELLS
+# The .sch files are typed out from their device tables and committed beside them.
+xschem/%.sch: xschem/%.dev scripts/mksch.py
+	python3 scripts/mksch.py $< $@
+
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@test -s $@ || { cat build/xschem/$*.log; exit 1; }
+
+-include mk/*.mk
+
+clean:
+	rm -rf build
+
+# PROJECT TESTS AND THE MAIN JOB
+.PHONY: test march signoff
+test: netlists seq-rtl
+	scripts/run_tests.sh
+
+march: netlists seq-rtl
+	signoff sim signoff/citram4.toml march --corner tt
+
+signoff: netlists seq-rtl
+	signoff run signoff/citram4.toml
+
+# REFERENCE RE-PRESET (design review L2), plain ngspice at one corner and V_WL code
+REPRESET_CORNER ?= tt
+REPRESET_CODE ?= 1
+.PHONY: represet
+represet: netlists
+	python3 scripts/citram4_bench.py represet --corner $(REPRESET_CORNER) --code $(REPRESET_CODE) | tee build/represet_$(REPRESET_CORNER).txt

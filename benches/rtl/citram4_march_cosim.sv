@@ -1,0 +1,69 @@
+// March program around the sequencer, co-simulated by the macro benches.
+
+`timescale 1ns / 1ps
+
+// One access a request: ACCESSES requests of the table below, back to back.
+// Mode 0 (march): write the checkerboard to rows 0 to 15, read them, write the
+// inverse, read them. Mode 1 (read): write the checkerboard to ROW once, then
+// read it and its inverse row in turn.
+module citram4_march_cosim #(
+    parameter int MODE = 0,
+    parameter int ACCESSES = 64
+) (
+    input  logic [2:0]  pins_in,    // clk rst_n ready
+    output logic [28:0] pins_out    // busy dout_valid wl_rw_en wl_w_en ref_en sense_en sae write_en ref_preset addr[3:0] din[15:0]
+);
+
+    logic        clk, rst_n, ready;
+    logic        req, we, busy;
+    logic [3:0]  addr_in;
+    logic [15:0] din_in;
+    logic [6:0]  index;
+
+    assign {clk, rst_n, ready} = pins_in;
+
+    // REQUEST TABLE
+    always_comb begin
+        if (MODE == 0) begin
+            we      = !index[4];
+            addr_in = index[3:0];
+            din_in  = (index[5] ^ index[0]) ? 16'h5555 : 16'haaaa;
+        end else begin
+            we      = (index < 2);
+            addr_in = index[0] ? 4'd14 : 4'd15;
+            din_in  = index[0] ? 16'h5555 : 16'haaaa;
+        end
+        req = (index < ACCESSES);
+    end
+
+    // A request is taken on the edge that ends a clock with busy low.
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            index <= '0;
+        else if (req && !busy)
+            index <= index + 7'd1;
+
+    citram4_seq sequencer (
+        .clk        (clk),
+        .rst_n      (rst_n),
+        .req        (req),
+        .we         (we),
+        .addr_in    (addr_in),
+        .din_in     (din_in),
+        .busy       (busy),
+        .dout_valid (pins_out[27]),
+        .ready      (ready),
+        .addr       (pins_out[19:16]),
+        .din        (pins_out[15:0]),
+        .wl_rw_en   (pins_out[26]),
+        .wl_w_en    (pins_out[25]),
+        .ref_en     (pins_out[24]),
+        .sense_en   (pins_out[23]),
+        .sae        (pins_out[22]),
+        .write_en   (pins_out[21]),
+        .ref_preset (pins_out[20])
+    );
+
+    assign pins_out[28] = busy;
+
+endmodule

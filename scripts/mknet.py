@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+"""Types out the regular SPICE levels spice/slice.sp and spice/citram4.sp."""
+import sys
+from pathlib import Path
+
+ROWS = 16
+COLUMNS = 16
+
+# Estimated wire loads (no layout yet). Word lines, REF and REFSET run on met3,
+# 0.5 um wide, across a 4 um slice pitch: 8 squares at 47 mohm/sq and about
+# 0.1 fF/um of wire. Bit lines run on met2, 0.14 um wide, over a 2.6 um cell
+# pitch: 19 squares at 125 mohm/sq.
+ROW_SEGMENT_OHM = 0.38
+ROW_SEGMENT_FF = 0.4
+COLUMN_SEGMENT_OHM = 2.3
+COLUMN_SEGMENT_FF = 0.3
+
+HEADER = "* typed out by scripts/mknet.py; edit the script, not this file\n"
+
+
+def bus(name, width):
+    return [f"{name}{index}" for index in range(width)]
+
+
+def slice_netlist():
+    ports = (["BL", "BLB"] + bus("WLRW", ROWS) + bus("WLW", ROWS)
+             + ["REF", "REFSET", "SENSE_EN", "SAE", "WRITE_EN", "DOUT", "VDD", "VDDA", "VSS"])
+    lines = [HEADER, f".subckt slice {' '.join(ports)}"]
+
+    lines.append("* BIT LINES, ONE SEGMENT A CELL; ROW 0 SITS NEXT TO THE SENSE AMPLIFIERS")
+    for row in range(ROWS + 1):
+        below_bl = "BL" if row == 0 else f"bl{row - 1}"
+        below_blb = "BLB" if row == 0 else f"blb{row - 1}"
+        lines.append(f"rbl{row} {below_bl} bl{row} {COLUMN_SEGMENT_OHM}")
+        lines.append(f"rblb{row} {below_blb} blb{row} {COLUMN_SEGMENT_OHM}")
+        lines.append(f"cbl{row} bl{row} VSS {COLUMN_SEGMENT_FF}f")
+        lines.append(f"cblb{row} blb{row} VSS {COLUMN_SEGMENT_FF}f")
+
+    lines.append("* CELLS")
+    for row in range(ROWS):
+        lines.append(f"xcell{row} bl{row} blb{row} WLRW{row} WLW{row} VDDA VSS cell4t")
+    lines.append("* REFERENCE CELL AT THE FAR END")
+    lines.append(f"xref bl{ROWS} blb{ROWS} REF REFSET VDDA VSS refcell")
+    lines.append("* Kick dummy, turned round: each REF edge couples the same charge into BL as the")
+    lines.append("* reference cell couples into BLB.")
+    lines.append(f"xrefd blb{ROWS} bl{ROWS} REF VDDA VSS refdummy")
+
+    lines.append("* READ PATH")
+    lines.append("xbias BL BLB IBL IBLB SENSE_EN SAE SAED WRITE_EN VDDA VSS blbias")
+    lines.append("xcsa IBL IBLB REF CSO CSOB SENSE_EN VDD VSS csa")
+    lines.append("xvsa CSO CSOB SAED DOUT VDD VSS vsa")
+    lines.append(".ends slice")
+    return "\n".join(lines) + "\n"
+
+
+def top_netlist():
+    ports = (["VDD", "VDDA", "VSS"] + bus("ADDR", 4) + bus("DIN", COLUMNS) + bus("DOUT", COLUMNS)
+             + ["WL_RW_EN", "WL_W_EN", "REF_EN", "SENSE_EN", "SAE", "WRITE_EN", "REF_PRESET"]
+             + bus("TRIMWL", 3) + bus("TRIMBL", 3) + ["READY"])
+    lines = [HEADER, f".subckt citram4 {' '.join(ports)}"]
+
+    lines.append("* ROW DECODER, V_BL GENERATOR, VDD DETECTOR")
+    lines.append("xrowdec " + " ".join(bus("ADDR", 4) + ["WL_RW_EN", "WL_W_EN", "REF_EN", "READY"]
+                                       + bus("TRIMWL", 3) + bus("wlrw_", ROWS) + bus("wlw_", ROWS)
+                                       + ["ref_", "VDD", "VSS"]) + " rowdec")
+    lines.append("xvblgen " + " ".join(bus("TRIMBL", 3) + ["write_en_g", "vbl_bias", "VDD", "VSS"]) + " vblgen")
+    lines.append("xvddet VDD VSS REF_PRESET refset_ READY vddet")
+    lines.append("xwgate WRITE_EN READY write_en_g VDD VSS and2")
+
+    lines.append("* ROW LINES ACROSS THE SLICES")
+    row_lines = [(f"wlrw_{row}", f"wlrw{row}_") for row in range(ROWS)]
+    row_lines += [(f"wlw_{row}", f"wlw{row}_") for row in range(ROWS)]
+    row_lines += [("ref_", "ref_c"), ("refset_", "refset_c")]
+    for driver, stem in row_lines:
+        for column in range(COLUMNS):
+            left = driver if column == 0 else f"{stem}{column - 1}"
+            lines.append(f"r{stem}{column} {left} {stem}{column} {ROW_SEGMENT_OHM}")
+            lines.append(f"c{stem}{column} {stem}{column} VSS {ROW_SEGMENT_FF}f")
+
+    lines.append("* COLUMN SLICES AND WRITE DRIVERS")
+    for column in range(COLUMNS):
+        rows_rw = [f"wlrw{row}_{column}" for row in range(ROWS)]
+        rows_w = [f"wlw{row}_{column}" for row in range(ROWS)]
+        lines.append(f"xslice{column} bl{column} blb{column} " + " ".join(rows_rw + rows_w)
+                     + f" ref_c{column} refset_c{column} SENSE_EN SAE write_en_g DOUT{column} VDD VDDA VSS slice")
+        lines.append(f"xwdrv{column} DIN{column} write_en_g vbl_bias bl{column} blb{column} VDD VDDA VSS wdrv")
+    lines.append(".ends citram4")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    out = Path(argv[1]) if len(argv) > 1 else Path("spice")
+    (out / "slice.sp").write_text(slice_netlist())
+    (out / "citram4.sp").write_text(top_netlist())
+
+
+if __name__ == "__main__":
+    main(sys.argv)

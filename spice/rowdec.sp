@@ -1,0 +1,80 @@
+* typed out by scripts/mkrowdec.py; needs wldrv from build/xschem/wldrv.spice
+
+* GATES
+.subckt rd_inv A Y VDD VSS
+XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, PMOS twice the NMOS
+XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
+.ends
+.subckt rd_and2 A B Y VDD VSS
+XMPA YB A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up
+XMPB YB B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up
+XMNA YB A NS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the inverter NMOS
+XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
+XMPO Y YB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives eight or more NAND inputs of the row drivers
+XMNO Y YB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives eight or more NAND inputs
+.ends
+.subckt rd_and2x A B Y VDD VSS
+XMPA YB A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND pull-up, sized for the wide output stage
+XMPB YB B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND pull-up
+XMNA YB A NS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair
+XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair
+XMPO Y YB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ phase enable into 16 row drivers, about 30 fF
+XMNO Y YB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ phase enable into 16 row drivers
+.ends
+
+* 2-TO-4 PREDECODER
+.subckt rd_predec A0 A1 P0 P1 P2 P3 VDD VSS
+XI0 A0 A0B VDD VSS rd_inv
+XI1 A1 A1B VDD VSS rd_inv
+XP0 A0B A1B P0 VDD VSS rd_and2
+XP1 A0 A1B P1 VDD VSS rd_and2
+XP2 A0B A1 P2 VDD VSS rd_and2
+XP3 A0 A1 P3 VDD VSS rd_and2
+.ends
+
+* ROW DECODER
+.subckt rowdec ADDR0 ADDR1 ADDR2 ADDR3 WL_RW_EN WL_W_EN REF_EN READY TRIMWL0 TRIMWL1 TRIMWL2 WLRW0 WLRW1 WLRW2 WLRW3 WLRW4 WLRW5 WLRW6 WLRW7 WLRW8 WLRW9 WLRW10 WLRW11 WLRW12 WLRW13 WLRW14 WLRW15 WLW0 WLW1 WLW2 WLW3 WLW4 WLW5 WLW6 WLW7 WLW8 WLW9 WLW10 WLW11 WLW12 WLW13 WLW14 WLW15 REF VDD VSS
+XPRE0 ADDR0 ADDR1 PA0 PA1 PA2 PA3 VDD VSS rd_predec
+XPRE1 ADDR2 ADDR3 PB0 PB1 PB2 PB3 VDD VSS rd_predec
+
+* READY GATING
+* Every phase enable is ANDed with ready, so an unknown input during the supply ramp raises no line.
+XGRW WL_RW_EN READY RWEN VDD VSS rd_and2x
+XGW WL_W_EN READY WEN VDD VSS rd_and2x
+XGREF REF_EN READY REFEN VDD VSS rd_and2
+
+* WORD-LINE DRIVERS
+XRW0 PA0 PB0 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW0 VDD VSS wldrv
+XRW1 PA1 PB0 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW1 VDD VSS wldrv
+XRW2 PA2 PB0 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW2 VDD VSS wldrv
+XRW3 PA3 PB0 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW3 VDD VSS wldrv
+XRW4 PA0 PB1 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW4 VDD VSS wldrv
+XRW5 PA1 PB1 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW5 VDD VSS wldrv
+XRW6 PA2 PB1 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW6 VDD VSS wldrv
+XRW7 PA3 PB1 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW7 VDD VSS wldrv
+XRW8 PA0 PB2 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW8 VDD VSS wldrv
+XRW9 PA1 PB2 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW9 VDD VSS wldrv
+XRW10 PA2 PB2 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW10 VDD VSS wldrv
+XRW11 PA3 PB2 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW11 VDD VSS wldrv
+XRW12 PA0 PB3 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW12 VDD VSS wldrv
+XRW13 PA1 PB3 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW13 VDD VSS wldrv
+XRW14 PA2 PB3 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW14 VDD VSS wldrv
+XRW15 PA3 PB3 RWEN TRIMWL0 TRIMWL1 TRIMWL2 WLRW15 VDD VSS wldrv
+XW0 PA0 PB0 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW0 VDD VSS wldrv
+XW1 PA1 PB0 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW1 VDD VSS wldrv
+XW2 PA2 PB0 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW2 VDD VSS wldrv
+XW3 PA3 PB0 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW3 VDD VSS wldrv
+XW4 PA0 PB1 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW4 VDD VSS wldrv
+XW5 PA1 PB1 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW5 VDD VSS wldrv
+XW6 PA2 PB1 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW6 VDD VSS wldrv
+XW7 PA3 PB1 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW7 VDD VSS wldrv
+XW8 PA0 PB2 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW8 VDD VSS wldrv
+XW9 PA1 PB2 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW9 VDD VSS wldrv
+XW10 PA2 PB2 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW10 VDD VSS wldrv
+XW11 PA3 PB2 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW11 VDD VSS wldrv
+XW12 PA0 PB3 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW12 VDD VSS wldrv
+XW13 PA1 PB3 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW13 VDD VSS wldrv
+XW14 PA2 PB3 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW14 VDD VSS wldrv
+XW15 PA3 PB3 WEN TRIMWL0 TRIMWL1 TRIMWL2 WLW15 VDD VSS wldrv
+XREF VDD VDD REFEN TRIMWL0 TRIMWL1 TRIMWL2 REF VDD VSS wldrv
+.ends

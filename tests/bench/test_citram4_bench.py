@@ -1,0 +1,146 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
+import citram4_bench as bench  # noqa: E402
+
+
+class ParseFigures(unittest.TestCase):
+    def test_reads_numbers(self):
+        text = "noise\nerrors = 3\ntrim_code = 4.000000e+00\n"
+        self.assertEqual(bench.parse_figures(text), {"errors": 3.0, "trim_code": 4.0})
+
+    def test_garbled_value_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.parse_figures("errors = three\n")
+
+    def test_ignores_other_lines(self):
+        self.assertEqual(bench.parse_figures("Doing analysis at TEMP = 25\n"), {})
+
+
+class PickCode(unittest.TestCase):
+    @staticmethod
+    def passes(codes):
+        return {code: code in codes for code in range(8)}
+
+    def test_odd_run_centre(self):
+        self.assertEqual(bench.pick_code(self.passes({1, 2, 3, 4, 5}))[0], 3)
+
+    def test_even_run_lower_middle(self):
+        self.assertEqual(bench.pick_code(self.passes({2, 3, 4, 5}))[0], 3)
+
+    def test_longest_run_either_order(self):
+        self.assertEqual(bench.pick_code(self.passes({0, 1, 4, 5, 6}))[0], 5)
+        self.assertEqual(bench.pick_code(self.passes({0, 1, 2, 5, 6}))[0], 1)
+
+    def test_single_code(self):
+        self.assertEqual(bench.pick_code(self.passes({7})), (7, [7]))
+
+    def test_no_code_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.pick_code(self.passes(set()))
+
+    def test_missing_code_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.pick_code({code: True for code in range(7)})
+
+
+class FallbackCode(unittest.TestCase):
+    def test_fewest_failures(self):
+        failures = {0: 1, 1: 3, 2: 3, 3: 3, 4: 3, 5: 3, 6: 3, 7: 4}
+        self.assertEqual(bench.fallback_code(failures), 0)
+        self.assertEqual(bench.fallback_code({code: failures[7 - code] for code in range(8)}), 7)
+
+    def test_tie_goes_to_the_middle(self):
+        self.assertEqual(bench.fallback_code({code: 2 for code in range(8)}), 3)
+        self.assertEqual(bench.fallback_code({0: 1, 1: 2, 2: 2, 3: 2, 4: 2, 5: 2, 6: 2, 7: 1}), 0)
+
+
+class Waves(unittest.TestCase):
+    def test_read_phases(self):
+        waves = bench.access_waves([("R", 1)], 100.0)
+        delay = bench.PIN_DELAY_NS
+        self.assertIn(f"{100 + delay:.3f}n 0", waves["ref_en"])
+        self.assertIn(f"{105 + delay:.3f}n {{vdd}}", waves["ref_en"])
+        self.assertIn(f"{110 + delay:.3f}n {{vdd}}", waves["wl_rw_en"])
+        self.assertEqual(waves["write_en"], ["0 0"])
+
+    def test_write_phases(self):
+        waves = bench.access_waves([("W", 0), ("W", 1)], 0.0)
+        delay = bench.PIN_DELAY_NS
+        self.assertIn(f"{5 + delay:.3f}n 0", waves["wl_rw_en"])
+        self.assertIn(f"{60 + delay:.3f}n 0", waves["wl_w_en"])
+        self.assertEqual(len(waves["din"]), 5)
+
+    def test_strobes(self):
+        program = [("W", 1), ("R", 1), ("R", 0)]
+        self.assertEqual(bench.read_strobes(program, 10.0), [(80.0, 1), (120.0, 0)])
+
+
+class MarchPattern(unittest.TestCase):
+    def test_checkerboard_and_inverse(self):
+        words = bench.march_reads()
+        self.assertEqual(len(words), 32)
+        self.assertEqual(words[0], 0xAAAA)
+        self.assertEqual(words[1], 0x5555)
+        self.assertEqual(words[16], 0x5555)
+
+
+class Decks(unittest.TestCase):
+    def test_trim_deck_runs_at_25c_for_every_code(self):
+        deck = bench.trim_deck("header.spice", "cells.spice", 1.62)
+        lines = deck.splitlines()
+        self.assertLess(lines.index(".include header.spice"), lines.index(".temp 25"))
+        self.assertIn("foreach code 0 1 2 3 4 5 6 7", deck)
+        self.assertIn(".ic v(xslice.xcell2.dn)=1.62 v(xslice.xcell2.dnb)=0", deck)
+
+
+@unittest.skipUnless(bench.shutil_which("ngspice"), "ngspice is needed")
+class ErrorCounter(unittest.TestCase):
+    def count(self, dout_words, expected_words):
+        """dout holds each word for 40 ns after a strobe; the counter sees expected_words."""
+        lines = ["* error counter check", "vvdd VDD 0 1.8"]
+        strobe = []
+        for index in range(len(dout_words)):
+            rise = 40 * index + 10
+            strobe += [f"{rise}n 0", f"{rise + 0.1}n 1.8", f"{rise + 5}n 1.8", f"{rise + 5.1}n 0"]
+        lines.append(f"vstrobe dout_valid 0 pwl(0 0 {' '.join(strobe)})")
+        for bit in range(16):
+            points = []
+            for index, word in enumerate(dout_words):
+                level = 1.8 if (word >> bit) & 1 else 0
+                points += [f"{40 * index + 0.1}n {level}", f"{40 * index + 39.9}n {level}"]
+            lines.append(f"vd{bit} DOUT{bit} 0 pwl(0 0 {' '.join(points)})")
+        lines += [".control", f"tran 0.1n {40 * len(dout_words)}n"]
+        lines += bench.error_count_control(expected_words)
+        lines += [".endc", ".end"]
+        with tempfile.TemporaryDirectory() as folder:
+            return bench.parse_figures(bench.run_ngspice("\n".join(lines) + "\n", folder, "count"))
+
+    def test_no_error(self):
+        figures = self.count([0xAAAA, 0x5555], [0xAAAA, 0x5555])
+        self.assertEqual(figures["errors"], 0)
+        self.assertEqual(figures["strobes_missing"], 0)
+
+    def test_known_errors(self):
+        # three wrong bits in the first word, the whole second word inverted
+        figures = self.count([0xAAAA ^ 0x0007, 0xAAAA], [0xAAAA, 0x5555])
+        self.assertEqual(figures["errors"], 3 + 16)
+
+    def test_missing_strobe_fails(self):
+        with self.assertRaises(bench.BenchError):
+            self.count([0xAAAA], [0xAAAA, 0x5555])
+
+
+@unittest.skipUnless(bench.shutil_which("ngspice"), "ngspice is needed")
+class NgspiceFailures(unittest.TestCase):
+    def test_bad_deck_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(bench.BenchError):
+                bench.run_ngspice("* broken\nx1 a 0 nosuch\nr1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n", folder, "broken")
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+import os
+import re
+import subprocess
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..")
+SCRIPT = os.path.join(ROOT, "scripts", "mkrowdec.py")
+NETLIST = os.path.join(ROOT, "spice", "rowdec.sp")
+
+
+def committed_lines():
+    with open(NETLIST) as handle:
+        return handle.read().splitlines()
+
+
+class RowDecoder(unittest.TestCase):
+
+    def test_committed_netlist_matches_generator(self):
+        with tempfile.TemporaryDirectory() as folder:
+            out = os.path.join(folder, "rowdec.sp")
+            subprocess.run([sys.executable, SCRIPT, out], check=True)
+            with open(out) as handle:
+                self.assertEqual(handle.read().splitlines(), committed_lines())
+
+    def test_33_drivers_and_no_multiplier(self):
+        lines = committed_lines()
+        drivers = [line for line in lines if line.split() and line.split()[-1] == "wldrv"]
+        self.assertEqual(len(drivers), 33)
+        self.assertFalse(any(re.search(r"\bm\s*=", line, re.IGNORECASE) for line in lines))
+
+    def test_every_row_has_its_own_select_pair(self):
+        for prefix in ("XRW", "XW"):
+            pairs = {}
+            for line in committed_lines():
+                fields = line.split()
+                if fields and re.fullmatch(prefix + r"\d+", fields[0]):
+                    pairs[int(fields[0][len(prefix):])] = (fields[1], fields[2])
+            self.assertEqual(len(set(pairs.values())), 16)
+            self.assertEqual(pairs[5], ("PA1", "PB1"))
+            self.assertEqual(pairs[14], ("PA2", "PB3"))
+
+    def test_enables_are_gated_by_ready(self):
+        gates = {line.split()[0]: line.split() for line in committed_lines() if line.startswith("XG")}
+        for name, enable in (("XGRW", "WL_RW_EN"), ("XGW", "WL_W_EN"), ("XGREF", "REF_EN")):
+            self.assertEqual(gates[name][1:3], [enable, "READY"])
+
+    def test_reference_driver_selected_by_ref_enable_alone(self):
+        ref = [line.split() for line in committed_lines() if line.startswith("XREF ")]
+        self.assertEqual(ref[0][1:4], ["VDD", "VDD", "REFEN"])
+
+    def test_devices_carry_junction_geometry(self):
+        for line in committed_lines():
+            if "sky130_fd_pr__" in line:
+                for key in ("ad=", "as=", "pd=", "ps="):
+                    self.assertIn(key, line)
+
+    def test_generator_refuses_a_missing_output(self):
+        result = subprocess.run([sys.executable, SCRIPT], capture_output=True)
+        self.assertNotEqual(result.returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

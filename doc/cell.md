@@ -1,0 +1,50 @@
+# Cell sizing
+
+The cell is two cross-coupled inverters with no access devices. Inverter A (MPA, MNA) drives DN from BLB and WL_RW, inverter B (MPB, MNB) drives DNB from BL and WL_W. A stored 0 has DN low. The device table is `xschem/cell4t.dev`.
+
+| device | W/L (um) | why |
+|---|---|---|
+| MPA, MPB | 0.42 / 0.15 | the shortest PMOS has the lowest threshold (about 0.94 V at ss, -40 C, against 1.0 to 1.1 V for longer ones), so the high node still follows a bit line lowered by 0.35 V |
+| MNA, MNB | 0.84 / 0.5 | L = 0.5 um sits in the kit's reverse short-channel dip, 140 mV below L = 0.15 um at ss, which raises the write ceiling; twice the PMOS width keeps the NMOS stronger and the trip point low |
+
+We chose these sizes from plain ngspice sweeps of four NMOS and four PMOS sizes with bit-line drops from 0.2 to 0.9 V at the five corners. Those sweeps were exploration and are not kept as project runs. With a minimum-length NMOS the cell never wrote at ss: the lowered bit line could not pull the high node down through a subthreshold PMOS, and the pass NMOS then held the low node at about 0.4 V.
+
+## Figures
+
+The cell bench (`benches/cell.sp`) drives one cell4t with 0.5 ns word-line edges. It uses a kit-device copy of inverter B for the static trip points and an NMOS of the cell's size for the threshold. Definitions:
+
+- trip point: the input at which inverter B's output equals its input, fed from VDDA - 50 mV or from V_BL.
+- write ceiling margin: V_BL - Vtn - trip, with Vtn taken at 100 nA x W/L with the source at the trip point and the gate at V_BL.
+- write limit: the lowest V_WL, in 10 mV steps, that flips a stored 0 with a 10 ns WL_RW pulse and BL lowered by 0.35 V.
+- disturb limit: the highest V_WL that leaves a stored 0 in place with BL at VDDA - 50 mV for 10 ns.
+- reach headroom: VDD - Vtn(body), with the source at the window centre, less the window centre. This is the most that an NMOS pull-up can give.
+- read current: BL current of a stored 0 at the window centre.
+
+Every figure below comes from `signoff sim signoff/citram4.toml cell --corner CORNER`, on the schematic, once at each corner.
+
+| figure | tt 1.8 V 25 C | ss 1.62 V -40 C | sf 1.62 V -40 C | ff 1.98 V 85 C | fs 1.98 V 85 C |
+|---|---|---|---|---|---|
+| trip point fed from VDDA - 50 mV (V) | 0.792 | 0.673 | 0.602 | 0.912 | 0.965 |
+| trip point fed from V_BL, code 3 (V) | 0.654 | 0.531 | 0.462 | 0.777 | 0.833 |
+| write ceiling margin, code 3 (mV) | 91 | -23 | 126 | 195 | 61 |
+| write ceiling margin, code 0 / code 7 (mV) | 158 / 3 | 47 / -121 | 197 / 27 | 266 / 101 | 134 / -36 |
+| write limit (V) | 0.64 | 0.79 | 0.70 | 0.70 | 0.72 |
+| disturb limit (V) | 0.93 | 0.89 | 0.77 | 0.85 | 0.88 |
+| window (mV) | 290 | 100 | 70 | 150 | 160 |
+| window centre (V) | 0.785 | 0.84 | 0.735 | 0.775 | 0.80 |
+| reach headroom (mV) | 287 | -34 | 156 | 547 | 450 |
+| read current at the centre (uA) | 5.6 | 0.36 | 0.31 | 8.2 | 5.3 |
+| half-select: stored 0 held with BL at code 7 (V across the latch) | 1.25 | 1.07 | 1.07 | 1.42 | 1.42 |
+
+## V_BL design code
+
+The V_BL codes lower the bit line by 0.20 V (code 0) to 0.55 V (code 7) in 50 mV steps. We use code 3, a 0.35 V drop. A larger drop widens the window at tt, ff and fs, but the write ceiling falls by about 23 mV a code at every corner, and at ss it is already negative at code 3. The sf window stays at about 70 mV whatever the drop, so it does not favour either direction. Code 3 keeps at least 60 mV of ceiling margin at tt, sf, ff and fs.
+
+## Constraints not met
+
+The cell constraints of the plan are not all met at ss and sf. The figures and the compromise are in doc/failures.md:
+- the write ceiling margin at ss is -23 mV against the required +100 mV;
+- the reach headroom at ss is -34 mV against the required +150 mV, so no NMOS pull-up can reach the ss window centre;
+- the ss and sf windows (100 and 70 mV) are below the 150 mV that the budget allows at the worst corner, and far below the 190 mV full error sum.
+
+The cell still writes at ss in the bench, because the write limit (0.79 V) lies below the disturb limit (0.89 V). The flip there relies on the high node following BL down dynamically within the 10 ns pulse, so the static ceiling understates what the cell does.

@@ -1,0 +1,37 @@
+# Design failures
+
+Each entry gives what failed, why, and what we changed. Figures come from the runs named with them.
+
+## Cell
+
+- **No write at ss with minimum-length NMOS.** With 0.42/0.15 NMOS and PMOS the cell never flipped at ss, 1.62 V, -40 C, for any V_WL up to 1.3 V and any drop up to 0.9 V (plain ngspice sweep). The PMOS threshold there is about 0.94 V, so a lowered BL could not pull DNB down, and the pass NMOS, whose gate is DNB, held DN at its ceiling of about 0.4 V. We moved the NMOS to L = 0.5 um, where the kit's reverse short-channel dip lowers Vtn by about 140 mV at ss.
+- **Bench started from a false state.** The first window sweep set `.ic v(dnb)={vblx}`, which ngspice did not evaluate as intended, and DNB started at 1.43 V, above the lowered BL. We now start the cell from its operating point with a numeric `.ic` on DN alone and ramp BL down as the write driver does.
+- **Constraints not met at ss and sf.** `signoff sim signoff/citram4.toml cell` at ss gives a write ceiling margin of -23 mV at the design code (100 mV required) and a reach headroom of -34 mV (150 mV required). The ss and sf windows are 100 and 70 mV, against 150 mV for the worst corner. No size in the sweep met all constraints at ss, because Vtn + |Vtp| there is about 1.6 V, the whole supply. We kept the sizes with the widest tt window (290 mV) that still write at every corner in the bench, and we leave the ss and sf windows open.
+
+## Read path
+
+- **Data-1 reads resolved wrong with a resistive CSA load.** The first CSA had PMOS diode loads with an 85% cross-coupled pair, so its output followed the current difference rather than integrating it. The data-1 signal, made in T1, decayed through T2 before sae, while the data-0 signal, made in T2, did not. At tt data 1 read -97 mV. We replaced the loads by a precharge to VDD and let NMOS mirrors discharge CSO and CSOB, so the CSA integrates.
+- **Latch on the integrating nodes.** The first VSA was a cross-coupled latch built on CSO and CSOB with a gated head and foot. With the head and foot off, the pair still conducted between the nodes and amplified any difference before the strobe. A column with no word line raised showed 263 mV at the strobe. The VSA is now a strobed latch whose inputs are gates only, followed by a NAND hold latch.
+- **Reference-cell kick as large as the signal.** A 2x2 reference cell has four times a cell's Miller capacitance. When REF rises, RNB pushes RN above VDD and RN pushes charge back into BLB through the PMOS. The conveyor saw about +2.6 uA on BLB for 1 ns, comparable to the whole T1 signal, and data-1 reads failed. We put a second reference cell on the far end, turned round (its conducting side on BL) with REFSET on VDDA. It stays preset, conducts nothing, and gives BL the same kick at each REF edge.
+- **Word-line fall at the strobe.** WL_RW falls at 10 ns, on the same clock edge as sae, so the cell's kick at the WL_RW rise was never cancelled by the opposite kick at its fall. Data-0 reads then lost most of their margin. The slice now delays the strobe by about 1.5 ns (four long-channel inverters in blbias), so the CSA integrates across both word-line edges.
+- **Model bin failure.** An nfet 0.42/20 sink stops the ss run with "Pclm is not positive". Long sinks are now series stacks of 0.42/8 devices.
+- **Bit lines not within 5 mV.** The conveyor needs a holder current, so the lines sit 50 to 150 mV below VDDA while sensing (the sense bench prints line_drop_mv). A simple conveyor that holds the line within 5 mV passes only about 12% of the cell current on to the CSA. Meeting the rule needs a regulated conveyor with its own stability bench. That is left for the next cut.
+
+## Row driver, V_BL and write driver
+
+- **Slow word-line rise.** The 16 zero-cells of a row pass the line to DN through MNA and hang the gate charge of the next inverter on it, about 150 fF during the ramp rather than the 40 fF estimated. The rise took 4 to 7 ns. A boost (an NMOS follower and a small PMOS) now drives the first part of the rise. A copy of the divider diode stops it.
+- **Boost overshoot.** With the trim segments gated from SEL, their middle node floated and the stop tripped late, so the line overshot by 0.2 to 0.55 V. The segment gates now sit on VDD. An attempt to lower the ladder by lengthening the divider diode to L = 0.5 um lowered the codes to 0.70 to 0.95 V at tt, but the stop then tripped later and the overshoot grew to 100 to 300 mV, so it was reverted.
+- **Pull-down drop.** A 30 um pull-down let WL_W rise 5.2 mV with 16 x 10 uA at ff. It is now 80 um (2.7 mV).
+- **V_BL replica starved.** At code 7 VBL_BIAS collapsed to 60 mV because the sink left saturation. The replica and its sink are now larger.
+- **Line undershoot at enable.** With VBL_BIAS grounded while idle, the followers pulled the line to 0.87 V when the write started. VBL_BIAS is now held at VDD while idle and settles from above.
+
+## VDD detector
+
+- **Early release and 1 mA of standby current.** The first detector drove the REFSET pull-up from the wrong phase and mixed READY with READY_N in the preset NOR, so the pull-up and pull-down fought. Once that was fixed, a single NMOS diode released at 0.75 to 1.03 V. A sense node loaded only by leakage released anywhere from 0.75 to 1.9 V, following temperature. A matched pair of diodes at VDD/2 either never released or released at once, depending on the detector's leakage against its load at low supply.
+
+## Logic and tools
+
+- **Icarus limits.** vvp 13 crashes while loading a queue local to an automatic task, and Icarus has no unpacked array parameters. The phase bench keeps counts instead of queues, and the phase table is a function with a case statement.
+- **d_cosim paths.** `sim_args` is taken literally, with no environment variables, and ngspice lowercases it. A missing .vvp gives only a warning and leaves the outputs low. The benches copy the compiled program into the run folder under a lowercase name, and the demo deck fails when any measure is missing.
+- **Schematic generator dropped ports.** `scripts/mksch.py` split each table line into at most nine fields, so a long `port` line merged its last names into one. Port lines are now split in full.
+- **ngspice control language.** A vector made with `let` disappears at the next `reset` or analysis, `$name-0.05` is read as one variable name, and `let x = a > b` writes to a file named `b`. The decks keep values in `set` variables, put spaces around operators, and use `gt` and `lt`.
