@@ -42,3 +42,15 @@ REPRESET_CODE ?= 1
 .PHONY: represet
 represet: netlists
 	python3 scripts/citram4_bench.py represet --corner $(REPRESET_CORNER) --code $(REPRESET_CODE) | tee build/represet_$(REPRESET_CORNER).txt
+
+# PLOT OF THE CELL WINDOW AGAINST THE ROW-DRIVER CODES
+# The cell bench runs once at each corner through signoff; its run logs and the
+# row-driver bench logs feed the plot.
+.PHONY: plots
+plots: netlists wldrv_bench
+	@mkdir -p build/cell_logs
+	for corner in tt ss sf ff fs; do \
+	    signoff sim signoff/citram4.toml cell --corner $$corner >/dev/null && \
+	    cp build/signoff/citram4.sim.cell/spec/cell/$$corner/run.log build/cell_logs/$$corner.log || exit 1; \
+	done
+	python3 scripts/plot_window.py "build/cell_logs/{corner}.log" "build/benches/blk_wldrv_{corner}.log" doc/window.png

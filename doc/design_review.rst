@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - The NMOS divider cannot reach the sf window at 1.62 V; the last 10% of the rise is subthreshold.
      - serious
      - The divider is a PMOS pull-up against an NMOS diode with trimmed NMOS segments, with a boost for the rise.
-     - Row-driver bench (benches/blk_wldrv.sp) of V_WL and t95 for all codes at five corners. Rise met (t95 under 1.3 ns at ss); overshoot open.
+     - Row-driver bench (``make wldrv_bench``) of V_WL and t95 for all codes at five corners. t95 is 1.24 ns at ss and 0.73 ns at sf. The codes reach the window centre at every corner, but the boost overshoots by up to 118 mV, which is open.
    * - O5
      - The bit-line step at sense_en injects a data-dependent charge (all-1 column hangs 17 nodes on BLB).
      - serious
@@ -41,7 +41,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - A disturbed reference cell stays wrong until the next power-up.
      - serious
      - ref_preset port and phase: REFSET to VDD with REF low, after reset, in every read cycle and before every code of the trim search.
-     - Trim search presets before its program. A bench that flips a reference cell on purpose and reads after one cycle is not built yet (pending).
+     - ``make represet``: the reference cell starts flipped with no preset before the program; the read after one read cycle is correct. 0 failures at tt, V_WL code 1. Run at tt only.
    * - L3
      - A trim at each corner's own temperature hides the temperature drift.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - A fixed-charge initial discharge flips half-selected 0s at fast and hot.
      - serious
      - The write driver's discharge is a follower that turns itself off at V_BL, so it ends on the line voltage.
-     - ``make lone0``: one 0 in a column of 1s and the reverse, ff, 85 C, 1.62 and 1.98 V, V_BL codes 4 and 7. Held at all 8 crossings; the write there did not flip the written cell.
+     - ``make lone0``: one 0 in a column of 1s and the reverse, ff, 85 C, 1.62 and 1.98 V, V_BL codes 4 and 7. The lone cell kept its data at all 8 crossings; the lowest line was 1.19 V (1.62 V, code 7). The written row already held the value written, so the write did not flip a cell.
    * - L5
      - REFSET carries 16 reference currents, WL_W only the row's zeros; a one-slice bench cannot see the difference.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - The V_WL window budget has no read-disturb share and too little mismatch.
      - serious
      - Disturb limit defined with BL at VDDA - 50 mV for 10 ns; ladder offset by half a step.
-     - Cell bench window at every corner; trim search window printed by every bench that runs it. Open: the trim window is one to two codes.
+     - Cell bench window at every corner; the trim search window is printed by every bench that runs it. Open: one code passes at tt, ff and fs, none at ss and sf.
    * - B4
      - The 30-minute CI aim has no margin.
      - serious
@@ -90,7 +90,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R3
      - Taking the lower middle code of an even run can miss the true centre by almost a step, more than the 15 mV allowed.
      - serious
-     - We budget a full 30 mV step for centring, so the required window grows to 220 mV at tt. The cell's tt window is 290 mV; the trim search's window is still one to two codes.
+     - We budget a full 30 mV step for centring, so the required window grows to 220 mV at tt. The cell's tt window is 290 mV, but the trim search passes only one code.
      - Trim search window in every bench. Open at the trim search.
    * - R4
      - The sequencer shows busy low during start-up, so a request can be lost.

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Trim search and macro benches of citram4, run as signoff command benches."""
 import argparse
+import fcntl
 import os
+import time
 import re
 import shutil
 import subprocess
@@ -332,7 +334,7 @@ def run_march(header, netlist, vdd, workdir, code, name):
     compile_program(workdir, 0, 64)
     deck = macro_deck(header, netlist, vdd, code, 0, 64, start_ns(64), error_count_control(march_reads())
                       + line_drop_control())
-    figures = parse_figures(run_ngspice(deck, workdir, name))
+    figures = parse_figures(run_ngspice(deck, workdir, name, macro=True))
     for key in ("errors", "strobes_missing"):
         if key not in figures:
             raise BenchError(f"{name} printed no {key}")
@@ -506,7 +508,7 @@ def read_macro(bench, control, stop_ns, code=None):
     accesses = READ_PROGRAM_ACCESSES if bench != "leakage" else 0
     compile_program(workdir, 1, accesses)
     deck = macro_deck(header, netlist, vdd, code, 1, accesses, stop_ns, control)
-    figures = parse_figures(run_ngspice(deck, workdir, bench))
+    figures = parse_figures(run_ngspice(deck, workdir, bench, macro=True))
     return code, window, figures
 
 
@@ -547,7 +549,38 @@ set ngbehavior=hsa
 """
 
 
-def run_ngspice(deck_text, workdir, name):
+# A whole-macro deck holds about 3.3 GB in ngspice (some 4,300 kit devices), so
+# more of them at once than the memory allows are killed by the kernel. A macro
+# run first takes one of a fixed number of slots, set by the machine's memory.
+MACRO_GB = 3.4
+SLOT_FOLDER = Path("/tmp/citram4-macro-slots")
+
+
+def macro_slots():
+    total_gb = os.sysconf("SC_PAGE_SIZE") * os.sysconf("SC_PHYS_PAGES") / 2 ** 30
+    return max(1, int(0.9 * total_gb // MACRO_GB))
+
+
+def take_slot():
+    SLOT_FOLDER.mkdir(parents=True, exist_ok=True)
+    while True:
+        for slot in range(macro_slots()):
+            handle = open(SLOT_FOLDER / f"slot{slot}.lock", "w")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                return handle
+            except BlockingIOError:
+                handle.close()
+        time.sleep(5)
+
+
+def run_ngspice(deck_text, workdir, name, macro=False):
+    if macro:
+        slot = take_slot()
+        try:
+            return run_ngspice(deck_text, workdir, name)
+        finally:
+            slot.close()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)

@@ -40,7 +40,7 @@ def main(argv):
     axis.set_xticks(range(len(CORNERS)), CORNERS)
     axis.set_ylabel("V_WL (V)")
     axis.set_title("cell write-to-disturb window and row-driver codes")
-    axis.legend(loc="upper right", fontsize=8)
+    axis.legend(loc="upper left", fontsize=8)
     fig.tight_layout()
     fig.savefig(out)
 

@@ -24,7 +24,26 @@ This is the first cut: every block is on transistors, the sequencer runs co-simu
 
 Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. `signoff run` is the whole sign-off; `signoff sim CONFIG BENCH --corner C` is one bench at one corner.
 
-RESULTS_TABLE
+| row | figure | limit | result | corner | source | run |
+|---|---|---|---|---|---|---|
+RESULT_ROWS
+
+Design figures behind these rows:
+
+| figure | value | source | run |
+|---|---|---|---|
+| cell window, write limit to disturb limit | tt 290 mV, ss 100, sf 70, ff 150, fs 160 | schematic | `signoff sim signoff/citram4.toml cell --corner C` (doc/cell.md) |
+| trim search, passing V_WL codes at 25 C | TRIM_ROW | schematic | trim search inside the march bench of the whole run |
+| V_WL codes 0 to 7, tt | 0.73 to 0.97 V, 35 mV steps, t95 0.87 ns, overshoot up to 96 mV | schematic | `make wldrv_bench` |
+| WL_W pull-down with 16 x 10 uA, ff | 2.7 mV | schematic | `make wldrv_bench` |
+| bit-line drop while sensing, tt | 162 mV | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
+| sense differential, nominal, tt | data 0 146 mV, data 1 83 mV | schematic | the same run |
+| lone 0 in a column of 1s and the reverse, ff, 85 C, 1.62 and 1.98 V, V_BL codes 4 and 7 | kept at all 8 crossings | schematic | `make lone0` |
+| reference cell knocked over, read after one read cycle, tt, code 1 | 0 failures | schematic | `make represet` |
+
+![cell window and row-driver codes](doc/window.png)
+
+The plot (`make plots`) sets the cell's static write-to-disturb window from the cell bench against the row driver's eight codes at each corner. During a read the bit line sits about 160 mV below VDDA, which lowers the disturb limit by roughly 60 mV. The trim search measures that in the slice.
 
 CPU time of each bench run, one ngspice thread:
 

@@ -42,7 +42,7 @@ The V_BL codes lower the bit line by 0.20 V (code 0) to 0.55 V (code 7) in 50 mV
 
 ## Constraints not met
 
-The cell constraints of the plan are not all met at ss and sf. The figures and the compromise are in doc/failures.md:
+The cell constraints are not all met at ss and sf. The figures and the compromise are in doc/failures.md:
 - the write ceiling margin at ss is -23 mV against the required +100 mV;
 - the reach headroom at ss is -34 mV against the required +150 mV, so no NMOS pull-up can reach the ss window centre;
 - the ss and sf windows (100 and 70 mV) are below the 150 mV that the budget allows at the worst corner, and far below the 190 mV full error sum.

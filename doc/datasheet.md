@@ -57,5 +57,5 @@ A die's codes are found at 25 C and at the die's own supply, then frozen. Hold t
 ## Operation notes
 
 - After power-up the VDD detector holds REFSET at VDD until the supply passes about 1.2 V (0.9 to 1.55 V over corners), so every reference cell presets with RN high. The sequencer holds its outputs low until ready has passed its synchroniser, then pulses ref_preset once.
-- The bit lines sit at VDDA in standby. While sensing they sit 50 to 150 mV lower, so the first cut does not meet the plan's 5 mV rule.
+- The bit lines sit at VDDA in standby. While sensing they sit 50 to 150 mV lower, so the first cut does not meet the rule that they stay within 5 mV of standby.
 - The sensing bias is on from sense_en to the delayed strobe, about 11.5 ns of each read. No current flows into the V_WL dividers, the V_BL generator or the sensing bias between accesses.

@@ -14,6 +14,7 @@ Each entry gives what failed, why, and what we changed. Figures come from the ru
 - **Latch on the integrating nodes.** The first VSA was a cross-coupled latch built on CSO and CSOB with a gated head and foot. With the head and foot off, the pair still conducted between the nodes and amplified any difference before the strobe. A column with no word line raised showed 263 mV at the strobe. The VSA is now a strobed latch whose inputs are gates only, followed by a NAND hold latch.
 - **Reference-cell kick as large as the signal.** A 2x2 reference cell has four times a cell's Miller capacitance. When REF rises, RNB pushes RN above VDD and RN pushes charge back into BLB through the PMOS. The conveyor saw about +2.6 uA on BLB for 1 ns, comparable to the whole T1 signal, and data-1 reads failed. We put a second reference cell on the far end, turned round (its conducting side on BL) with REFSET on VDDA. It stays preset, conducts nothing, and gives BL the same kick at each REF edge.
 - **Word-line fall at the strobe.** WL_RW falls at 10 ns, on the same clock edge as sae, so the cell's kick at the WL_RW rise was never cancelled by the opposite kick at its fall. Data-0 reads then lost most of their margin. The slice now delays the strobe by about 1.5 ns (four long-channel inverters in blbias), so the CSA integrates across both word-line edges.
+- **Decisions kept the previous dout at low common mode.** With the trim program at tt and code 0, a read of a 0 with +55 mV at the strobe returned 1, while a later read with +56 mV returned 0. The CSA common mode had fallen to about 0.8 V there, where the latch input pair has little overdrive, and a slow decision leaves the hold latch in its old state. Halving the mirror ratio raised the common mode to 1.4 to 1.6 V but cost the data-0 signal its sign. Halving both the holder conductance and the conveyor current made data 0 worse too. This is open, and it is what limits the trim window.
 - **Model bin failure.** An nfet 0.42/20 sink stops the ss run with "Pclm is not positive". Long sinks are now series stacks of 0.42/8 devices.
 - **Bit lines not within 5 mV.** The conveyor needs a holder current, so the lines sit 50 to 150 mV below VDDA while sensing (the sense bench prints line_drop_mv). A simple conveyor that holds the line within 5 mV passes only about 12% of the cell current on to the CSA. Meeting the rule needs a regulated conveyor with its own stability bench. That is left for the next cut.
 
@@ -25,11 +26,19 @@ Each entry gives what failed, why, and what we changed. Figures come from the ru
 - **V_BL replica starved.** At code 7 VBL_BIAS collapsed to 60 mV because the sink left saturation. The replica and its sink are now larger.
 - **Line undershoot at enable.** With VBL_BIAS grounded while idle, the followers pulled the line to 0.87 V when the write started. VBL_BIAS is now held at VDD while idle and settles from above.
 
+- **Second row-driver attempt.** A driver with a timed second divider in place of the latch-stopped boost cut the overshoot to 14 mV at every corner. But its t95 at ss grew to 4.3 to 5.9 ns, and the trim search found no passing code at tt, where the first driver found one. It was set aside, and the first driver is used.
+- **Write driver settling.** The lowered line settles within 20 mV of V_BL in 5 to 6 ns on a heavy line, against 2 ns. VBL_BIAS carries the gates of 16 drivers and itself settles about 3 ns after write_en. Widening the follower did not help. This is open.
+
 ## VDD detector
 
-- **Early release and 1 mA of standby current.** The first detector drove the REFSET pull-up from the wrong phase and mixed READY with READY_N in the preset NOR, so the pull-up and pull-down fought. Once that was fixed, a single NMOS diode released at 0.75 to 1.03 V. A sense node loaded only by leakage released anywhere from 0.75 to 1.9 V, following temperature. A matched pair of diodes at VDD/2 either never released or released at once, depending on the detector's leakage against its load at low supply.
+- **Early release and 1 mA of standby current.** The first detector drove the REFSET pull-up from the wrong phase and mixed READY with READY_N in the preset NOR, so the pull-up and pull-down fought. Once that was fixed, a single NMOS diode released at 0.75 to 1.03 V. A sense node loaded only by leakage released anywhere from 0.75 to 1.9 V, following temperature. A matched pair of diodes at VDD/2 either never released or released at once, depending on the detector's leakage against its load at low supply. The detector now divides VDD with a wide diode over a stack of ten long sinks. Its PMOS load switches off once released, which gives the hysteresis, and an NMOS hold-down keeps READY low at low supply. It releases at 1.06 to 1.43 V over the corners (por bench).
+- **Reference cells not preset at sf, -40 C.** With REFSET at VDD the reference latch can sit between its states during the ramp, RN one threshold below RNB, and only the REFSET edge at release kicked it the right way. At sf, -40 C all 16 cells ended with RN low. The reference cell now has one more NMOS that pulls RNB low while REFSET is high. It is off in every read. The kick dummy cannot carry it, because its REFSET sits on VDDA, so the dummy became a leaf of its own (refdummy) without it.
 
 ## Logic and tools
+
+- **Whole-macro march too slow.** The first march at tt ran for over 50 CPU minutes without finishing. ngspice had picked its SPARSE 1.3 solver, and the XSPICE bridges of the co-simulation made it cut trtol to 1 for the whole circuit. The macro decks now set `.option klu` and `set xtrtol=7`, save only the nodes that the measures use, and print every 1 ns. A 100 ns stretch then took 85 s instead of 116 s with KLU alone. A whole march still takes about 35 to 45 CPU minutes, against the 12 minutes budgeted.
+- **Macro runs killed for memory.** A whole-macro deck holds about 3.3 GB in ngspice, about 0.7 MB a kit device, whatever the solver or the saved nodes. The first full sign-off run started eight of them at once on a 23 GB machine, and the kernel killed five. A macro run now waits for one of a fixed number of slots (90% of the memory at 3.4 GB a run, six here).
+- **Trim result moved with the time step.** At tt the trim search passed code 1 with a 50 ps step and code 0 with 0.1 ns. The margins there are close to the numerical error, so the trim keeps 50 ps.
 
 - **Icarus limits.** vvp 13 crashes while loading a queue local to an automatic task, and Icarus has no unpacked array parameters. The phase bench keeps counts instead of queues, and the phase table is a function with a case statement.
 - **d_cosim paths.** `sim_args` is taken literally, with no environment variables, and ngspice lowercases it. A missing .vvp gives only a warning and leaves the outputs low. The benches copy the compiled program into the run folder under a lowercase name, and the demo deck fails when any measure is missing.
