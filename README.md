@@ -2,7 +2,16 @@
 
 citram4 is a 256-bit SRAM macro, 16 words of 16 bits, on SKY130. It is the scratch and retention RAM of a low-power microcontroller, supplied from 1.62 to 1.98 V over -40 to 85 C. It is built on the source-controlled 4T cell of Chung and Kim ("Small-Swing Low-Power SRAM Based on Source-Controlled 4T Memory Cell", Journal of the Institute of Electronics Engineers of Korea, 2010, section II). The cell is two cross-coupled inverters with no access devices. The PMOS sources sit on the bit lines and the NMOS sources on two word lines, so every access moves sources, never gates. A read raises WL_RW to a trimmed V_WL between the NMOS threshold and the trip point and senses the cell current against a reference cell. A write lowers one bit line to a trimmed V_BL and pulses WL_RW, then WL_W.
 
-This is the first cut: every block is on transistors, the sequencer runs co-simulated, and nothing is drawn yet.
+This is the first cut. Every block is on transistors, the sequencer runs co-simulated, and nothing is drawn yet.
+
+## Design
+
+- **Cell.** The NMOS are 0.84/0.5 um and the PMOS 0.42/0.15 um. L = 0.5 um puts the NMOS in the kit's reverse short-channel dip, which keeps the cell writable at ss, -40 C (doc/cell.md). A write lowers the bit line by 0.35 V (V_BL code 3).
+- **Reference.** The reference cell is four cell-sized copies of each device, two in series and two in parallel, plus a preset NMOS on RNB. A turned-round dummy on the other line cancels the charge that the reference couples into BLB at each REF edge.
+- **Read path.** PMOS holders keep the bit lines near VDDA. PMOS conveyors pass part of the cell and reference currents to NMOS mirrors, which discharge the precharged CSO and CSOB nodes, so the CSA integrates. REF itself releases the equaliser. The strobe is delayed about 1.5 ns inside the slice, so the integration spans both word-line edges. A strobed latch with a NAND hold latch drives dout.
+- **Row driver.** A static NAND drives a PMOS pull-up against an NMOS diode and three binary NMOS trim segments, with a boost for the rise into 16 cells. An 80 um NMOS holds a deselected line.
+- **Write driver.** Each line to be lowered gets a PMOS follower, whose gate bias comes from the V_BL generator's replica. The initial discharge therefore ends on the line's own voltage.
+- **VDD detector.** An NMOS divider and detector hold REFSET at VDD until the supply passes about 1.2 V. A 48 um pull-down then holds REFSET low, and ref_preset raises it again.
 
 ```
              trim_wl[2:0]            trim_bl[2:0]
