@@ -70,8 +70,8 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - B4
      - The 30-minute CI aim has no margin.
      - serious
-     - The first whole-macro march was timed before the bench set was frozen; the CPU time of each bench is recorded.
-     - README, CPU table. See there.
+     - The first whole-macro march was timed before the bench set was frozen; the CPU time of each bench is recorded. The clock is now a sine into a kit buffer, which sets no breakpoints (26% fewer iterations). Not met: a march takes about 40 to 57 minutes, and the whole run well over an hour.
+     - README, CPU table. Open.
    * - B5
      - Word-line and REFSET pull-downs must sink about 0.5 mA at ff.
      - serious
@@ -81,7 +81,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - The 150 mV window allowed at the worst corner is 40 mV short of the error budget once mismatch is added.
      - serious
      - We take the full error sum, 190 mV, as the window needed at every corner. The cell gives 100 mV at ss and 70 mV at sf, so the case stands.
-     - Cell bench windows (doc/cell.md). Still open and listed.
+     - Project row ``window_error_budget`` in signoff/citram4.toml: the cell bench's window_mv at least 220 mV (the error sum with a full centring step, see R3) at every corner. Met at tt only; still open and listed in signoff/pending.
    * - R2
      - A mismatch run that re-trims V_WL for each sample hides weak read currents.
      - serious
@@ -91,7 +91,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - Taking the lower middle code of an even run can miss the true centre by almost a step, more than the 15 mV allowed.
      - serious
      - We budget a full 30 mV step for centring, so the required window grows to 220 mV at tt. The cell's tt window is 290 mV, but the trim search passes only one code.
-     - Trim search window in every bench. Open at the trim search.
+     - Project row ``trim_window_budget``: the march's trim search passes at least 6 codes (220 mV at 35 mV a code) at every corner. Still open and listed in signoff/pending.
    * - R4
      - The sequencer shows busy low during start-up, so a request can be lost.
      - serious

@@ -122,6 +122,24 @@ def buffered_sources(waves):
     return lines
 
 
+def slice_sources(waves):
+    """Supplies with 0.5 ohm of wire, controls through kit buffers and the trim pins of a slice deck."""
+    lines = [
+        "",
+        "* SUPPLIES",
+        "vvdd vdd_src 0 {vdd}",
+        "rvdd vdd_src VDD 0.5",
+        "vvdda vdda_src 0 {vdd}",
+        "rvdda vdda_src VDDA 0.5",
+        "vvss VSS 0 0",
+        "",
+        "* CONTROLS THROUGH KIT BUFFERS",
+    ]
+    lines += buffered_sources(waves)
+    lines += [f"v{pin}{bit} {pin}{bit} VSS {{{pin}{bit}*vdd}}" for pin in ("tw", "tb") for bit in range(3)]
+    return lines
+
+
 def trim_deck(header, netlist, vdd, program=TRIM_PROGRAM, preset_ns=5.0, codes=range(8), flipped_reference=False):
     start = (preset_ns or 0.0) + 10.0
     waves = access_waves(program, start)
@@ -142,18 +160,8 @@ def trim_deck(header, netlist, vdd, program=TRIM_PROGRAM, preset_ns=5.0, codes=r
         f".include {ROOT}/spice/slice.sp",
         f".include {STDCELLS}",
         f".param {code_params(0, 'tw')} {code_params(DESIGN_BL_CODE, 'tb')}",
-        "",
-        "* SUPPLIES",
-        "vvdd vdd_src 0 {vdd}",
-        "rvdd vdd_src VDD 0.5",
-        "vvdda vdda_src 0 {vdd}",
-        "rvdda vdda_src VDDA 0.5",
-        "vvss VSS 0 0",
-        "",
-        "* CONTROLS THROUGH KIT BUFFERS",
     ]
-    lines += buffered_sources(waves)
-    lines += [f"v{pin}{bit} {pin}{bit} VSS {{{pin}{bit}*vdd}}" for pin in ("tw", "tb") for bit in range(3)]
+    lines += slice_sources(waves)
     lines += [
         "",
         "* ROW DRIVERS OF ROW 0 AND REF; THE OTHER ROWS ARE HELD LOW BY THEIR DESELECTED DRIVERS",
@@ -260,7 +268,10 @@ def macro_deck(header, netlist, vdd, wl_code, mode, accesses, stop_ns, control, 
         "vvss VSS 0 0",
         "",
         "* CLOCK, RESET AND THE SEQUENCER",
-        f"vclk clk_src 0 pulse(0 {{vdd}} {CLOCK_NS / 2}n 0.1n 0.1n {CLOCK_NS / 2 - 0.1}n {CLOCK_NS}n)",
+        # A sine into a kit buffer gives the same sharp clock edge as a pulse, but
+        # sets no breakpoints, which cost a 0.1 ns ramp's worth of steps every 2.5 ns.
+        # Phase 180 puts the rising edges at 2.5 ns, 7.5 ns and so on.
+        f"vclk clk_src 0 sin({{vdd/2}} {{vdd/2}} {1e3 / CLOCK_NS:g}meg 0 0 180)",
         f"vrst rst_src 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})",
         "xbclk clk_src VSS VSS VDD VDD clk sky130_fd_sc_hd__buf_2",
         "xbrst rst_src VSS VSS VDD VDD rst_n sky130_fd_sc_hd__buf_2",
@@ -319,7 +330,8 @@ def compile_program(workdir, mode, accesses):
     target = Path(workdir) / "march.vvp"
     command = ["iverilog", "-g2012", f"-Pcitram4_march_cosim.MODE={mode}",
                f"-Pcitram4_march_cosim.ACCESSES={accesses}", "-o", str(target),
-               str(ROOT / "benches/rtl/citram4_march_cosim.sv"), str(ROOT / "rtl/citram4_seq.sv")]
+               str(ROOT / "benches/rtl/citram4_march_cosim.sv"), str(ROOT / "rtl/citram4_seq_cosim.sv"),
+               str(ROOT / "rtl/citram4_seq.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"iverilog failed: {result.stderr.strip()}")
@@ -348,8 +360,12 @@ def line_drop_control():
     lines = []
     for row in range(16):
         lines.append(f"meas tran w{row} max v(xmacro.wlw{row}_15) from=tv0 to=tv15")
-    lines.append("let wmax = 1000 * max(" + ", ".join(f"w{row}" for row in range(16)) + ")")
-    lines.append('echo "wlw_far_max_mv = $&wmax"')
+    # ngspice's max() takes two arguments, so the largest is kept row by row
+    lines.append("let wmax = w0")
+    for row in range(1, 16):
+        lines += [f"if w{row} gt wmax", f"  let wmax = w{row}", "end"]
+    lines.append("let wmax_mv = 1000 * wmax")
+    lines.append('echo "wlw_far_max_mv = $&wmax_mv"')
     return lines
 
 
@@ -371,14 +387,8 @@ def sense_deck(header, netlist, vdd, code):
         f".include {ROOT}/spice/slice.sp",
         f".include {STDCELLS}",
         f".param {code_params(code, 'tw')} {code_params(DESIGN_BL_CODE, 'tb')}",
-        "vvdd vdd_src 0 {vdd}",
-        "rvdd vdd_src VDD 0.5",
-        "vvdda vdda_src 0 {vdd}",
-        "rvdda vdda_src VDDA 0.5",
-        "vvss VSS 0 0",
     ]
-    lines += buffered_sources(waves)
-    lines += [f"v{pin}{bit} {pin}{bit} VSS {{{pin}{bit}*vdd}}" for pin in ("tw", "tb") for bit in range(3)]
+    lines += slice_sources(waves)
     for copy in (0, 1):
         lines += [
             f"* COPY {copy}",
@@ -512,22 +522,21 @@ def read_macro(bench, control, stop_ns, code=None):
     return code, window, figures
 
 
-def command_access(args):
-    code, window, figures = read_macro(args.bench, access_control(READ_PROGRAM_ACCESSES - 2),
-                                       start_ns(READ_PROGRAM_ACCESSES))
-    if "read_ns" not in figures:
-        raise BenchError("access printed no read_ns")
+def read_program_figure(bench, control, name, digits):
+    """Runs the read program with its own trim search and prints the code and one figure."""
+    code, _, figures = read_macro(bench, control, start_ns(READ_PROGRAM_ACCESSES))
+    if name not in figures:
+        raise BenchError(f"{bench} printed no {name}")
     print(f"trim_code = {code}")
-    print(f"read_ns = {figures['read_ns']:.3f}")
+    print(f"{name} = {figures[name]:.{digits}f}")
+
+
+def command_access(args):
+    read_program_figure(args.bench, access_control(READ_PROGRAM_ACCESSES - 2), "read_ns", 3)
 
 
 def command_power(args):
-    code, window, figures = read_macro(args.bench, power_control(3, READ_PROGRAM_ACCESSES - 2),
-                                       start_ns(READ_PROGRAM_ACCESSES))
-    if "read_uw" not in figures:
-        raise BenchError("power printed no read_uw")
-    print(f"trim_code = {code}")
-    print(f"read_uw = {figures['read_uw']:.2f}")
+    read_program_figure(args.bench, power_control(3, READ_PROGRAM_ACCESSES - 2), "read_uw", 2)
 
 
 def command_leakage(args):

@@ -43,27 +43,13 @@ module citram4_march_cosim #(
         else if (req && !busy)
             index <= index + 7'd1;
 
-    citram4_seq sequencer (
-        .clk        (clk),
-        .rst_n      (rst_n),
-        .req        (req),
-        .we         (we),
-        .addr_in    (addr_in),
-        .din_in     (din_in),
-        .busy       (busy),
-        .dout_valid (pins_out[27]),
-        .ready      (ready),
-        .addr       (pins_out[19:16]),
-        .din        (pins_out[15:0]),
-        .wl_rw_en   (pins_out[26]),
-        .wl_w_en    (pins_out[25]),
-        .ref_en     (pins_out[24]),
-        .sense_en   (pins_out[23]),
-        .sae        (pins_out[22]),
-        .write_en   (pins_out[21]),
-        .ref_preset (pins_out[20])
+    // The sequencer through its own d_cosim wrapper, so the bench drives the
+    // product's pin order.
+    citram4_seq_cosim wrapper (
+        .pins_in  ({clk, rst_n, ready, req, we, addr_in, din_in}),
+        .pins_out (pins_out)
     );
 
-    assign pins_out[28] = busy;
+    assign busy = pins_out[28];
 
 endmodule

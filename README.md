@@ -35,14 +35,27 @@ Every transistor figure is from the schematic with estimated wire loads; nothing
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
-RESULT_ROWS
+| function_typical | march.errors | 0 bits | 200, not met | tt | schematic | clean-clone `.ci/run` of commit 1084248, stopped after its first macro runs (pulse clock) |
+| function | march.errors | 0 bits | tt 200, ff 216, ss 274, not met; sf and fs not reached | every corner | schematic | the same run |
+| trim_adjacent | adjacent.errors | 0 bits | tt 99, ff 212, not met; others not reached | every corner | schematic | the same run |
+| access_time | access.read_ns | 15 ns | 12.8 ns at 85 C; a wrong read at -40 C (52.9 ns), not met | ss | schematic | `signoff sim signoff/citram4.toml access --corner ss` on the first cut (commit 7a31808), not run since |
+| read_power | power.read_uw | 300 uW | 273.06, met | tt | schematic | `signoff sim signoff/citram4.toml power --corner tt`, sine clock |
+| standby_leakage | leakage.array_ua | 5 uA | 1.572, met | ff | schematic | `signoff sim signoff/citram4.toml leakage --corner ff` |
+| sense_differential | sense.diff_mv | 60 mV | nominal 83.3 (data 1) and 146.5 (data 0), one wrong read; the 30 samples are not met | tt | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
+| refset_release | por.release_v | 0.9 to 1.55 V | tt 1.244, ss 1.430, sf 1.291, ff 1.060, fs 1.233, met | every corner | schematic | `signoff sim signoff/citram4.toml por --corner C` |
+| reference_preset | por.preset_failures | 0 cells | 0 at every corner, met | every corner | schematic | the same runs |
+| sequencer_reset | sequencer_reset.unknown_outputs | 0 bits | 0, met | none | RTL in Icarus | `make test` |
+| sequencer_routed and slacks | sequencer_flow | 0 markers, slack 0 ns or more | 0 markers; setup slow 0.36, hold slow 0.65, setup fast 3.10, hold fast 0.21 ns, met | flow corners | stock flow | `signoff sim signoff/citram4.toml sequencer_flow` |
+| sequencer_bench, model_window, model_agreement, stretch_50mhz | | | not built | | | signoff/pending |
+| window_error_budget (project row, review R1 and R3) | cell.window_mv | at least 220 mV | tt 290, ss 100, sf 70, ff 150, fs 160, not met but at tt | every corner | schematic | `signoff sim signoff/citram4.toml cell --corner C` |
+| trim_window_budget (project row, review R3) | march.trim_window_codes | at least 6 codes | one code at tt, ff and fs, none at ss and sf, not met | every corner | schematic | clean-clone `.ci/run` of commit 1084248, stopped after its first macro runs (pulse clock) |
 
 Design figures behind these rows:
 
 | figure | value | source | run |
 |---|---|---|---|
 | cell window, write limit to disturb limit | tt 290 mV, ss 100, sf 70, ff 150, fs 160 | schematic | `signoff sim signoff/citram4.toml cell --corner C` (doc/cell.md) |
-| trim search, passing V_WL codes at 25 C | TRIM_ROW | schematic | trim search inside the march bench of the whole run |
+| trim search, passing V_WL codes at 25 C | tt codes 1 and 7, ff 1, fs 1, ss none, sf none | schematic | trim search inside the march bench of the clean-clone `.ci/run` of commit 1084248, stopped after its first macro runs (pulse clock) |
 | V_WL codes 0 to 7, tt | 0.73 to 0.97 V, 35 mV steps, t95 0.87 ns, overshoot up to 96 mV | schematic | `make wldrv_bench` |
 | WL_W pull-down with 16 x 10 uA, ff | 2.7 mV | schematic | `make wldrv_bench` |
 | bit-line drop while sensing, tt | 162 mV | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
@@ -56,7 +69,19 @@ The plot (`make plots`) sets the cell's static write-to-disturb window from the 
 
 CPU time of each bench run, one ngspice thread:
 
-CPU_TABLE
+| bench run | CPU time | how it was run |
+|---|---|---|
+| cell bench, one corner | about 6 s | `signoff sim signoff/citram4.toml cell --corner C` |
+| por, one corner | about 15 s | `signoff sim signoff/citram4.toml por --corner C` |
+| trim search, 8 codes on one slice | 3.5 min alone, 4.0 to 7.5 min with 4 to 8 runs at once | inside every bench that needs a code |
+| march or adjacent, 64 accesses | about 57 min with six at once (pulse clock); 12 min budgeted | clean-clone `.ci/run` of commit 1084248 |
+| the first 400 ns of the march at tt | 457 s with the pulse clock, 342 s with the sine clock | plain ngspice on the march deck, 3 to 4 runs at once |
+| power, 8 accesses | 5.8 min after its trim search | `signoff sim ... power --corner tt`, 4 runs at once |
+| leakage | 3.6 min | `signoff sim ... leakage --corner ff`, 4 runs at once |
+| sense, one sample | 0.5 min after its trim search | `signoff sim ... sense --corner tt --samples 0` |
+| sequencer flow | about 90 s | `signoff sim signoff/citram4.toml sequencer_flow` |
+
+The whole sign-off runs 14 whole-macro runs, 43 trim searches and 30 sense samples. A macro run holds 3.4 GB, so six run at once on this 8-core, 23 GB machine, and the ten marches make two waves. The whole of CI therefore takes well over an hour, against the 30 minutes aimed at (design review B4).
 
 What is not met or not built is listed, with its best figure and reason, in `signoff/pending`, which CI prints.
 
@@ -71,7 +96,7 @@ make march    # the main job: checkerboard and its inverse at 25 MHz, tt, sequen
 make test     # the project's own tests; .ci/run calls this
 ```
 
-`make signoff` runs `signoff run signoff/citram4.toml` whole. `.ci/run` installs the Debian packages it uses, builds everything from source, runs `make test`'s script, runs `signoff run` on each configuration and prints `signoff/pending`.
+`make signoff` runs `signoff run signoff/citram4.toml` whole. `.ci/run` installs the Debian packages it uses, builds everything from source, runs `make test`, runs `signoff run` on each configuration and prints `signoff/pending`.
 
 ## Layout of the repository
 

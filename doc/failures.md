@@ -18,6 +18,9 @@ Each entry gives what failed, why, and what we changed. Figures come from the ru
 - **Model bin failure.** An nfet 0.42/20 sink stops the ss run with "Pclm is not positive". Long sinks are now series stacks of 0.42/8 devices.
 - **Bit lines not within 5 mV.** The conveyor needs a holder current, so the lines sit 50 to 150 mV below VDDA while sensing (the sense bench prints line_drop_mv). A simple conveyor that holds the line within 5 mV passes only about 12% of the cell current on to the CSA. Meeting the rule needs a regulated conveyor with its own stability bench. That is left for the next cut.
 
+- **Data-1 reads wrong in the whole macro.** The march at tt (clean-clone `.ci/run` of commit 1084248, stopped after its first macro runs) read 200 of 512 bits wrong, all of them 1s read as 0. A 20-access run of the same deck with the cells of columns 0 and 1 probed showed every write right and held. The sense bench at tt (`signoff sim signoff/citram4.toml sense --corner tt --samples 0`) shows the cause: data 1 gives +83 mV at the strobe, but CSO and CSOB sit at 0.62 and 0.70 V, where the VSA's NMOS input pair has about 0.1 V of overdrive, and the latch resolves the wrong way. This is open. A PMOS-input latch, or a CSA whose nodes end higher, is the next step.
+- **Trim search on a lone slice is optimistic.** The trim deck's row drivers carry one column's cells, with the other 15 columns left off the row lines. It passes code 1 at tt, where the whole macro fails its data-1 reads. The sense deck already carries the other columns on WL_RW, WL_W, REF and REFSET; the trim deck needs the same. This is open.
+
 ## Row driver, V_BL and write driver
 
 - **Slow word-line rise.** The 16 zero-cells of a row pass the line to DN through MNA and hang the gate charge of the next inverter on it, about 150 fF during the ramp rather than the 40 fF estimated. The rise took 4 to 7 ns. A boost (an NMOS follower and a small PMOS) now drives the first part of the rise. A copy of the divider diode stops it.
@@ -39,6 +42,9 @@ Each entry gives what failed, why, and what we changed. Figures come from the ru
 - **Whole-macro march too slow.** The first march at tt ran for over 50 CPU minutes without finishing. ngspice had picked its SPARSE 1.3 solver, and the XSPICE bridges of the co-simulation made it cut trtol to 1 for the whole circuit. The macro decks now set `.option klu` and `set xtrtol=7`, save only the nodes that the measures use, and print every 1 ns. A 100 ns stretch then took 85 s instead of 116 s with KLU alone. A whole march still takes about 35 to 45 CPU minutes, against the 12 minutes budgeted.
 - **Macro runs killed for memory.** A whole-macro deck holds about 3.3 GB in ngspice, about 0.7 MB a kit device, whatever the solver or the saved nodes. The first full sign-off run started eight of them at once on a 23 GB machine, and the kernel killed five. A macro run now waits for one of a fixed number of slots (90% of the memory at 3.4 GB a run, six here).
 - **Trim result moved with the time step.** At tt the trim search passed code 1 with a 50 ps step and code 0 with 0.1 ns. The margins there are close to the numerical error, so the trim keeps 50 ps.
+
+- **Line-drop measure voided every macro run.** ngspice's `max()` takes two arguments, so the march's line `max(w0, ..., w15)` was an error, and the bench, which treats any ngspice error as a failed run, printed no figure for march and adjacent. The largest far-end rise is now kept row by row.
+- **Sign-off run past its time limit.** With six macro runs at once (the memory allows no more), a march at tt took about 57 minutes in the clean-clone run above, and the whole run was heading past 120 minutes. The clock's pulse source set a breakpoint at each 0.1 ns ramp, every 2.5 ns. A sine into the same kit buffer gives the same sharp edge at the buffer's output and sets no breakpoints. Over the first 400 ns of the march at tt that cut the transient iterations from 18,852 to 13,867 (plain ngspice on the march deck). A digital d_osc clock cut them to 10,864, but the Icarus shim then reported time reversal, since the analog side stepped back after the sequencer had moved on, so it is not used. Looser vntol and abstol gave 13,541, no gain, and were dropped.
 
 - **Icarus limits.** vvp 13 crashes while loading a queue local to an automatic task, and Icarus has no unpacked array parameters. The phase bench keeps counts instead of queues, and the phase table is a function with a case statement.
 - **d_cosim paths.** `sim_args` is taken literally, with no environment variables, and ngspice lowercases it. A missing .vvp gives only a warning and leaves the outputs low. The benches copy the compiled program into the run folder under a lowercase name, and the demo deck fails when any measure is missing.
