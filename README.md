@@ -35,20 +35,20 @@ Every transistor figure is from the schematic with estimated wire loads; nothing
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
-| function_typical | march.errors | 0 bits | 200, not met | tt | schematic | clean-clone `.ci/run` of commit 1084248, stopped after its first macro runs (pulse clock) |
-| function | march.errors | 0 bits | tt 200, ff 216, ss 274, not met; sf and fs not reached | every corner | schematic | the same run |
-| trim_adjacent | adjacent.errors | 0 bits | tt 99, ff 212, not met; others not reached | every corner | schematic | the same run |
-| access_time | access.read_ns | 15 ns | 12.8 ns at 85 C; a wrong read at -40 C (52.9 ns), not met | ss | schematic | `signoff sim signoff/citram4.toml access --corner ss` on the first cut (commit 7a31808), not run since |
+| function_typical | march.errors | 0 bits | 160, not met | tt | schematic | clean-clone `.ci/run` of commit 260608a, stopped unfinished after 100 minutes |
+| function | march.errors | 0 bits | tt 160, ss 162, ff 108, fs 3, not met; sf unfinished | every corner | schematic | the same run |
+| trim_adjacent | adjacent.errors | 0 bits | ss 248, ff 184, not met; tt, sf, fs unfinished | every corner | schematic | the same run |
+| access_time | access.read_ns | 15 ns | 54.2 ns at -40 C; at 85 C a dout bit never switched, not met | ss | schematic | clean-clone `.ci/run` of commit 260608a, stopped unfinished after 100 minutes |
 | read_power | power.read_uw | 300 uW | 273.06, met | tt | schematic | `signoff sim signoff/citram4.toml power --corner tt`, sine clock |
 | standby_leakage | leakage.array_ua | 5 uA | 1.572, met | ff | schematic | `signoff sim signoff/citram4.toml leakage --corner ff` |
-| sense_differential | sense.diff_mv | 60 mV | nominal 83.3 (data 1) and 146.5 (data 0), one wrong read; the 30 samples are not met | tt | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
+| sense_differential | sense.diff_mv | 60 mV | samples 1 to 8: 41.3 to 332.9, three wrong reads, not met; nominal 83.3 (data 1) and 146.5 (data 0) | tt | schematic | clean-clone `.ci/run` of commit 260608a, stopped unfinished after 100 minutes; nominal: `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
 | refset_release | por.release_v | 0.9 to 1.55 V | tt 1.244, ss 1.430, sf 1.291, ff 1.060, fs 1.233, met | every corner | schematic | `signoff sim signoff/citram4.toml por --corner C` |
 | reference_preset | por.preset_failures | 0 cells | 0 at every corner, met | every corner | schematic | the same runs |
 | sequencer_reset | sequencer_reset.unknown_outputs | 0 bits | 0, met | none | RTL in Icarus | `make test` |
 | sequencer_routed and slacks | sequencer_flow | 0 markers, slack 0 ns or more | 0 markers; setup slow 0.36, hold slow 0.65, setup fast 3.10, hold fast 0.21 ns, met | flow corners | stock flow | `signoff sim signoff/citram4.toml sequencer_flow` |
 | sequencer_bench, model_window, model_agreement, stretch_50mhz | | | not built | | | signoff/pending |
 | window_error_budget (project row, review R1 and R3) | cell.window_mv | at least 220 mV | tt 290, ss 100, sf 70, ff 150, fs 160, not met but at tt | every corner | schematic | `signoff sim signoff/citram4.toml cell --corner C` |
-| trim_window_budget (project row, review R3) | march.trim_window_codes | at least 6 codes | one code at tt, ff and fs, none at ss and sf, not met | every corner | schematic | clean-clone `.ci/run` of commit 1084248, stopped after its first macro runs (pulse clock) |
+| trim_window_budget (project row, review R3) | march.trim_window_codes | at least 6 codes | one code at tt, ff and fs, none at ss and sf, not met | every corner | schematic | clean-clone `.ci/run` of commit 260608a, stopped unfinished after 100 minutes |
 
 Design figures behind these rows:
 
@@ -81,7 +81,7 @@ CPU time of each bench run, one ngspice thread:
 | sense, one sample | 0.5 min after its trim search | `signoff sim ... sense --corner tt --samples 0` |
 | sequencer flow | about 90 s | `signoff sim signoff/citram4.toml sequencer_flow` |
 
-The whole sign-off runs 14 whole-macro runs, 43 trim searches and 30 sense samples. A macro run holds 3.4 GB, so six run at once on this 8-core, 23 GB machine, and the ten marches make two waves. The whole of CI therefore takes well over an hour, against the 30 minutes aimed at (design review B4).
+The whole sign-off runs 14 whole-macro runs, 43 trim searches and 30 sense samples. A macro run holds 3.4 GB, so six run at once on this 8-core, 23 GB machine, and the ten marches make two waves. The whole of CI therefore takes well over an hour, against the 30 minutes aimed at (design review B4). The clean-clone run of commit 260608a had not finished after 100 minutes: its marches took about 52 minutes each with six at once, and each sense sample about 10 minutes with its trim search, so it would pass the 120 minutes allowed.
 
 What is not met or not built is listed, with its best figure and reason, in `signoff/pending`, which CI prints.
 

@@ -44,7 +44,7 @@ Each entry gives what failed, why, and what we changed. Figures come from the ru
 - **Trim result moved with the time step.** At tt the trim search passed code 1 with a 50 ps step and code 0 with 0.1 ns. The margins there are close to the numerical error, so the trim keeps 50 ps.
 
 - **Line-drop measure voided every macro run.** ngspice's `max()` takes two arguments, so the march's line `max(w0, ..., w15)` was an error, and the bench, which treats any ngspice error as a failed run, printed no figure for march and adjacent. The largest far-end rise is now kept row by row.
-- **Sign-off run past its time limit.** With six macro runs at once (the memory allows no more), a march at tt took about 57 minutes in the clean-clone run above, and the whole run was heading past 120 minutes. The clock's pulse source set a breakpoint at each 0.1 ns ramp, every 2.5 ns. A sine into the same kit buffer gives the same sharp edge at the buffer's output and sets no breakpoints. Over the first 400 ns of the march at tt that cut the transient iterations from 18,852 to 13,867 (plain ngspice on the march deck). A digital d_osc clock cut them to 10,864, but the Icarus shim then reported time reversal, since the analog side stepped back after the sequencer had moved on, so it is not used. Looser vntol and abstol gave 13,541, no gain, and were dropped.
+- **Sign-off run past its time limit.** With six macro runs at once (the memory allows no more), a march at tt took about 57 minutes in the clean-clone run above, and the whole run was heading past 120 minutes. The clock's pulse source set a breakpoint at each 0.1 ns ramp, every 2.5 ns. A sine into the same kit buffer gives the same sharp edge at the buffer's output and sets no breakpoints. Over the first 400 ns of the march at tt that cut the transient iterations from 18,852 to 13,867 (plain ngspice on the march deck). A digital d_osc clock cut them to 10,864, but the Icarus shim then reported time reversal, since the analog side stepped back after the sequencer had moved on, so it is not used. Looser vntol and abstol gave 13,541, no gain, and were dropped. With the sine clock the clean-clone run of commit 260608a still had not finished after 100 minutes: six marches at once took about 52 minutes each, the ten marches and adjacent runs need two such waves, and each of the 30 sense samples spends about 10 minutes, most of it in its own trim search. This is open. The macro needs fewer devices (the 33 row dividers alone are a quarter of them) or the benches a cheaper deck.
 
 - **Icarus limits.** vvp 13 crashes while loading a queue local to an automatic task, and Icarus has no unpacked array parameters. The phase bench keeps counts instead of queues, and the phase table is a function with a case statement.
 - **d_cosim paths.** `sim_args` is taken literally, with no environment variables, and ngspice lowercases it. A missing .vvp gives only a warning and leaves the outputs low. The benches copy the compiled program into the run folder under a lowercase name, and the demo deck fails when any measure is missing.
