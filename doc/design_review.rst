@@ -86,11 +86,11 @@ The plan was reviewed before design work by readers who saw only the requirement
      - A mismatch run that re-trims V_WL for each sample hides weak read currents.
      - serious
      - The sense bench runs its trim search on the nominal slice (mismatch off in the header) and holds that code for the sample.
-     - Sense bench. Fixed.
+     - Sense bench; the unit test NominalHeader (tests/bench) checks that the trim search's header has mismatch off and that a header without the switch fails the run. Fixed.
    * - R3
      - Taking the lower middle code of an even run can miss the true centre by almost a step, more than the 15 mV allowed.
      - serious
-     - We budget a full 30 mV step for centring, so the required window grows to 220 mV at tt. The cell's tt window is 290 mV, but the trim search passes only one code.
+     - We budget a full 30 mV step for centring, so the required window grows to 220 mV at tt. The cell's tt window is 290 mV, but the trim search passes two codes at tt (0 and 1).
      - Project row ``trim_window_budget``: the march's trim search passes at least 6 codes (220 mV at 35 mV a code) at every corner. Still open and listed in signoff/pending.
    * - R4
      - The sequencer shows busy low during start-up, so a request can be lost.

@@ -35,10 +35,6 @@ class BenchError(RuntimeError):
     pass
 
 
-def shutil_which(name):
-    return shutil.which(name)
-
-
 def parse_figures(text):
     """Figures printed as 'name = number'; a garbled value is an error."""
     figures = {}
@@ -54,20 +50,27 @@ def parse_figures(text):
 
 
 def pick_code(passes):
-    """Centre of the longest run of passing codes, the lower middle when the run is even."""
-    if sorted(passes) != list(range(8)):
-        raise BenchError(f"trim search must report codes 0 to 7, got {sorted(passes)}")
-    best, run = [], []
-    for code in range(8):
+    """Centre of the first run of passing codes, the lower middle when the run is even.
+
+    The trim search steps the code up from 0 and stops at the first failing code above
+    a pass, as a production trim does: reads fail below the window and disturbs above
+    it. So passes holds codes 0 to N in order, all 8 when no code passed."""
+    codes = sorted(passes)
+    if not codes or codes != list(range(len(codes))) or len(codes) > 8:
+        raise BenchError(f"trim search must report codes 0 to N in order, got {codes}")
+    window = []
+    for code in codes:
         if passes[code]:
-            run.append(code)
-            if len(run) > len(best):
-                best = list(run)
-        else:
-            run = []
-    if not best:
+            window.append(code)
+        elif window:
+            break
+    if not window:
+        if len(codes) != 8:
+            raise BenchError(f"trim search stopped at code {codes[-1]} before any code passed")
         raise BenchError("no V_WL code passes")
-    return best[(len(best) - 1) // 2], best
+    if len(codes) < 8 and codes[-1] != window[-1] + 1:
+        raise BenchError(f"trim search stopped at code {codes[-1]}, not at the first failure above the window")
+    return window[(len(window) - 1) // 2], window
 
 
 def fallback_code(failures):
@@ -188,6 +191,7 @@ def trim_deck(header, netlist, vdd, program=TRIM_PROGRAM, preset_ns=5.0, codes=r
         ".control",
         "set num_threads=1",
         "save dout VDD " + " ".join(f"xslice.xcell{row}.dn xslice.xcell{row}.dnb" for row in HALF_SELECTED),
+        "set trim_passed = 0",
         "foreach code " + " ".join(str(code) for code in codes),
     ]
     for bit in range(3):
@@ -209,7 +213,10 @@ def trim_deck(header, netlist, vdd, program=TRIM_PROGRAM, preset_ns=5.0, codes=r
         lines.append(f"  if keep{row} {compare} 0")
         lines.append("    let bad = bad + 1")
         lines.append("  end")
-    lines += ["  echo \"trim_failures_code$code = $&bad\"", "end", ".endc", ".end"]
+    # the first failing code above a pass ends the search; a set variable outlives reset
+    lines += ["  echo \"trim_failures_code$code = $&bad\"",
+              "  if bad gt 0", "    if $trim_passed eq 1", "      break", "    end", "  else", "    set trim_passed = 1",
+              "  end", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -235,7 +242,7 @@ def access_reads(count):
     return [0xAAAA if index % 2 == 0 else 0x5555 for index in range(count)]
 
 
-def macro_deck(header, netlist, vdd, wl_code, mode, accesses, stop_ns, control, temp=None):
+def macro_deck(header, netlist, vdd, wl_code, mode, accesses, stop_ns, control, workdir, temp=None):
     macro_pins = (["VDD_M", "VDDA_M", "VSS"] + [f"pin_addr{bit}" for bit in range(4)]
                   + [f"pin_din{bit}" for bit in range(16)] + [f"DOUT{bit}" for bit in range(16)]
                   + ["pin_wl_rw_en", "pin_wl_w_en", "pin_ref_en", "pin_sense_en", "pin_sae", "pin_write_en",
@@ -268,16 +275,14 @@ def macro_deck(header, netlist, vdd, wl_code, mode, accesses, stop_ns, control, 
         "vvss VSS 0 0",
         "",
         "* CLOCK, RESET AND THE SEQUENCER",
-        # A sine into a kit buffer gives the same sharp clock edge as a pulse, but
-        # sets no breakpoints, which cost a 0.1 ns ramp's worth of steps every 2.5 ns.
-        # Phase 180 puts the rising edges at 2.5 ns, 7.5 ns and so on.
-        f"vclk clk_src 0 sin({{vdd/2}} {{vdd/2}} {1e3 / CLOCK_NS:g}meg 0 0 180)",
-        f"vrst rst_src 0 pwl(0 0 {RESET_NS}n 0 {RESET_NS + 0.1}n {{vdd}})",
-        "xbclk clk_src VSS VSS VDD VDD clk sky130_fd_sc_hd__buf_2",
-        "xbrst rst_src VSS VSS VDD VDD rst_n sky130_fd_sc_hd__buf_2",
+        # The sequencer's clock and reset are digital vectors (clock.txt). An analog
+        # clock into an adc_bridge made ngspice reject and redo a time step at each of
+        # its 400 crossings a microsecond; the macro's own inputs keep their kit buffers.
+        '.model clock_src d_source input_file="clock.txt"',
+        "aclk [d_clk d_rst_n] clock_src",
         ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
-        "ain [clk rst_n READY] [d_clk d_rst_n d_ready] to_logic",
-        '.model sequencer d_cosim simulation="ivlng" sim_args=["march.vvp"] delay=10p',
+        "ain [READY] [d_ready] to_logic",
+        f'.model sequencer d_cosim simulation="{Path(workdir).resolve() / COSIM_LIBRARY}" delay=10p',
         f"aseq [d_clk d_rst_n d_ready] [{' '.join(digital)}] sequencer",
         ".model to_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n",
         f"aout [{' '.join(digital)}] [{' '.join(levels)}] to_level",
@@ -296,7 +301,7 @@ def macro_deck(header, netlist, vdd, wl_code, mode, accesses, stop_ns, control, 
     for bit in range(16):
         lines.append(f"cdout{bit} DOUT{bit} VSS 20f")
         lines.append(f"xbdout{bit} DOUT{bit} VSS VSS VDD VDD dout_next{bit} sky130_fd_sc_hd__buf_2")
-    saves = (["VDD", "clk", "dout_valid", "pin_sense_en", "vvddm#branch", "vvdda#branch"]
+    saves = (["VDD", "dout_valid", "pin_sense_en", "vvddm#branch", "vvdda#branch"]
              + [f"DOUT{bit}" for bit in range(16)] + [f"xmacro.wlw{row}_15" for row in range(16)])
     # XSPICE bridges make ngspice cut trtol to 1 for the whole circuit; the analog
     # default of 7 is kept, because the digital side only changes on clock edges.
@@ -326,15 +331,83 @@ def error_count_control(words, settle_ns=4.0):
     return lines
 
 
+COSIM_LIBRARY = "march.so"
+COSIM_PORT = re.compile(r"VL_(INOUT|IN|OUT)(\d*)\(&(\w+),(\d+),(\d+)\)")
+
+
+def cosim_shim():
+    """ngspice's Verilator shim sources, beside its installed scripts."""
+    binary = shutil.which("ngspice")
+    if binary is None:
+        raise BenchError("ngspice is not on PATH")
+    shim = Path(binary).resolve().parent.parent / "share/ngspice/scripts/src"
+    if not (shim / "verilator_shim.cpp").is_file():
+        raise BenchError(f"no Verilator shim for d_cosim in {shim}")
+    return shim
+
+
+def port_headers(class_header):
+    """inputs.h, outputs.h and inouts.h of the shim, from the ports of the Verilated class."""
+    headers = {"IN": [], "OUT": [], "INOUT": []}
+    for kind, size, name, msb, lsb in COSIM_PORT.findall(class_header):
+        headers[kind].append(f"VL_DATA({size},{name},{msb},{lsb})")
+    if not headers["IN"] or not headers["OUT"]:
+        raise BenchError("the Verilated program has no input or no output vector")
+    return {f"{kind.lower()}puts.h" if kind != "INOUT" else "inouts.h":
+            "/* typed out by citram4_bench.py from Vlng.h */\n" + "".join(line + "\n" for line in lines)
+            for kind, lines in headers.items()}
+
+
 def compile_program(workdir, mode, accesses):
-    target = Path(workdir) / "march.vvp"
-    command = ["iverilog", "-g2012", f"-Pcitram4_march_cosim.MODE={mode}",
-               f"-Pcitram4_march_cosim.ACCESSES={accesses}", "-o", str(target),
-               str(ROOT / "benches/rtl/citram4_march_cosim.sv"), str(ROOT / "rtl/citram4_seq_cosim.sv"),
+    """The march program and the sequencer, Verilated into a d_cosim library (march.so).
+
+    Verilator's shim evaluates the logic at each input event and keeps no time of its
+    own, so the digital clock of clock.txt can drive it; Icarus's shim stops on the
+    time reversal that a rejected analog step makes after a digital clock event."""
+    workdir = Path(workdir).resolve()
+    objects = workdir / "march_obj"
+    shutil.rmtree(objects, ignore_errors=True)
+    sources = [str(ROOT / "benches/rtl/citram4_march_cosim.sv"), str(ROOT / "rtl/citram4_seq_cosim.sv"),
                str(ROOT / "rtl/citram4_seq.sv")]
-    result = subprocess.run(command, capture_output=True, text=True)
+    top = ["--top-module", "citram4_march_cosim", f"-GMODE={mode}", f"-GACCESSES={accesses}"]
+    common = ["verilator", "--Mdir", str(objects), "--prefix", "Vlng", "--CFLAGS", "-fpic", "--cc"]
+    result = subprocess.run(common + top + sources, capture_output=True, text=True)
     if result.returncode != 0:
-        raise BenchError(f"iverilog failed: {result.stderr.strip()}")
+        raise BenchError(f"verilator failed: {result.stderr.strip()}")
+    for name, text in port_headers((objects / "Vlng.h").read_text()).items():
+        (objects / name).write_text(text)
+    shim = cosim_shim()
+    build = common[:-1] + ["--CFLAGS", f"-I{shim}", "--cc", "--build", "-j", "1", "--exe",
+                           str(shim / "verilator_main.cpp"), str(shim / "verilator_shim.cpp")] + top + sources
+    result = subprocess.run(build, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"verilator build failed: {result.stderr.strip()[-2000:]}")
+    link = ["g++", "--shared", str(objects / "verilator_shim.o"), str(objects / "verilated.o"),
+            str(objects / "verilated_threads.o"), str(objects / "Vlng__ALL.a"), "-pthread", "-lpthread",
+            "-o", str(workdir / COSIM_LIBRARY)]
+    result = subprocess.run(link, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"linking the d_cosim library failed: {result.stderr.strip()}")
+
+
+def clock_vectors(stop_ns):
+    """d_source vectors of clk and rst_n: rising edges at 2.5 ns + 5 ns k; reset released
+    on the falling edge before RESET_NS, so no rising edge meets the release."""
+    release = CLOCK_NS * int(RESET_NS // CLOCK_NS)
+    lines = ["* typed out by citram4_bench.py: time, clk, rst_n", "0 0s 0s"]
+    edge = 0
+    while CLOCK_NS / 2 + CLOCK_NS * edge <= stop_ns:
+        rise = CLOCK_NS / 2 + CLOCK_NS * edge
+        for time_ns, clk in ((rise, 1), (rise + CLOCK_NS / 2, 0)):
+            lines.append(f"{time_ns * 1e-9:.6e} {clk}s {1 if time_ns >= release else 0}s")
+        edge += 1
+    return "\n".join(lines) + "\n"
+
+
+def prepare_program(workdir, mode, accesses, stop_ns):
+    Path(workdir).mkdir(parents=True, exist_ok=True)
+    compile_program(workdir, mode, accesses)
+    (Path(workdir) / "clock.txt").write_text(clock_vectors(stop_ns))
 
 
 def start_ns(accesses):
@@ -343,9 +416,9 @@ def start_ns(accesses):
 
 
 def run_march(header, netlist, vdd, workdir, code, name):
-    compile_program(workdir, 0, 64)
+    prepare_program(workdir, 0, 64, start_ns(64))
     deck = macro_deck(header, netlist, vdd, code, 0, 64, start_ns(64), error_count_control(march_reads())
-                      + line_drop_control())
+                      + line_drop_control(), workdir)
     figures = parse_figures(run_ngspice(deck, workdir, name, macro=True))
     for key in ("errors", "strobes_missing"):
         if key not in figures:
@@ -448,9 +521,14 @@ def sense_deck(header, netlist, vdd, code):
     return "\n".join(lines) + "\n"
 
 
+MISMATCH_SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
+
+
 def nominal_header(header, workdir):
     """The corner's header with mismatch switched off, for the trim search of a mismatch sample."""
-    text = Path(header).read_text().replace(".param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0")
+    text, count = MISMATCH_SWITCH.subn(".param MC_MM_SWITCH=0", Path(header).read_text())
+    if count != 1:
+        raise BenchError(f"the corner header sets MC_MM_SWITCH {count} times, not once")
     target = Path(workdir) / "header_nominal.spice"
     target.write_text(text)
     return str(target)
@@ -482,7 +560,8 @@ def access_control(reads):
     lines = ["let half = v(VDD)[0] / 2", "let worst = 0"]
     for read in range(2, reads + 1):
         lines.append(f"meas tran ts{read} when v(pin_sense_en)=half rise={read}")
-        lines.append(f"meas tran tc{read} when v(clk)=half rise=1 from=ts{read}-3n")
+        # the clock edge that starts the read: the first rising edge of clock.txt after ts - 3 ns
+        lines.append(f"let tc{read} = {CLOCK_NS / 2}e-9 + {CLOCK_NS}e-9 * ceil((ts{read} - 3e-9 - {CLOCK_NS / 2}e-9) / {CLOCK_NS}e-9)")
         for bit in range(16):
             lines.append(f"meas tran tb{read}_{bit} when v(DOUT{bit})=half cross=1 from=tc{read}")
             lines.append(f"let delay = tb{read}_{bit} - tc{read}")
@@ -516,8 +595,8 @@ def read_macro(bench, control, stop_ns, code=None):
     if code is None:
         code, window, _ = trim_search(header, netlist, vdd, workdir)
     accesses = READ_PROGRAM_ACCESSES if bench != "leakage" else 0
-    compile_program(workdir, 1, accesses)
-    deck = macro_deck(header, netlist, vdd, code, 1, accesses, stop_ns, control)
+    prepare_program(workdir, 1, accesses, stop_ns)
+    deck = macro_deck(header, netlist, vdd, code, 1, accesses, stop_ns, control, workdir)
     figures = parse_figures(run_ngspice(deck, workdir, bench, macro=True))
     return code, window, figures
 
@@ -548,7 +627,9 @@ def command_leakage(args):
 
 
 # ngspice picks SPARSE 1.3 unless told; KLU factors the macro's matrix about three times faster.
-KLU_OPTION = ".option klu"
+# Device bypass keeps the last evaluation of a device whose terminal voltages moved
+# less than the tolerances: most of the array is idle at any time.
+KLU_OPTION = ".option klu bypass=1"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -611,15 +692,17 @@ def trim_search(header, netlist, vdd, workdir):
     failures = {}
     for code in range(8):
         key = f"trim_failures_code{code}"
-        if key not in figures:
-            raise BenchError(f"trim search printed no {key}")
-        failures[code] = figures[key]
-    try:
-        code, window = pick_code({code: failures[code] == 0 for code in range(8)})
-    except BenchError:
+        if key in figures:
+            failures[code] = figures[key]
+    if not failures:
+        raise BenchError("trim search printed no trim_failures_code0")
+    passes = {code: count == 0 for code, count in failures.items()}
+    if len(failures) == 8 and not any(passes.values()):
         # no production code: the benches still run, at the code with the fewest
         # failures (nearest the ladder's middle on a tie), and report a window of 0
         code, window = fallback_code(failures), []
+    else:
+        code, window = pick_code(passes)
     return code, window, failures
 
 

@@ -47,7 +47,7 @@ def slice_netlist():
 
     lines.append("* READ PATH")
     lines.append("xbias BL BLB IBL IBLB SENSE_EN SAE SAED WRITE_EN VDDA VSS blbias")
-    lines.append("xcsa IBL IBLB REF CSO CSOB SENSE_EN VDD VSS csa")
+    lines.append("xcsa IBL IBLB REF CSO CSOB SENSE_EN SAED VDD VSS csa")
     lines.append("xvsa CSO CSOB SAED DOUT VDD VSS vsa")
     lines.append(".ends slice")
     return "\n".join(lines) + "\n"

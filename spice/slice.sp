@@ -94,6 +94,6 @@ xref bl16 blb16 REF REFSET VDDA VSS refcell
 xrefd blb16 bl16 REF VDDA VSS refdummy
 * READ PATH
 xbias BL BLB IBL IBLB SENSE_EN SAE SAED WRITE_EN VDDA VSS blbias
-xcsa IBL IBLB REF CSO CSOB SENSE_EN VDD VSS csa
+xcsa IBL IBLB REF CSO CSOB SENSE_EN SAED VDD VSS csa
 xvsa CSO CSOB SAED DOUT VDD VSS vsa
 .ends slice

@@ -31,9 +31,22 @@ class PickCode(unittest.TestCase):
     def test_even_run_lower_middle(self):
         self.assertEqual(bench.pick_code(self.passes({2, 3, 4, 5}))[0], 3)
 
-    def test_longest_run_either_order(self):
-        self.assertEqual(bench.pick_code(self.passes({0, 1, 4, 5, 6}))[0], 5)
-        self.assertEqual(bench.pick_code(self.passes({0, 1, 2, 5, 6}))[0], 1)
+    def test_first_run_either_length(self):
+        self.assertEqual(bench.pick_code(self.passes({0, 1, 4, 5, 6})), (0, [0, 1]))
+        self.assertEqual(bench.pick_code(self.passes({2, 3, 4, 6})), (3, [2, 3, 4]))
+
+    def test_search_stopped_at_first_failure_above(self):
+        # codes 0 and 1 fail, 2 to 4 pass, 5 fails and ends the search
+        passes = {0: False, 1: False, 2: True, 3: True, 4: True, 5: False}
+        self.assertEqual(bench.pick_code(passes), (3, [2, 3, 4]))
+
+    def test_stopped_inside_window_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.pick_code({0: False, 1: True, 2: True})
+
+    def test_stopped_before_a_pass_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.pick_code({0: False, 1: False, 2: False})
 
     def test_single_code(self):
         self.assertEqual(bench.pick_code(self.passes({7})), (7, [7]))
@@ -42,9 +55,9 @@ class PickCode(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             bench.pick_code(self.passes(set()))
 
-    def test_missing_code_fails(self):
+    def test_gap_in_codes_fails(self):
         with self.assertRaises(bench.BenchError):
-            bench.pick_code({code: True for code in range(7)})
+            bench.pick_code({0: False, 1: True, 3: False})
 
 
 class FallbackCode(unittest.TestCase):
@@ -94,10 +107,66 @@ class Decks(unittest.TestCase):
         lines = deck.splitlines()
         self.assertLess(lines.index(".include header.spice"), lines.index(".temp 25"))
         self.assertIn("foreach code 0 1 2 3 4 5 6 7", deck)
+        self.assertIn("      break", deck)
         self.assertIn(".ic v(xslice.xcell2.dn)=1.62 v(xslice.xcell2.dnb)=0", deck)
 
 
-@unittest.skipUnless(bench.shutil_which("ngspice"), "ngspice is needed")
+class ClockVectors(unittest.TestCase):
+    def rows(self, stop_ns):
+        return [line.split() for line in bench.clock_vectors(stop_ns).splitlines() if not line.startswith("*")]
+
+    def test_edges_and_reset(self):
+        rows = self.rows(12.5)
+        self.assertEqual(rows[0], ["0", "0s", "0s"])
+        times = [float(row[0]) * 1e9 for row in rows[1:]]
+        self.assertEqual([round(t, 3) for t in times], [2.5, 5.0, 7.5, 10.0, 12.5, 15.0])
+        self.assertEqual([row[1] for row in rows[1:]], ["1s", "0s"] * 3)
+        # released on the falling edge at 10 ns, so the rising edge at 12.5 ns is the first one out of reset
+        self.assertEqual([row[2] for row in rows[1:]], ["0s", "0s", "0s", "1s", "1s", "1s"])
+
+    def test_stop_sets_the_length(self):
+        self.assertEqual(len(self.rows(100.0)) - 1, 2 * 20)
+
+
+class PortHeaders(unittest.TestCase):
+    HEADER = """
+    VL_IN8(&pins_in,2,0);
+    VL_OUT(&pins_out,28,0);
+    """
+
+    def test_one_line_a_port(self):
+        headers = bench.port_headers(self.HEADER)
+        self.assertTrue(headers["inputs.h"].endswith("VL_DATA(8,pins_in,2,0)\n"))
+        self.assertTrue(headers["outputs.h"].endswith("VL_DATA(,pins_out,28,0)\n"))
+        self.assertNotIn("VL_DATA", headers["inouts.h"])
+
+    def test_missing_output_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.port_headers("VL_IN8(&pins_in,2,0);")
+
+
+class NominalHeader(unittest.TestCase):
+    """The sense bench's trim search runs on the corner without mismatch (review case R2)."""
+    def nominal(self, text):
+        with tempfile.TemporaryDirectory() as folder:
+            header = Path(folder) / "header.spice"
+            header.write_text(text)
+            return Path(bench.nominal_header(str(header), folder)).read_text()
+
+    def test_mismatch_switched_off(self):
+        text = self.nominal("* tt\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n.temp 25\n")
+        self.assertIn(".param MC_MM_SWITCH=0\n", text)
+        self.assertNotIn("MC_MM_SWITCH=1", text)
+        self.assertIn(".temp 25", text)
+
+    def test_spaced_form(self):
+        self.assertIn(".param MC_MM_SWITCH=0", self.nominal(".param MC_MM_SWITCH = 1\n"))
+
+    def test_missing_switch_fails(self):
+        with self.assertRaises(bench.BenchError):
+            self.nominal("* tt\n.temp 25\n")
+
+
 class ErrorCounter(unittest.TestCase):
     def count(self, dout_words, expected_words):
         """dout holds each word for 40 ns after a strobe; the counter sees expected_words."""
@@ -134,7 +203,6 @@ class ErrorCounter(unittest.TestCase):
             self.count([0xAAAA], [0xAAAA, 0x5555])
 
 
-@unittest.skipUnless(bench.shutil_which("ngspice"), "ngspice is needed")
 class NgspiceFailures(unittest.TestCase):
     def test_bad_deck_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -8,7 +8,7 @@ This is the first cut. Every block is on transistors, the sequencer runs co-simu
 
 - **Cell.** The NMOS are 0.84/0.5 um and the PMOS 0.42/0.15 um. L = 0.5 um puts the NMOS in the kit's reverse short-channel dip, which keeps the cell writable at ss, -40 C (doc/cell.md). A write lowers the bit line by 0.35 V (V_BL code 3).
 - **Reference.** The reference cell is four cell-sized copies of each device, two in series and two in parallel, plus a preset NMOS on RNB. A turned-round dummy on the other line cancels the charge that the reference couples into BLB at each REF edge.
-- **Read path.** PMOS holders keep the bit lines near VDDA. PMOS conveyors pass part of the cell and reference currents to NMOS mirrors, which discharge the precharged CSO and CSOB nodes, so the CSA integrates. REF itself releases the equaliser. The strobe is delayed about 1.5 ns inside the slice, so the integration spans both word-line edges. A strobed latch with a NAND hold latch drives dout.
+- **Read path.** PMOS holders keep the bit lines near VDDA. PMOS conveyors pass part of the cell and reference currents to NMOS mirrors, which discharge the precharged CSO and CSOB nodes, so the CSA integrates. REF itself releases the equaliser. The strobe is delayed about 1.5 ns inside the slice, so the integration spans both word-line edges. At the strobe a latch on CSO and CSOB themselves, with a PMOS and an NMOS cross-coupled pair, resolves the differential at any common mode from 0.5 to 1.3 V. A NAND hold latch, opened only while the strobe is high, drives dout, and the CSA's precharge waits for the strobe to fall.
 - **Row driver.** A static NAND drives a PMOS pull-up against an NMOS diode and three binary NMOS trim segments, with a boost for the rise into 16 cells. An 80 um NMOS holds a deselected line.
 - **Write driver.** Each line to be lowered gets a PMOS follower, whose gate bias comes from the V_BL generator's replica. The initial discharge therefore ends on the line's own voltage.
 - **VDD detector.** An NMOS divider and detector hold REFSET at VDD until the supply passes about 1.2 V. A 48 um pull-down then holds REFSET low, and ref_preset raises it again.
@@ -35,31 +35,31 @@ Every transistor figure is from the schematic with estimated wire loads; nothing
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
-| function_typical | march.errors | 0 bits | 160, not met | tt | schematic | clean-clone `.ci/run` of commit 260608a, stopped unfinished after 100 minutes |
-| function | march.errors | 0 bits | tt 160, ss 162, ff 108, fs 3, not met; sf unfinished | every corner | schematic | the same run |
-| trim_adjacent | adjacent.errors | 0 bits | ss 248, ff 184, not met; tt, sf, fs unfinished | every corner | schematic | the same run |
-| access_time | access.read_ns | 15 ns | 54.2 ns at -40 C; at 85 C a dout bit never switched, not met | ss | schematic | clean-clone `.ci/run` of commit 260608a, stopped unfinished after 100 minutes |
-| read_power | power.read_uw | 300 uW | 273.06, met | tt | schematic | `signoff sim signoff/citram4.toml power --corner tt`, sine clock |
-| standby_leakage | leakage.array_ua | 5 uA | 1.572, met | ff | schematic | `signoff sim signoff/citram4.toml leakage --corner ff` |
-| sense_differential | sense.diff_mv | 60 mV | samples 1 to 8: 41.3 to 332.9, three wrong reads, not met; nominal 83.3 (data 1) and 146.5 (data 0) | tt | schematic | clean-clone `.ci/run` of commit 260608a, stopped unfinished after 100 minutes; nominal: `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
+| function_typical | march.errors | 0 bits | 43 at code 0, not met (0 at code 1, the adjacent run) | tt | schematic | `signoff sim signoff/citram4.toml march --corner tt` |
+| function | march.errors | 0 bits | tt 43, not met; the other corners run in CI | every corner | schematic | the same run; CI |
+| trim_adjacent | adjacent.errors | 0 bits | tt 0 at code 1; the other corners run in CI | every corner | schematic | `signoff sim signoff/citram4.toml adjacent --corner tt`; CI |
+| access_time | access.read_ns | 15 ns | at -40 C a dout bit never switched on the fifth read, so nothing was measured; not met | ss | schematic | `signoff sim signoff/citram4.toml access --corner ss` |
+| read_power | power.read_uw | 300 uW | 297.24 at code 0, met | tt | schematic | `signoff sim signoff/citram4.toml power --corner tt` |
+| standby_leakage | leakage.array_ua | 5 uA | 1.572, met (VDDA only, whose blocks did not change since) | ff | schematic | `signoff sim signoff/citram4.toml leakage --corner ff`, before the VSA and CSA changes |
+| sense_differential | sense.diff_mv | 60 mV | nominal 64.2 (data 0) and 23.9 (data 1) at code 0, not met; the 30 samples run in CI | tt | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
 | refset_release | por.release_v | 0.9 to 1.55 V | tt 1.244, ss 1.430, sf 1.291, ff 1.060, fs 1.233, met | every corner | schematic | `signoff sim signoff/citram4.toml por --corner C` |
 | reference_preset | por.preset_failures | 0 cells | 0 at every corner, met | every corner | schematic | the same runs |
 | sequencer_reset | sequencer_reset.unknown_outputs | 0 bits | 0, met | none | RTL in Icarus | `make test` |
 | sequencer_routed and slacks | sequencer_flow | 0 markers, slack 0 ns or more | 0 markers; setup slow 0.36, hold slow 0.65, setup fast 3.10, hold fast 0.21 ns, met | flow corners | stock flow | `signoff sim signoff/citram4.toml sequencer_flow` |
 | sequencer_bench, model_window, model_agreement, stretch_50mhz | | | not built | | | signoff/pending |
 | window_error_budget (project row, review R1 and R3) | cell.window_mv | at least 220 mV | tt 290, ss 100, sf 70, ff 150, fs 160, not met but at tt | every corner | schematic | `signoff sim signoff/citram4.toml cell --corner C` |
-| trim_window_budget (project row, review R3) | march.trim_window_codes | at least 6 codes | one code at tt, ff and fs, none at ss and sf, not met | every corner | schematic | clean-clone `.ci/run` of commit 260608a, stopped unfinished after 100 minutes |
+| trim_window_budget (project row, review R3) | march.trim_window_codes | at least 6 codes | tt 2 (codes 0 and 1), not met; the other corners run in CI | every corner | schematic | `signoff sim signoff/citram4.toml march --corner tt` |
 
 Design figures behind these rows:
 
 | figure | value | source | run |
 |---|---|---|---|
 | cell window, write limit to disturb limit | tt 290 mV, ss 100, sf 70, ff 150, fs 160 | schematic | `signoff sim signoff/citram4.toml cell --corner C` (doc/cell.md) |
-| trim search, passing V_WL codes at 25 C | tt codes 1 and 7, ff 1, fs 1, ss none, sf none | schematic | trim search inside the march bench of the clean-clone `.ci/run` of commit 1084248, stopped after its first macro runs (pulse clock) |
+| trim search, passing V_WL codes at 25 C | tt 0 and 1, ss 0, sf none | schematic | tt: the trim search inside the march run above; ss and sf: the trim deck in plain ngspice with the corner's header |
 | V_WL codes 0 to 7, tt | 0.73 to 0.97 V, 35 mV steps, t95 0.87 ns, overshoot up to 96 mV | schematic | `make wldrv_bench` |
 | WL_W pull-down with 16 x 10 uA, ff | 2.7 mV | schematic | `make wldrv_bench` |
-| bit-line drop while sensing, tt | 162 mV | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
-| sense differential, nominal, tt | data 0 146 mV, data 1 83 mV | schematic | the same run |
+| bit-line drop while sensing, tt, code 0 | 144 mV | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
+| sense differential, nominal, tt, codes 0, 1 and 2 | data 0: 64, 130 and 138 mV; data 1: 24, 66 and 84 mV | schematic | the sense deck of that run in plain ngspice at each code |
 | lone 0 in a column of 1s and the reverse, ff, 85 C, 1.62 and 1.98 V, V_BL codes 4 and 7 | kept at all 8 crossings | schematic | `make lone0` |
 | reference cell knocked over, read after one read cycle, tt, code 1 | 0 failures | schematic | `make represet` |
 
@@ -73,21 +73,21 @@ CPU time of each bench run, one ngspice thread:
 |---|---|---|
 | cell bench, one corner | about 6 s | `signoff sim signoff/citram4.toml cell --corner C` |
 | por, one corner | about 15 s | `signoff sim signoff/citram4.toml por --corner C` |
-| trim search, 8 codes on one slice | 3.5 min alone, 4.0 to 7.5 min with 4 to 8 runs at once | inside every bench that needs a code |
-| march or adjacent, 64 accesses | about 57 min with six at once (pulse clock); 12 min budgeted | clean-clone `.ci/run` of commit 1084248 |
-| the first 400 ns of the march at tt | 457 s with the pulse clock, 342 s with the sine clock | plain ngspice on the march deck, 3 to 4 runs at once |
-| power, 8 accesses | 5.8 min after its trim search | `signoff sim ... power --corner tt`, 4 runs at once |
-| leakage | 3.6 min | `signoff sim ... leakage --corner ff`, 4 runs at once |
-| sense, one sample | 0.5 min after its trim search | `signoff sim ... sense --corner tt --samples 0` |
+| trim search on one slice, 50 ps step | 7 to 8 min for 8 codes with six runs at once; 2.6 min for codes 0 to 2 (tt, where the search now stops) with four | inside every bench that needs a code; plain ngspice on the trim deck |
+| march or adjacent, 64 accesses | 33 to 35 min after the trim search, with five to six runs at once; 12 min budgeted | `signoff sim ... march --corner tt` and `adjacent --corner tt` |
+| the first 400 ns of the march at tt, transient iterations | 15,135 with the analog clock into Icarus, 10,779 with the digital clock into Verilator (both with device bypass) | plain ngspice on the march deck |
+| power, 8 accesses | 5.6 min after its trim search | `signoff sim ... power --corner tt`, six runs at once |
+| leakage | 3.6 min | `signoff sim ... leakage --corner ff`, four runs at once, before the latest changes |
+| sense, one sample | 0.7 min after its trim search | `signoff sim ... sense --corner tt --samples 0`, six runs at once |
 | sequencer flow | about 90 s | `signoff sim signoff/citram4.toml sequencer_flow` |
 
-The whole sign-off runs 14 whole-macro runs, 43 trim searches and 30 sense samples. A macro run holds 3.4 GB, so six run at once on this 8-core, 23 GB machine, and the ten marches make two waves. The whole of CI therefore takes well over an hour, against the 30 minutes aimed at (design review B4). The clean-clone run of commit 260608a had not finished after 100 minutes: its marches took about 52 minutes each with six at once, and each sense sample about 10 minutes with its trim search, so it would pass the 120 minutes allowed.
+The whole sign-off runs 14 whole-macro runs, 44 trim searches and 30 sense samples. A macro run holds 3.4 GB, so six run at once on this 8-core, 23 GB machine, and the ten marches and adjacent runs make two waves; the sense samples are ordered between them to use the other cores. Three changes cut the run: the sequencer's clock is a digital source into a Verilated sequencer (29% fewer transient iterations), ngspice's device bypass is on (about 15% less time), and the trim search stops at the first failing code above its window. The whole of CI is still expected near 90 minutes, against the 30 minutes aimed at (design review B4); the figure of the clean-clone run is in doc/failures.md.
 
 What is not met or not built is listed, with its best figure and reason, in `signoff/pending`, which CI prints.
 
 ## Running it
 
-The project needs the `signoff` command (the project's tested sign-off tool, installed on these machines), ngspice with d_cosim and Icarus, xschem, Icarus Verilog, Yosys, OpenROAD with the flow scripts, and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list, and is not a sign-off.
+The project needs the `signoff` command (the project's tested sign-off tool, installed on these machines), ngspice with d_cosim, Verilator and g++ (the benches Verilate the sequencer into a d_cosim library), xschem, Icarus Verilog, Yosys, OpenROAD with the flow scripts, and the SKY130 kit under `PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every failure on the pending list, and is not a sign-off.
 
 On a fresh machine:
 

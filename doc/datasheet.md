@@ -52,7 +52,7 @@ Edges in ns from the clock edge that starts the access. Each sits on the 5 ns gr
 
 ## Production trim
 
-A die's codes are found at 25 C and at the die's own supply, then frozen. Hold trim_bl at the design code 3. Sweep trim_wl over its 8 codes. At each code, preset the reference row, write both values over both values, read each back, and check a half-selected cell. Take the centre of the longest run of passing codes, the lower of the two middle codes when the run is even. The benches run this same search (`scripts/citram4_bench.py`, program `TRIM_PROGRAM`) at 25 C before their own test.
+A die's codes are found at 25 C and at the die's own supply, then frozen. Hold trim_bl at the design code 3. Step trim_wl up from code 0. At each code, preset the reference row, write both values over both values, read each back (a 0 twice, for read disturb), and check two half-selected cells. Reads fail below the window and disturbs above it, so stop at the first failing code above a passing one. Take the centre of that run of passing codes, the lower of the two middle codes when the run is even. With no passing code the whole ladder is swept and the die fails trim. The benches run this same search (`scripts/citram4_bench.py`, program `TRIM_PROGRAM`) at 25 C before their own test.
 
 ## Operation notes
 

@@ -21,6 +21,10 @@ Each entry gives what failed, why, and what we changed. Figures come from the ru
 - **Data-1 reads wrong in the whole macro.** The march at tt (clean-clone `.ci/run` of commit 1084248, stopped after its first macro runs) read 200 of 512 bits wrong, all of them 1s read as 0. A 20-access run of the same deck with the cells of columns 0 and 1 probed showed every write right and held. The sense bench at tt (`signoff sim signoff/citram4.toml sense --corner tt --samples 0`) shows the cause: data 1 gives +83 mV at the strobe, but CSO and CSOB sit at 0.62 and 0.70 V, where the VSA's NMOS input pair has about 0.1 V of overdrive, and the latch resolves the wrong way. This is open. A PMOS-input latch, or a CSA whose nodes end higher, is the next step.
 - **Trim search on a lone slice is optimistic.** The trim deck's row drivers carry one column's cells, with the other 15 columns left off the row lines. It passes code 1 at tt, where the whole macro fails its data-1 reads. The sense deck already carries the other columns on WL_RW, WL_W, REF and REFSET; the trim deck needs the same. This is open.
 
+- **Reads of a 1 came out 0 (VSA input pair without overdrive).** With the NMOS-input strobed latch, the march at tt read every 1 as 0 (160 wrong bits, clean-clone run of commit 260608a), though the data-1 differential was +83 mV: CSO and CSOB had fallen to 0.62 to 0.70 V by the strobe, and a 0.15 um NMOS of this kit carries 0.4 uA at 0.6 V. A PMOS-input latch was tried next. It resolved too slowly, because a 2/0.3 PMOS carries 0.15 uA at 0.78 V source-gate (about 0.9 to 1 V threshold), and CSO and CSOB sit near 1 V at the larger codes. The VSA is now a latch on CSO and CSOB themselves, with a PMOS and an NMOS cross-coupled pair, so one pair has overdrive at any common mode. Its gated set and reset feed the NAND hold latch. In a bench of the VSA alone it resolved +-30 mV at common modes of 0.5 to 1.3 V, at tt and at ss, -40 C, 1.62 V.
+- **The latch's own faults.** The first cut left the header and footer nodes floating between strobes. They kept charge from the last read, so the pairs regenerated on the integrating nodes before the strobe (a data-1 read at code 0 gave -558 mV in the sense bench). Both nodes are now parked at the far rails. The CSA's precharge also began when sense_en fell, 1.5 ns before the delayed strobe ended, so it fought the latch. That raised read power from 273 to 437 uW, and the precharge could reach the hold latch while it was still open. EQ now rises only once the strobe has fallen. The two PMOS that set EQ are in series and each twice as wide, because at the old width the keeper held EQ at 0.54 V and the lines were never precharged again.
+- **Data-1 differential set by the CSA's ratio.** With the latch on CSO and CSOB, their load grew and the data-1 differential fell to 56 mV at code 1. A shorter mirror output (0.42/2) gave 250 mV for a 0 but only 13 mV for a 1, because both nodes fell to 0.53 V and the mirror left saturation. At 0.42/3 the sense bench at tt gives 130 mV (0) and 66 mV (1) at code 1.
+
 ## Row driver, V_BL and write driver
 
 - **Slow word-line rise.** The 16 zero-cells of a row pass the line to DN through MNA and hang the gate charge of the next inverter on it, about 150 fF during the ramp rather than the 40 fF estimated. The rise took 4 to 7 ns. A boost (an NMOS follower and a small PMOS) now drives the first part of the rise. A copy of the divider diode stops it.
@@ -41,10 +45,11 @@ Each entry gives what failed, why, and what we changed. Figures come from the ru
 
 - **Whole-macro march too slow.** The first march at tt ran for over 50 CPU minutes without finishing. ngspice had picked its SPARSE 1.3 solver, and the XSPICE bridges of the co-simulation made it cut trtol to 1 for the whole circuit. The macro decks now set `.option klu` and `set xtrtol=7`, save only the nodes that the measures use, and print every 1 ns. A 100 ns stretch then took 85 s instead of 116 s with KLU alone. A whole march still takes about 35 to 45 CPU minutes, against the 12 minutes budgeted.
 - **Macro runs killed for memory.** A whole-macro deck holds about 3.3 GB in ngspice, about 0.7 MB a kit device, whatever the solver or the saved nodes. The first full sign-off run started eight of them at once on a 23 GB machine, and the kernel killed five. A macro run now waits for one of a fixed number of slots (90% of the memory at 3.4 GB a run, six here).
-- **Trim result moved with the time step.** At tt the trim search passed code 1 with a 50 ps step and code 0 with 0.1 ns. The margins there are close to the numerical error, so the trim keeps 50 ps.
+- **Trim result moved with the time step.** At tt the trim search passed code 1 with a 50 ps step and code 0 with 0.1 ns. The margins there are close to the numerical error, so the trim keeps 50 ps. With the latch VSA, a trim at tt with the step capped at 0.1 ns failed code 1 because its first read of a 0 flipped the cell (DN rose to VDD during the read), while 50 ps and 20 ps both passed codes 0 and 1 (plain ngspice on the trim deck). Code 1 sits at the read-disturb limit at tt, and a 0.2 ns cap failed every code. The trim keeps 50 ps; the narrow window is the open window rows.
 
 - **Line-drop measure voided every macro run.** ngspice's `max()` takes two arguments, so the march's line `max(w0, ..., w15)` was an error, and the bench, which treats any ngspice error as a failed run, printed no figure for march and adjacent. The largest far-end rise is now kept row by row.
 - **Sign-off run past its time limit.** With six macro runs at once (the memory allows no more), a march at tt took about 57 minutes in the clean-clone run above, and the whole run was heading past 120 minutes. The clock's pulse source set a breakpoint at each 0.1 ns ramp, every 2.5 ns. A sine into the same kit buffer gives the same sharp edge at the buffer's output and sets no breakpoints. Over the first 400 ns of the march at tt that cut the transient iterations from 18,852 to 13,867 (plain ngspice on the march deck). A digital d_osc clock cut them to 10,864, but the Icarus shim then reported time reversal, since the analog side stepped back after the sequencer had moved on, so it is not used. Looser vntol and abstol gave 13,541, no gain, and were dropped. With the sine clock the clean-clone run of commit 260608a still had not finished after 100 minutes: six marches at once took about 52 minutes each, the ten marches and adjacent runs need two such waves, and each of the 30 sense samples spends about 10 minutes, most of it in its own trim search. This is open. The macro needs fewer devices (the 33 row dividers alone are a quarter of them) or the benches a cheaper deck.
+- **Cutting the sign-off run.** Each kit device carries its own copy of the 48 binned models of its subcircuit, about 0.8 MB, so a macro deck is memory-bound at some 25 ms an iteration. Three changes now cut it. (1) Device bypass (`.option bypass=1`) took the first 400 ns of the march from 472 s to 401 s with seven runs at once, and gave the same trim codes and failure counts at every code. (2) The sequencer's clock and reset are a digital d_source, and the sequencer is Verilated into a d_cosim library: Verilator's shim keeps no time of its own, so the rollback that stopped Icarus does no harm. That took the same 400 ns from 15,135 to 10,779 transient iterations. (3) The trim search stops at the first failing code above a pass, three codes at tt instead of eight. Tried and dropped: Gear integration (19,468 iterations, 944 rejected steps), a 0.25 ns step cap (16,840), trapezoid damping xmu=0.3 (15,781), and gminsteps=0, which cut a trim code's operating point from 4,623 to 385 iterations but left the macro at ss, -40 C on a failed source stepping and a transient operating point, after which the read program never ran.
 
 - **Icarus limits.** vvp 13 crashes while loading a queue local to an automatic task, and Icarus has no unpacked array parameters. The phase bench keeps counts instead of queues, and the phase table is a function with a case statement.
 - **d_cosim paths.** `sim_args` is taken literally, with no environment variables, and ngspice lowercases it. A missing .vvp gives only a warning and leaves the outputs low. The benches copy the compiled program into the run folder under a lowercase name, and the demo deck fails when any measure is missing.
