@@ -36,7 +36,17 @@ regenerated() {  # the committed generated files equal what their scripts type o
     done
 }
 
+march_program() {  # the benches' program Verilates clean in each of its settings (march, read, idle)
+    local setting
+    for setting in "0 64" "1 8" "1 0"; do
+        set -- $setting
+        verilator --lint-only -Wall --top-module citram4_march_cosim -GMODE="$1" -GACCESSES="$2" \
+            benches/rtl/citram4_march_cosim.sv rtl/citram4_seq_cosim.sv rtl/citram4_seq.sv || return 1
+    done
+}
+
 check bench_scripts python3 -m unittest discover -s tests/bench
+check march_program march_program
 check rowdec_netlist python3 -m unittest discover -s tests/drivers
 check sequencer_figures python3 tests/seq/test_figures.py
 check sequencer_selftest tests/seq/test_benches.sh

@@ -33,7 +33,7 @@ module citram4_march_cosim #(
             addr_in = index[0] ? 4'd14 : 4'd15;
             din_in  = index[0] ? 16'h5555 : 16'haaaa;
         end
-        req = (32'(index) < ACCESSES);
+        req = (int'(index) < ACCESSES);
     end
 
     // A request is taken on the edge that ends a clock with busy low.

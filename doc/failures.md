@@ -51,6 +51,8 @@ Each entry gives what failed, why, and what we changed. Figures come from the ru
 - **Sign-off run past its time limit.** With six macro runs at once (the memory allows no more), a march at tt took about 57 minutes in the clean-clone run above, and the whole run was heading past 120 minutes. The clock's pulse source set a breakpoint at each 0.1 ns ramp, every 2.5 ns. A sine into the same kit buffer gives the same sharp edge at the buffer's output and sets no breakpoints. Over the first 400 ns of the march at tt that cut the transient iterations from 18,852 to 13,867 (plain ngspice on the march deck). A digital d_osc clock cut them to 10,864, but the Icarus shim then reported time reversal, since the analog side stepped back after the sequencer had moved on, so it is not used. Looser vntol and abstol gave 13,541, no gain, and were dropped. With the sine clock the clean-clone run of commit 260608a still had not finished after 100 minutes: six marches at once took about 52 minutes each, the ten marches and adjacent runs need two such waves, and each of the 30 sense samples spends about 10 minutes, most of it in its own trim search. This is open. The macro needs fewer devices (the 33 row dividers alone are a quarter of them) or the benches a cheaper deck.
 - **Cutting the sign-off run.** Each kit device carries its own copy of the 48 binned models of its subcircuit, about 0.8 MB, so a macro deck is memory-bound at some 25 ms an iteration. Three changes now cut it. (1) Device bypass (`.option bypass=1`) took the first 400 ns of the march from 472 s to 401 s with seven runs at once, and gave the same trim codes and failure counts at every code. (2) The sequencer's clock and reset are a digital d_source, and the sequencer is Verilated into a d_cosim library: Verilator's shim keeps no time of its own, so the rollback that stopped Icarus does no harm. That took the same 400 ns from 15,135 to 10,779 transient iterations. (3) The trim search stops at the first failing code above a pass, three codes at tt instead of eight. Tried and dropped: Gear integration (19,468 iterations, 944 rejected steps), a 0.25 ns step cap (16,840), trapezoid damping xmu=0.3 (15,781), and gminsteps=0, which cut a trim code's operating point from 4,623 to 385 iterations but left the macro at ss, -40 C on a failed source stepping and a transient operating point, after which the read program never ran.
 
+- **Leakage bench stopped by a lint warning.** In the clean-clone run of commit 9e5ef2d the leakage bench, the only one whose program makes no request (ACCESSES = 0), failed: Verilator's UNSIGNED warning on the then constant comparison `32'(index) < ACCESSES` is fatal by default, so the d_cosim library was never built. The comparison is now signed, and `make test` lints the program with -Wall in its three settings (march, read and idle).
+
 - **Icarus limits.** vvp 13 crashes while loading a queue local to an automatic task, and Icarus has no unpacked array parameters. The phase bench keeps counts instead of queues, and the phase table is a function with a case statement.
 - **d_cosim paths.** `sim_args` is taken literally, with no environment variables, and ngspice lowercases it. A missing .vvp gives only a warning and leaves the outputs low. The benches copy the compiled program into the run folder under a lowercase name, and the demo deck fails when any measure is missing.
 - **Schematic generator dropped ports.** `scripts/mksch.py` split each table line into at most nine fields, so a long `port` line merged its last names into one. Port lines are now split in full.
