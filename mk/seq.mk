@@ -22,7 +22,7 @@ seq-bench:
 	@mkdir -p build/seq
 	tests/seq/simulate.sh phase >build/seq/phase.out || { cat build/seq/phase.out; exit 1; }
 	@grep -E '^failures = ' build/seq/phase.out
-	@grep -qx 'failures = 0' build/seq/phase.out
+	@grep -qx 'failures = 0' build/seq/phase.out || { echo 'phase bench: checks failed'; exit 1; }
 
 seq-flow:
 	@mkdir -p build/seq

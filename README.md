@@ -35,27 +35,27 @@ Every transistor figure is from the schematic with estimated wire loads; nothing
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
-| function_typical | march.errors | 0 bits | 43 at code 0, not met (0 at code 1, the adjacent run) | tt | schematic | `signoff sim signoff/citram4.toml march --corner tt` |
-| function | march.errors | 0 bits | tt 43, not met; the other corners run in CI | every corner | schematic | the same run; CI |
-| trim_adjacent | adjacent.errors | 0 bits | tt 0 at code 1; the other corners run in CI | every corner | schematic | `signoff sim signoff/citram4.toml adjacent --corner tt`; CI |
-| access_time | access.read_ns | 15 ns | at -40 C a dout bit never switched on the fifth read, so nothing was measured; not met | ss | schematic | `signoff sim signoff/citram4.toml access --corner ss` |
-| read_power | power.read_uw | 300 uW | 297.24 at code 0, met | tt | schematic | `signoff sim signoff/citram4.toml power --corner tt` |
-| standby_leakage | leakage.array_ua | 5 uA | 1.572, met (VDDA only, whose blocks did not change since) | ff | schematic | `signoff sim signoff/citram4.toml leakage --corner ff`, before the VSA and CSA changes |
-| sense_differential | sense.diff_mv | 60 mV | nominal 64.2 (data 0) and 23.9 (data 1) at code 0, not met; the 30 samples run in CI | tt | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
+| function_typical | march.errors | 0 bits | 43 at code 0, not met (0 at code 1, the adjacent run) | tt | schematic | clean-clone `.ci/run` of commit 9e5ef2d; `signoff sim signoff/citram4.toml march --corner tt` |
+| function | march.errors | 0 bits | tt 43, ss 304, ff 256, fs 336 (code 0 each), sf 242 (fallback code 5), not met | every corner | schematic | clean-clone `.ci/run` of commit 9e5ef2d |
+| trim_adjacent | adjacent.errors | 0 bits | tt 0, ff 0, ss 284, fs 178 (code 1 each), sf 219 (code 4), not met | every corner | schematic | clean-clone `.ci/run` of commit 9e5ef2d |
+| access_time | access.read_ns | 15 ns | a dout bit never switched (-40 C: fifth read, 85 C: fourth), so nothing was measured; not met | ss | schematic | clean-clone `.ci/run` of commit 9e5ef2d |
+| read_power | power.read_uw | 300 uW | 297.24 at code 0, met | tt | schematic | clean-clone `.ci/run` of commit 9e5ef2d; `signoff sim signoff/citram4.toml power --corner tt` |
+| standby_leakage | leakage.array_ua | 5 uA | 1.5688, met | ff | schematic | `signoff sim signoff/citram4.toml leakage --corner ff` on commit 536c375 (in the clean-clone run of 9e5ef2d its program failed to build, doc/failures.md) |
+| sense_differential | sense.diff_mv | 60 mV | 30 samples from -144.4 to 116.4, 7 at 60 or more, 8 with a wrong read; nominal 64.2 (data 0) and 23.9 (data 1), all at code 0; not met | tt | schematic | clean-clone `.ci/run` of commit 9e5ef2d; nominal: `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
 | refset_release | por.release_v | 0.9 to 1.55 V | tt 1.244, ss 1.430, sf 1.291, ff 1.060, fs 1.233, met | every corner | schematic | `signoff sim signoff/citram4.toml por --corner C` |
 | reference_preset | por.preset_failures | 0 cells | 0 at every corner, met | every corner | schematic | the same runs |
 | sequencer_reset | sequencer_reset.unknown_outputs | 0 bits | 0, met | none | RTL in Icarus | `make test` |
 | sequencer_routed and slacks | sequencer_flow | 0 markers, slack 0 ns or more | 0 markers; setup slow 0.36, hold slow 0.65, setup fast 3.10, hold fast 0.21 ns, met | flow corners | stock flow | `signoff sim signoff/citram4.toml sequencer_flow` |
 | sequencer_bench, model_window, model_agreement, stretch_50mhz | | | not built | | | signoff/pending |
 | window_error_budget (project row, review R1 and R3) | cell.window_mv | at least 220 mV | tt 290, ss 100, sf 70, ff 150, fs 160, not met but at tt | every corner | schematic | `signoff sim signoff/citram4.toml cell --corner C` |
-| trim_window_budget (project row, review R3) | march.trim_window_codes | at least 6 codes | tt 2 (codes 0 and 1), not met; the other corners run in CI | every corner | schematic | `signoff sim signoff/citram4.toml march --corner tt` |
+| trim_window_budget (project row, review R3) | march.trim_window_codes | at least 6 codes | tt 2, ff 2, fs 2, ss 1, sf 0, not met | every corner | schematic | clean-clone `.ci/run` of commit 9e5ef2d |
 
 Design figures behind these rows:
 
 | figure | value | source | run |
 |---|---|---|---|
 | cell window, write limit to disturb limit | tt 290 mV, ss 100, sf 70, ff 150, fs 160 | schematic | `signoff sim signoff/citram4.toml cell --corner C` (doc/cell.md) |
-| trim search, passing V_WL codes at 25 C | tt 0 and 1, ss 0, sf none | schematic | tt: the trim search inside the march run above; ss and sf: the trim deck in plain ngspice with the corner's header |
+| trim search, passing V_WL codes at 25 C | tt, ff and fs 0 and 1, ss 0, sf none | schematic | the trim searches inside the marches of the clean-clone `.ci/run` of commit 9e5ef2d |
 | V_WL codes 0 to 7, tt | 0.73 to 0.97 V, 35 mV steps, t95 0.87 ns, overshoot up to 96 mV | schematic | `make wldrv_bench` |
 | WL_W pull-down with 16 x 10 uA, ff | 2.7 mV | schematic | `make wldrv_bench` |
 | bit-line drop while sensing, tt, code 0 | 144 mV | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
@@ -81,7 +81,7 @@ CPU time of each bench run, one ngspice thread:
 | sense, one sample | 0.7 min after its trim search | `signoff sim ... sense --corner tt --samples 0`, six runs at once |
 | sequencer flow | about 90 s | `signoff sim signoff/citram4.toml sequencer_flow` |
 
-The whole sign-off runs 14 whole-macro runs, 44 trim searches and 30 sense samples. A macro run holds 3.4 GB, so six run at once on this 8-core, 23 GB machine, and the ten marches and adjacent runs make two waves; the sense samples are ordered between them to use the other cores. Three changes cut the run: the sequencer's clock is a digital source into a Verilated sequencer (29% fewer transient iterations), ngspice's device bypass is on (about 15% less time), and the trim search stops at the first failing code above its window. The whole of CI is still expected near 90 minutes, against the 30 minutes aimed at (design review B4); the figure of the clean-clone run is in doc/failures.md.
+The whole sign-off runs 14 whole-macro runs, 44 trim searches and 30 sense samples. A macro run holds 3.4 GB, so six run at once on this 8-core, 23 GB machine, and the ten marches and adjacent runs make two waves; the sense samples are ordered between them to use the other cores. Three changes cut the run: the sequencer's clock is a digital source into a Verilated sequencer (29% fewer transient iterations), ngspice's device bypass is on (about 15% less time), and the trim search stops at the first failing code above its window. The clean-clone `.ci/run` of commit 9e5ef2d took about 92 minutes on this machine (started 19:38, its last macro run ended at 21:05), against the 30 minutes aimed at (design review B4) and the 120 allowed. Its marches took 33 to 40 minutes each; signoff starts the benches in the order of the limits' rows, so two marches waited a wave for memory and the sense samples ran after the macro runs.
 
 What is not met or not built is listed, with its best figure and reason, in `signoff/pending`, which CI prints.
 

@@ -53,6 +53,8 @@ Each entry gives what failed, why, and what we changed. Figures come from the ru
 
 - **Leakage bench stopped by a lint warning.** In the clean-clone run of commit 9e5ef2d the leakage bench, the only one whose program makes no request (ACCESSES = 0), failed: Verilator's UNSIGNED warning on the then constant comparison `32'(index) < ACCESSES` is fatal by default, so the d_cosim library was never built. The comparison is now signed, and `make test` lints the program with -Wall in its three settings (march, read and idle).
 
+- **Planted sequencer fault could not be told from a clean run.** The fault's `says` string was `failures = `, which the clean phase bench prints too (`failures = 0`), so the faults check of that clean-clone run failed. `make seq-bench` now ends a failed bench with the line `phase bench: checks failed`, and the fault looks for that line; with the patch applied it prints `failures = 7` and the line, and the clean bench prints neither.
+
 - **Icarus limits.** vvp 13 crashes while loading a queue local to an automatic task, and Icarus has no unpacked array parameters. The phase bench keeps counts instead of queues, and the phase table is a function with a case statement.
 - **d_cosim paths.** `sim_args` is taken literally, with no environment variables, and ngspice lowercases it. A missing .vvp gives only a warning and leaves the outputs low. The benches copy the compiled program into the run folder under a lowercase name, and the demo deck fails when any measure is missing.
 - **Schematic generator dropped ports.** `scripts/mksch.py` split each table line into at most nine fields, so a long `port` line merged its last names into one. Port lines are now split in full.
