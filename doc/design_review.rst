@@ -70,7 +70,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - B4
      - The 30-minute CI aim has no margin.
      - serious
-     - The first whole-macro march was timed before the bench set was frozen; the CPU time of each bench is recorded. The clock is now a sine into a kit buffer, which sets no breakpoints (26% fewer iterations). Not met: a march takes about 40 to 57 minutes, and the whole run well over an hour.
+     - The first whole-macro march was timed before the bench set was frozen; the CPU time of each bench is recorded. The sequencer's clock is now a digital source into a Verilated sequencer (29% fewer iterations than the analog clock), device bypass is on, and the trim search stops above its window. Not met: a march takes 33 to 40 minutes with six at once, and the clean-clone .ci/run of commit 9e5ef2d took about 92 minutes.
      - README, CPU table. Open.
    * - B5
      - Word-line and REFSET pull-downs must sink about 0.5 mA at ff.
