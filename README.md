@@ -81,7 +81,7 @@ CPU time of each bench run, one ngspice thread:
 | sense, one sample | 0.7 min after its trim search | `signoff sim ... sense --corner tt --samples 0`, six runs at once |
 | sequencer flow | about 90 s | `signoff sim signoff/citram4.toml sequencer_flow` |
 
-The whole sign-off runs 14 whole-macro runs, 44 trim searches and 30 sense samples. A macro run holds 3.4 GB, so six run at once on this 8-core, 23 GB machine, and the ten marches and adjacent runs make two waves. Three changes cut the run: the sequencer's clock is a digital source into a Verilated sequencer (29% fewer transient iterations), ngspice's device bypass is on (about 15% less time), and the trim search stops at the first failing code above its window. The clean-clone `.ci/run` of commit 9e5ef2d took about 92 minutes on this machine (started 19:38, its last macro run ended at 21:05), against the 30 minutes aimed at (design review B4) and the 120 allowed. Its marches took 33 to 40 minutes each; signoff starts the benches in the order of the limits' rows, so two marches waited a wave for memory and the sense samples ran after the macro runs.
+The whole sign-off runs 14 whole-macro runs, 43 trim searches and 30 sense samples. A macro run holds 3.4 GB, so six run at once on this 8-core, 23 GB machine, and the ten marches and adjacent runs make two waves. Three changes cut the run: the sequencer's clock is a digital source into a Verilated sequencer (29% fewer transient iterations), ngspice's device bypass is on (about 15% less time), and the trim search stops at the first failing code above its window. The clean-clone `.ci/run` of commit 9e5ef2d took about 92 minutes on this machine (started 19:38, its last macro run ended at 21:05), against the 30 minutes aimed at (design review B4) and the 120 allowed. Its marches took 33 to 40 minutes each; signoff starts the benches in the order of the limits' rows, so two marches waited a wave for memory and the sense samples ran after the macro runs.
 
 What is not met or not built is listed, with its best figure and reason, in `signoff/pending`, which CI prints.
 
