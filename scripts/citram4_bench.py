@@ -156,7 +156,7 @@ def trim_deck(header, netlist, vdd, program=TRIM_PROGRAM, preset_ns=5.0, codes=r
     grounded = " ".join(["VSS"] * 15)
     lines = [
         "* citram4 trim search: one slice with its row drivers at every V_WL code, 25 C",
-        KLU_OPTION,
+        SOLVER_OPTIONS,
         f".include {header}",
         ".temp 25",
         f".include {netlist}",
@@ -252,7 +252,7 @@ def macro_deck(header, netlist, vdd, wl_code, mode, accesses, stop_ns, control, 
     levels = [f"s_{name}" for name in SEQ_OUTPUTS]
     lines = [
         "* citram4 macro with the sequencer co-simulated",
-        KLU_OPTION,
+        SOLVER_OPTIONS,
         f".include {header}",
     ]
     if temp is not None:
@@ -353,8 +353,8 @@ def port_headers(class_header):
         headers[kind].append(f"VL_DATA({size},{name},{msb},{lsb})")
     if not headers["IN"] or not headers["OUT"]:
         raise BenchError("the Verilated program has no input or no output vector")
-    return {f"{kind.lower()}puts.h" if kind != "INOUT" else "inouts.h":
-            "/* typed out by citram4_bench.py from Vlng.h */\n" + "".join(line + "\n" for line in lines)
+    files = {"IN": "inputs.h", "OUT": "outputs.h", "INOUT": "inouts.h"}
+    return {files[kind]: "/* typed out by citram4_bench.py from Vlng.h */\n" + "".join(line + "\n" for line in lines)
             for kind, lines in headers.items()}
 
 
@@ -371,14 +371,15 @@ def compile_program(workdir, mode, accesses):
                str(ROOT / "rtl/citram4_seq.sv")]
     top = ["--top-module", "citram4_march_cosim", f"-GMODE={mode}", f"-GACCESSES={accesses}"]
     common = ["verilator", "--Mdir", str(objects), "--prefix", "Vlng", "--CFLAGS", "-fpic", "--cc"]
+    # first pass: the class header, whose ports the shim's headers list
     result = subprocess.run(common + top + sources, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"verilator failed: {result.stderr.strip()}")
     for name, text in port_headers((objects / "Vlng.h").read_text()).items():
         (objects / name).write_text(text)
     shim = cosim_shim()
-    build = common[:-1] + ["--CFLAGS", f"-I{shim}", "--cc", "--build", "-j", "1", "--exe",
-                           str(shim / "verilator_main.cpp"), str(shim / "verilator_shim.cpp")] + top + sources
+    build = common + ["--CFLAGS", f"-I{shim}", "--build", "-j", "1", "--exe",
+                      str(shim / "verilator_main.cpp"), str(shim / "verilator_shim.cpp")] + top + sources
     result = subprocess.run(build, capture_output=True, text=True)
     if result.returncode != 0:
         raise BenchError(f"verilator build failed: {result.stderr.strip()[-2000:]}")
@@ -395,12 +396,10 @@ def clock_vectors(stop_ns):
     on the falling edge before RESET_NS, so no rising edge meets the release."""
     release = CLOCK_NS * int(RESET_NS // CLOCK_NS)
     lines = ["* typed out by citram4_bench.py: time, clk, rst_n", "0 0s 0s"]
-    edge = 0
-    while CLOCK_NS / 2 + CLOCK_NS * edge <= stop_ns:
+    for edge in range(int((stop_ns - CLOCK_NS / 2) // CLOCK_NS) + 1):
         rise = CLOCK_NS / 2 + CLOCK_NS * edge
         for time_ns, clk in ((rise, 1), (rise + CLOCK_NS / 2, 0)):
             lines.append(f"{time_ns * 1e-9:.6e} {clk}s {1 if time_ns >= release else 0}s")
-        edge += 1
     return "\n".join(lines) + "\n"
 
 
@@ -454,7 +453,7 @@ def sense_deck(header, netlist, vdd, code):
     grounded = " ".join(["VSS"] * 15)
     lines = [
         "* citram4 sense differential, data 0 and data 1 over their harder backgrounds",
-        KLU_OPTION,
+        SOLVER_OPTIONS,
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/spice/slice.sp",
@@ -629,7 +628,7 @@ def command_leakage(args):
 # ngspice picks SPARSE 1.3 unless told; KLU factors the macro's matrix about three times faster.
 # Device bypass keeps the last evaluation of a device whose terminal voltages moved
 # less than the tolerances: most of the array is idle at any time.
-KLU_OPTION = ".option klu bypass=1"
+SOLVER_OPTIONS = ".option klu bypass=1"
 
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
