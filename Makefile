@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PDK_ROOT
 
-LEAVES := cell4t refcell refdummy blbias csa vsa wdrv vblgen wldrv vddet and2
+LEAVES := cell4t refcell blbias csa vsa wdrv vblgen wldrv refdrv vddet and2 rdbias rdctl
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists clean
@@ -54,3 +54,8 @@ plots: netlists wldrv_bench
 	    cp build/signoff/citram4.sim.cell/spec/cell/$$corner/run.log build/cell_logs/$$corner.log || exit 1; \
 	done
 	python3 scripts/plot_window.py "build/cell_logs/{corner}.log" "build/benches/blk_wldrv_{corner}.log" doc/window.png
+
+# KIT DEVICES OF THE MACRO
+.PHONY: devices
+devices: netlists
+	python3 scripts/count_devices.py citram4 build/xschem/*.spice spice/*.sp

@@ -1,5 +1,5 @@
 blk_vddet: VDD detector release, fall-back, low-supply state, REFSET stiffness and idle current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/vddet.spice
 .param vdd=1.8
 

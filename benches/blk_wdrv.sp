@@ -1,5 +1,5 @@
 blk_wdrv: write driver with V_BL generator, line level, settling and overshoot
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/wdrv.spice
 .include build/xschem/vblgen.spice
 .include build/xschem/cell4t.spice

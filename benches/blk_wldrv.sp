@@ -1,5 +1,5 @@
 blk_wldrv: word-line driver, V_WL per code, rise time and pull-down drop
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/wldrv.spice
 .include build/xschem/cell4t.spice
 .param vdd=1.8
@@ -19,9 +19,9 @@ ven en0 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
 rsa sa0 sa 500
 rsb sb0 sb 500
 ren en0 en 500
-vt0 t0 0 {vdd*tb0}
-vt1 t1 0 {vdd*tb1}
-vt2 t2 0 {vdd*tb2}
+vt0 t0 0 {vdd*(1-tb0)}
+vt1 t1 0 {vdd*(1-tb1)}
+vt2 t2 0 {vdd*(1-tb2)}
 
 * DEVICE UNDER TEST
 xdut sa sb en t0 t1 t2 wl0 vdd vss wldrv
@@ -119,6 +119,8 @@ save v(en) v(wl0) v(wl16) i(vdd) v(vdd)
 
 let vwls = vector(8)
 let t95s = vector(8)
+let overs = vector(8)
+let drifts = vector(8)
 let code = 0
 while code < 8
   let bit0 = code % 2
@@ -137,28 +139,47 @@ while code < 8
   let half = 0.5*v(vdd)[0]
   meas tran ten when v(en)=$&half rise=1
   meas tran tup when v(wl16)=$&level rise=1
-  let t95 = tup - ten
+  let t95_ns = (tup - ten)*1e9
   let overshoot = vmax - vwl
   let idiv_ua = -idiv*1e6
-  let t95_ns = t95*1e9
   echo "vwl_code$&code = $&vwl"
   echo "t95_ns_code$&code = $&t95_ns"
   echo "overshoot_code$&code = $&overshoot"
   echo "idiv_ua_code$&code = $&idiv_ua"
   let vwls[code] = vwl
   let t95s[code] = t95_ns
+  let overs[code] = overshoot
   let code = code + 1
 end
 let centre = 0.5*(vwls[3] + vwls[4])
 let vwl_low = vwls[0]
 let vwl_high = vwls[7]
 let step = (vwl_high - vwl_low)/7
+let step_min = 1
+let step_max = 0
+let code = 1
+while code < 8
+  let one = vwls[code] - vwls[code - 1]
+  if one lt step_min
+    let step_min = one
+  end
+  if one gt step_max
+    let step_max = one
+  end
+  let code = code + 1
+end
+let step_min_mv = 1000*step_min
+let step_max_mv = 1000*step_max
 let worst_ns = vecmax(t95s)
+let over_mv = 1000*vecmax(overs)
 echo "vwl_centre = $&centre"
 echo "vwl_step = $&step"
 echo "vwl_low = $&vwl_low"
 echo "vwl_high = $&vwl_high"
+echo "step_min_mv = $&step_min_mv"
+echo "step_max_mv = $&step_max_mv"
 echo "t95_worst_ns = $&worst_ns"
+echo "overshoot_worst_mv = $&over_mv"
 
 * Deselected line with 16 x 10 uA.
 alterparam ileak = 10u
@@ -171,5 +192,26 @@ echo "pulldown_drop_mv = $&drop_mv"
 meas tran idle avg i(vdd) from=18n to=20n
 let idle_na = -idle*1e9
 echo "deselected_current_na = $&idle_na"
+
+* DRIFT FROM THE 25 C TRIM
+* Last, because it leaves the circuit at 25 C.
+let code = 0
+while code < 8
+  let bit0 = code % 2
+  let bit1 = floor(code/2) % 2
+  let bit2 = floor(code/4) % 2
+  alterparam tb0 = $&bit0
+  alterparam tb1 = $&bit1
+  alterparam tb2 = $&bit2
+  alterparam ileak = 0
+  reset
+  option temp=25
+  tran 10p 12n uic
+  meas tran vwl25 avg v(wl16) from=9n to=10.5n
+  let drifts[code] = abs(vwls[code] - vwl25)
+  let code = code + 1
+end
+let drift_mv = 1000*vecmax(drifts)
+echo "drift_worst_mv = $&drift_mv"
 .endc
 .end

@@ -1,5 +1,5 @@
 blk_wldrv_light: word-line driver into a single cell, V_WL per code, rise time and overshoot
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/wldrv.spice
 .include build/xschem/cell4t.spice
 .param vdd=1.8
@@ -19,9 +19,9 @@ ven en0 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
 rsa sa0 sa 500
 rsb sb0 sb 500
 ren en0 en 500
-vt0 t0 0 {vdd*tb0}
-vt1 t1 0 {vdd*tb1}
-vt2 t2 0 {vdd*tb2}
+vt0 t0 0 {vdd*(1-tb0)}
+vt1 t1 0 {vdd*(1-tb1)}
+vt2 t2 0 {vdd*(1-tb2)}
 
 * DEVICE UNDER TEST
 xdut sa sb en t0 t1 t2 wl0 vdd vss wldrv

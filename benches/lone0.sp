@@ -1,5 +1,5 @@
 lone0: one 0 in a column of 1s and the reverse, write into another row at ff 85 C
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice ff
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include build/xschem/wldrv.spice
 .include build/xschem/wdrv.spice
 .include build/xschem/vblgen.spice
@@ -27,10 +27,10 @@ vdin din 0 {vdd*(1-pattern)}
 vt0 t0 0 {vdd*tb0}
 vt1 t1 0 {vdd*tb1}
 vt2 t2 0 {vdd*tb2}
-* V_WL code 3
-vwt0 wt0 0 {vdd}
-vwt1 wt1 0 {vdd}
-vwt2 wt2 0 0
+* V_WL code 3, inverted as the row decoder gives it to the row drivers
+vwt0 wt0 0 0
+vwt1 wt1 0 0
+vwt2 wt2 0 {vdd}
 
 * BLOCKS
 xgen t0 t1 t2 wen vbias vdd vss vblgen

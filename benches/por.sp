@@ -1,5 +1,5 @@
 por: power-on release of REFSET and preset of the reference row on a 10 us supply ramp
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/vddet.spice
 .include build/xschem/refcell.spice
 .include build/xschem/blbias.spice
@@ -32,39 +32,39 @@ xvddet vdd vss ref_preset refset ready vddet
 
 * REFERENCE ROW
 * Each column has its own bit-line pair and bit-line bias in standby, which holds the lines at VDDA.
-* The bias current outputs go to ground, where the CSA mirror inputs sit with no current.
+* Sensing is off: the feeds are parked off, the holders on and the replica bias at VDDA.
 xref0 bl0 blb0 ref refset vdda vss refcell
-xbias0 bl0 blb0 vss vss vss vss saed0 vss vdda vss blbias
+xbias0 bl0 blb0 xl0 xr0 xl0 xr0 vdda vss vss vss vss vdda vss blbias
 xref1 bl1 blb1 ref refset vdda vss refcell
-xbias1 bl1 blb1 vss vss vss vss saed1 vss vdda vss blbias
+xbias1 bl1 blb1 xl1 xr1 xl1 xr1 vdda vss vss vss vss vdda vss blbias
 xref2 bl2 blb2 ref refset vdda vss refcell
-xbias2 bl2 blb2 vss vss vss vss saed2 vss vdda vss blbias
+xbias2 bl2 blb2 xl2 xr2 xl2 xr2 vdda vss vss vss vss vdda vss blbias
 xref3 bl3 blb3 ref refset vdda vss refcell
-xbias3 bl3 blb3 vss vss vss vss saed3 vss vdda vss blbias
+xbias3 bl3 blb3 xl3 xr3 xl3 xr3 vdda vss vss vss vss vdda vss blbias
 xref4 bl4 blb4 ref refset vdda vss refcell
-xbias4 bl4 blb4 vss vss vss vss saed4 vss vdda vss blbias
+xbias4 bl4 blb4 xl4 xr4 xl4 xr4 vdda vss vss vss vss vdda vss blbias
 xref5 bl5 blb5 ref refset vdda vss refcell
-xbias5 bl5 blb5 vss vss vss vss saed5 vss vdda vss blbias
+xbias5 bl5 blb5 xl5 xr5 xl5 xr5 vdda vss vss vss vss vdda vss blbias
 xref6 bl6 blb6 ref refset vdda vss refcell
-xbias6 bl6 blb6 vss vss vss vss saed6 vss vdda vss blbias
+xbias6 bl6 blb6 xl6 xr6 xl6 xr6 vdda vss vss vss vss vdda vss blbias
 xref7 bl7 blb7 ref refset vdda vss refcell
-xbias7 bl7 blb7 vss vss vss vss saed7 vss vdda vss blbias
+xbias7 bl7 blb7 xl7 xr7 xl7 xr7 vdda vss vss vss vss vdda vss blbias
 xref8 bl8 blb8 ref refset vdda vss refcell
-xbias8 bl8 blb8 vss vss vss vss saed8 vss vdda vss blbias
+xbias8 bl8 blb8 xl8 xr8 xl8 xr8 vdda vss vss vss vss vdda vss blbias
 xref9 bl9 blb9 ref refset vdda vss refcell
-xbias9 bl9 blb9 vss vss vss vss saed9 vss vdda vss blbias
+xbias9 bl9 blb9 xl9 xr9 xl9 xr9 vdda vss vss vss vss vdda vss blbias
 xref10 bl10 blb10 ref refset vdda vss refcell
-xbias10 bl10 blb10 vss vss vss vss saed10 vss vdda vss blbias
+xbias10 bl10 blb10 xl10 xr10 xl10 xr10 vdda vss vss vss vss vdda vss blbias
 xref11 bl11 blb11 ref refset vdda vss refcell
-xbias11 bl11 blb11 vss vss vss vss saed11 vss vdda vss blbias
+xbias11 bl11 blb11 xl11 xr11 xl11 xr11 vdda vss vss vss vss vdda vss blbias
 xref12 bl12 blb12 ref refset vdda vss refcell
-xbias12 bl12 blb12 vss vss vss vss saed12 vss vdda vss blbias
+xbias12 bl12 blb12 xl12 xr12 xl12 xr12 vdda vss vss vss vss vdda vss blbias
 xref13 bl13 blb13 ref refset vdda vss refcell
-xbias13 bl13 blb13 vss vss vss vss saed13 vss vdda vss blbias
+xbias13 bl13 blb13 xl13 xr13 xl13 xr13 vdda vss vss vss vss vdda vss blbias
 xref14 bl14 blb14 ref refset vdda vss refcell
-xbias14 bl14 blb14 vss vss vss vss saed14 vss vdda vss blbias
+xbias14 bl14 blb14 xl14 xr14 xl14 xr14 vdda vss vss vss vss vdda vss blbias
 xref15 bl15 blb15 ref refset vdda vss refcell
-xbias15 bl15 blb15 vss vss vss vss saed15 vss vdda vss blbias
+xbias15 bl15 blb15 xl15 xr15 xl15 xr15 vdda vss vss vss vss vdda vss blbias
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 rowdec_check: address 5 raises WL_RW5 to V_WL, the other lines stay low
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/wldrv.spice
+.include build/xschem/refdrv.spice
 .include spice/rowdec.sp
 .param vdd=1.8
 .temp 25

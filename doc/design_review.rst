@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who saw only the requirements and the plan. They reported faults they could show with a failing case. A second reading of the plan and the specification added four cases (R1 to R4 below). Each row names the test or run that covers the case in this first cut, and its state after the runs recorded in the README.
+The plan was reviewed before design work by readers who saw only the requirements and the plan. They reported faults they could show with a failing case. A second reading of the plan and the specification added four cases (R1 to R4). The first cut was then reviewed after it had run (F1 to F12), and the revised plan once more (P1 to P5). Each row names the test or run that covers the case, and its state after the runs recorded in the README.
 
 .. list-table::
    :header-rows: 1
@@ -25,18 +25,18 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - O3, B2
      - Read power cannot carry the cell current that the sense target needs.
      - serious
-     - Sensing bias on only from sense_en to the delayed strobe (about 11.5 ns of 40). The bias does not yet follow the reference current.
-     - Power bench at tt. See the README for the figure.
+     - The line feeds carry only the cell current and a few uA of standing sink while sense_en is high, and the CSA integrates only the difference of the two feeds. The sink gates sit on a replica line at the read code, so the standing current follows the die's NMOS.
+     - Power bench at tt (row read_power). See the README for the figure.
    * - O4
      - The NMOS divider cannot reach the sf window at 1.62 V; the last 10% of the rise is subthreshold.
      - serious
      - The divider is a PMOS pull-up against an NMOS diode with trimmed NMOS segments, with a boost for the rise.
-     - Row-driver bench (``make wldrv_bench``) of V_WL and t95 for all codes at five corners. t95 is 1.24 ns at ss and 0.73 ns at sf. The codes reach the window centre at every corner, but the boost overshoots by up to 118 mV, which is open.
+     - Row-driver bench ``wldrv`` (benches/blk_wldrv.sp) in signoff at every corner, rows row_driver_rise_slow, row_driver_overshoot, row_driver_step_low, row_driver_step_high and row_driver_drift. t95 is 1.24 ns at ss. The overshoot (up to 118 mV), the step and the drift are open and listed.
    * - O5
      - The bit-line step at sense_en injects a data-dependent charge (all-1 column hangs 17 nodes on BLB).
      - serious
-     - Not met: the lines drop 50 to 150 mV while sensing. The CSA holds its equaliser until REF rises, which keeps most of the step out of the integration.
-     - Sense bench over solid backgrounds prints line_drop_mv. Open.
+     - The standby holders keep the lines at VDDA through the word-line and REF rise and release about 1 ns into sensing. The followers then settle the lines at the sensing level, and the CSA precharge releases a further 1 ns later, so the step's charge goes through the sensing devices and never reaches the integrating nodes.
+     - Sense bench over solid backgrounds prints line_split_mv and line_level_mv (row sense_line_split_typical). Met at tt, open at ss and sf.
    * - L2
      - A disturbed reference cell stays wrong until the next power-up.
      - serious
@@ -60,18 +60,18 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - B1
      - The sense differential at ss cannot keep 60 mV under mismatch.
      - fatal
-     - Reference cell of four copies, kick dummy, integrating CSA, delayed strobe. The ss cell current is only 0.36 uA, so the first cut does not reach 200 mV nominal there.
-     - Sense bench, 30 samples at every corner. Open.
+     - Reference cell whose current path is four cell-sized copies, fully differential integrating CSA, equaliser released from a digital edge, delayed strobe. The ss cell current is only 0.2 to 0.36 uA, and the REF kick swamps it.
+     - Sense bench, 30 samples at ss and at sf (row sense_differential). Open.
    * - B3
      - The V_WL window budget has no read-disturb share and too little mismatch.
      - serious
      - Disturb limit defined with BL at VDDA - 50 mV for 10 ns; ladder offset by half a step.
-     - Cell bench window at every corner; the trim search window is printed by every bench that runs it. Open: one code passes at tt, ff and fs, none at ss and sf.
+     - Cell bench window at every corner; the trim search window is printed by every bench that runs it. At tt all eight codes pass; at ss and sf none.
    * - B4
      - The 30-minute CI aim has no margin.
      - serious
-     - The first whole-macro march was timed before the bench set was frozen; the CPU time of each bench is recorded. The sequencer's clock is now a digital source into a Verilated sequencer (29% fewer iterations than the analog clock), device bypass is on, and the trim search stops above its window. Not met: a march takes 33 to 40 minutes with six at once, and the clean-clone .ci/run of commit 9e5ef2d took about 92 minutes.
-     - README, CPU table. Open.
+     - The CPU time of each bench is recorded. Digital clock into a Verilated sequencer, device bypass, a trim search that stops above its window and steps at 100 ps, and 653 fewer kit devices than the first cut.
+     - README, CPU table and the clean-clone run's time.
    * - B5
      - Word-line and REFSET pull-downs must sink about 0.5 mA at ff.
      - serious
@@ -90,10 +90,95 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - R3
      - Taking the lower middle code of an even run can miss the true centre by almost a step, more than the 15 mV allowed.
      - serious
-     - We budget a full 30 mV step for centring, so the required window grows to 220 mV at tt. The cell's tt window is 290 mV, but the trim search passes two codes at tt (0 and 1).
-     - Project row ``trim_window_budget``: the march's trim search passes at least 6 codes (220 mV at 35 mV a code) at every corner. Still open and listed in signoff/pending.
+     - We budget a full 30 mV step for centring, so the required window grows to 220 mV.
+     - Project row ``trim_window_budget``: the march's trim search passes at least 6 codes (220 mV at 35 mV a code) at every corner. Met at tt (8 codes), open at the other corners and listed.
    * - R4
      - The sequencer shows busy low during start-up, so a request can be lost.
      - serious
      - busy is high from reset until the first ref_preset pulse ends; a request is taken on the edge that ends a clock with busy low, including the 40 ns edge of a running access.
      - Sequencer phase bench (busy after reset, back-to-back requests, request during busy). Fixed.
+   * - F1
+     - The read path passes 4% of the cell's charge to the CSA, inverted, on a common mode that falls 0.7 V.
+     - fatal
+     - Each line is held by a flipped follower: a PMOS sensing device with its source on the line and a standing sink on its drain, which drives the gate of a PMOS feed from VDDA. The feed carries the cell current and nothing else takes it, because the standby holder is off while sensing. Copies of the two feeds drive a fully differential CSA.
+     - Sense bench prints charge_share_pct (row sense_charge_share_typical, 101% at tt); loop bench fvf_loop (row read_loop_phase_margin, 66 to 107 degrees). Met at tt.
+   * - F2
+     - The equaliser waits for REF to cross a threshold, so T1 vanishes at ss.
+     - fatal
+     - The CSA precharge and equaliser release from sense_en delayed by eight inverters, about 2.3 ns at tt and 3.6 ns at ss (rdctl), never from REF.
+     - Sense bench at ss and sf. The release no longer depends on REF, but the ss reads still fail (see B1).
+   * - F3
+     - Data 1 is made of edge residue, not of reference current.
+     - serious
+     - The REF and word-line rise kicks land while the holders still hold the lines at VDDA. The reference pass device is one transistor, not a 2x2, which cuts its kick about fourfold.
+     - Sense bench, data 1 within 20% of data 0 (row sense_balance_typical). Met at tt; the fall kick of REF is still what limits ss (doc/failures.md).
+   * - F4
+     - REF is under-driven.
+     - serious
+     - The reference row's load fell with the single pass device. A driver four times the row driver (refdrv) tracked REF within 30 mV, but its boost pushed REF to 1.1 V in the macro and flipped the reference cells, so REF keeps the row driver and refdrv drives only the replica sink line.
+     - Sense bench prints ref_lag_mv (row ref_tracking_slow at ss). Open.
+   * - F5
+     - The V_WL ladder is off centre and does not track.
+     - serious
+     - A shared ladder with replica followers was designed and removed the overshoot, but its step and drift were worse than the first driver's (doc/failures.md). The first ladder stays; the trim is decoded once for all rows.
+     - Row-driver bench, rows row_driver_step_low, row_driver_step_high, row_driver_drift. Open.
+   * - F6
+     - The boost overshoots into the disturb margin.
+     - serious
+     - None yet; see F5.
+     - Row-driver bench, row row_driver_overshoot. Open.
+   * - F7
+     - The V_BL generator misses its range and the discharge pulse is missing.
+     - serious
+     - Not in this cut; the write path is rebuilt with the corners.
+     - Listed in signoff/pending.
+   * - F8
+     - Benches stand ideal parts in for the IP.
+     - serious
+     - The loop bench draws its read current through a copy of the cell's read path and takes its sink bias from the real replica driver; the sense and trim decks carry the other 15 columns of the row. The cell bench's ideal sources remain.
+     - Cell bench. Open for the cell and write-driver benches.
+   * - F9
+     - Figures rest on untested code and on several commits.
+     - serious
+     - Every figure the bench code computes is in scripts/measure.py with short tests; the macro benches are plain decks; the README's figures name their runs.
+     - ``make test`` (tests/bench). Done.
+   * - F10
+     - The sign-off takes 92 minutes.
+     - serious
+     - 3,436 kit devices against 4,089, a trim search at 100 ps, plain macro decks.
+     - README, CPU table and the clean-clone run's time. The device budget of 3,000 is open.
+   * - F11
+     - The mismatch run was judged at tt.
+     - serious
+     - The locked row now runs at ss and sf.
+     - Row sense_differential. Done (the row itself is open).
+   * - F12
+     - No sizing of the cell gives the 220 mV window at ss and sf.
+     - serious
+     - None in sizing. The read path now holds the lines about 57 mV below VDDA at tt, and the trim search passes all eight codes there.
+     - Cell bench window rows; row window_error_budget. Open at ss and sf.
+   * - P1
+     - A saturated feed cannot hold a line within 5 mV of VDDA.
+     - serious
+     - The feed works in triode about 40 to 70 mV below VDDA, regulated by the follower loop; both lines sit at the same sensing level, set by the replica of the sensing device at twice its current density.
+     - Sense bench, line_split_mv 4.5 mV and line_level_mv 57 mV at tt. Met at tt.
+   * - P2
+     - A bias that follows the column's reference has nothing to follow in T2.
+     - serious
+     - The standing sinks sit on a replica line driven at the read code for the whole of sense_en, shared by all columns.
+     - Sense bench at every corner, data 0. Met at tt, ff and fs.
+   * - P3
+     - A standing feed integrated by the CSA pins its nodes and costs power.
+     - serious
+     - Each CSA node gets its own line's feed copy and loses the other line's through an NMOS mirror, so the standing current cancels; both nodes start at VDD - Vtn, where copies and mirrors are saturated.
+     - Sense bench at ss, tt and ff; power bench at tt.
+   * - P4
+     - A sense sample with its own nominal trim search costs minutes.
+     - serious
+     - The trim search steps at 100 ps and stops above its window.
+     - README, CPU table.
+   * - P5
+     - The device budget had no room for what the rules demand.
+     - serious
+     - The reference row lost its kick dummy and half of each reference cell (176 devices for the row), and the trim decode is shared. The row decoder (1,010) and the read paths (903) are still over their shares.
+     - ``make devices``: 3,436 kit devices against 3,000. Open.

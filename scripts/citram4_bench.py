@@ -5,10 +5,13 @@ import fcntl
 import os
 import time
 import re
+import resource
 import shutil
 import subprocess
 import sys
 from pathlib import Path
+
+import measure
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD_NS = 40.0
@@ -140,6 +143,34 @@ def slice_sources(waves):
     ]
     lines += buffered_sources(waves)
     lines += [f"v{pin}{bit} {pin}{bit} VSS {{{pin}{bit}*vdd}}" for pin in ("tw", "tb") for bit in range(3)]
+    # the row drivers take the trim bits inverted, as the row decoder's shared decoder gives them
+    lines += [f"vtwb{bit} twb{bit} VSS {{(1-tw{bit})*vdd}}" for bit in range(3)]
+    return lines
+
+
+def row_circuit(tag, grounded_rows, level, vdd):
+    """One column slice with its row drivers, read bias and VDD detector, and the other
+    15 columns' cells and reference cells of its row on WL_RW, WL_W, REF and REFSET with
+    their wire. The other columns' cells start at LEVEL (0 or vdd)."""
+    lines = [
+        f"xwlrw{tag} VDD VDD wl_rw_en twb0 twb1 twb2 wlrw{tag}_0 VDD VSS wldrv",
+        f"xwlw{tag} VDD VDD wl_w_en twb0 twb1 twb2 wlw{tag}_0 VDD VSS wldrv",
+        f"xwlref{tag} VDD VDD ref_en twb0 twb1 twb2 ref{tag}_0 VDD VSS wldrv",
+        f"xvddet{tag} VDD VSS ref_preset refset{tag}_0 ready{tag} vddet",
+        f"xreadbias{tag} sense_en sae write_en tw0 tw1 tw2 loff{tag} bst{tag} pre{tag} preb{tag} saed{tag} sbp{tag} sbn{tag} "
+        "VDD VDDA VSS readbias",
+        f"xslice{tag} bl{tag} blb{tag} wlrw{tag}_0 {grounded_rows} wlw{tag}_0 {grounded_rows} ref{tag}_0 "
+        f"refset{tag}_0 sense_en loff{tag} bst{tag} pre{tag} preb{tag} saed{tag} sbp{tag} sbn{tag} dout{tag} VDD VDDA VSS slice",
+        f"cdout{tag} dout{tag} VSS 20f",
+        f"xbdout{tag} dout{tag} VSS VSS VDD VDD dout_next{tag} sky130_fd_sc_hd__buf_2",
+    ]
+    for column in range(1, 16):
+        for line in ("wlrw", "wlw", "ref", "refset"):
+            lines.append(f"r{line}{tag}_{column} {line}{tag}_{column - 1} {line}{tag}_{column} 0.38")
+            lines.append(f"c{line}{tag}_{column} {line}{tag}_{column} VSS 0.4f")
+        lines.append(f"xrow{tag}_{column} VDDA VDDA wlrw{tag}_{column} wlw{tag}_{column} VDDA VSS cell4t")
+        lines.append(f"xrref{tag}_{column} VDDA VDDA ref{tag}_{column} refset{tag}_{column} VDDA VSS refcell")
+        lines.append(f".ic v(xrow{tag}_{column}.dn)={level:g} v(xrow{tag}_{column}.dnb)={vdd - level:g}")
     return lines
 
 
@@ -161,22 +192,19 @@ def trim_deck(header, netlist, vdd, program=TRIM_PROGRAM, preset_ns=5.0, codes=r
         ".temp 25",
         f".include {netlist}",
         f".include {ROOT}/spice/slice.sp",
+        f".include {ROOT}/spice/readbias.sp",
         f".include {STDCELLS}",
         f".param {code_params(0, 'tw')} {code_params(DESIGN_BL_CODE, 'tb')}",
     ]
     lines += slice_sources(waves)
     lines += [
         "",
-        "* ROW DRIVERS OF ROW 0 AND REF; THE OTHER ROWS ARE HELD LOW BY THEIR DESELECTED DRIVERS",
-        "xwlrw VDD VDD wl_rw_en tw0 tw1 tw2 wlrw0 VDD VSS wldrv",
-        "xwlw VDD VDD wl_w_en tw0 tw1 tw2 wlw0 VDD VSS wldrv",
-        "xwlref VDD VDD ref_en tw0 tw1 tw2 ref VDD VSS wldrv",
+        "* ROW 0 OF COLUMN 0 WITH THE FULL LOAD OF ITS ROW; THE OTHER ROWS ARE HELD LOW",
         "xvblgen tb0 tb1 tb2 write_en vbl_bias VDD VSS vblgen",
         "xwdrv din write_en vbl_bias bl blb VDD VDDA VSS wdrv",
-        "xvddet VDD VSS ref_preset refset ready vddet",
-        f"xslice bl blb wlrw0 {grounded} wlw0 {grounded} ref refset sense_en sae write_en dout VDD VDDA VSS slice",
-        "cdout dout VSS 20f",
-        "xbdout dout VSS VSS VDD VDD dout_next sky130_fd_sc_hd__buf_2",
+    ]
+    lines += row_circuit("", grounded, 0.0, vdd)
+    lines += [
         "",
         "* STARTING DATA",
         ".ic v(xslice.xcell0.dn)=0",
@@ -197,7 +225,7 @@ def trim_deck(header, netlist, vdd, program=TRIM_PROGRAM, preset_ns=5.0, codes=r
     for bit in range(3):
         lines.append(f"  let b{bit} = floor($code / {1 << bit}) - 2 * floor($code / {2 << bit})")
         lines.append(f"  alterparam tw{bit} = $&b{bit}")
-    lines += ["  reset", f"  tran 50p {stop:.1f}n", "  let bad = 0", "  let vmid = v(VDD)[0] / 2"]
+    lines += ["  reset", f"  tran 100p {stop:.1f}n", "  let bad = 0", "  let vmid = v(VDD)[0] / 2"]
     for index, (time_ns, bit) in enumerate(strobes):
         lines.append(f"  meas tran r{index} find v(dout) at={time_ns:.1f}n")
         if bit is None:
@@ -221,14 +249,14 @@ def trim_deck(header, netlist, vdd, program=TRIM_PROGRAM, preset_ns=5.0, codes=r
 
 
 # MACRO BENCHES
-# The sequencer and its request table run in Icarus through d_cosim; every
-# macro input comes through a kit buffer, and each dout drives 20 fF and a buffer.
+# Each whole-macro bench is a plain deck in benches/, run in its run folder beside
+# the files of one run: program.sp, the sequencer's d_cosim library (Verilated with
+# its request table) and the clock and reset vectors.
 CLOCK_NS = 5.0
 RESET_NS = 12.0
-SEQ_OUTPUTS = (["busy", "dout_valid", "wl_rw_en", "wl_w_en", "ref_en", "sense_en", "sae", "write_en", "ref_preset"]
-               + [f"addr{bit}" for bit in (3, 2, 1, 0)] + [f"din{bit}" for bit in range(15, -1, -1)])
-MACRO_PINS = {"busy": None, "dout_valid": None, "wl_rw_en": "WL_RW_EN", "wl_w_en": "WL_W_EN", "ref_en": "REF_EN",
-              "sense_en": "SENSE_EN", "sae": "SAE", "write_en": "WRITE_EN", "ref_preset": "REF_PRESET"}
+DOUT_SETTLE_NS = 4.0        # strobe to dout sample in the march
+LEAKAGE_WINDOW_NS = (300.0, 400.0)
+MACRO_DECKS = ("march", "access", "power", "leakage")
 CHECKER = [0xAAAA if row % 2 == 0 else 0x5555 for row in range(16)]
 
 
@@ -242,96 +270,82 @@ def access_reads(count):
     return [0xAAAA if index % 2 == 0 else 0x5555 for index in range(count)]
 
 
-def macro_deck(header, netlist, vdd, wl_code, mode, accesses, stop_ns, control, workdir, temp=None):
-    macro_pins = (["VDD_M", "VDDA_M", "VSS"] + [f"pin_addr{bit}" for bit in range(4)]
-                  + [f"pin_din{bit}" for bit in range(16)] + [f"DOUT{bit}" for bit in range(16)]
-                  + ["pin_wl_rw_en", "pin_wl_w_en", "pin_ref_en", "pin_sense_en", "pin_sae", "pin_write_en",
-                     "pin_ref_preset"] + [f"pin_tw{bit}" for bit in range(3)] + [f"pin_tb{bit}" for bit in range(3)]
-                  + ["READY"])
-    digital = [f"d_{name}" for name in SEQ_OUTPUTS]
-    levels = [f"s_{name}" for name in SEQ_OUTPUTS]
-    lines = [
-        "* citram4 macro with the sequencer co-simulated",
-        SOLVER_OPTIONS,
-        f".include {header}",
-    ]
-    if temp is not None:
-        lines.append(f".temp {temp}")
-    lines += [
-        f".include {netlist}",
-        f".include {ROOT}/spice/slice.sp",
-        f".include {ROOT}/spice/rowdec.sp",
-        f".include {ROOT}/spice/citram4.sp",
-        f".include {STDCELLS}",
-        f".param {code_params(wl_code, 'tw')} {code_params(DESIGN_BL_CODE, 'tb')}",
-        "",
-        "* SUPPLIES",
-        "* The macro has its own supply sources, so its current excludes the sequencer's buffers.",
-        "vvdd VDD 0 {vdd}",
-        "vvddm vddm_src 0 {vdd}",
-        "rvddm vddm_src VDD_M 0.5",
-        "vvdda vdda_src 0 {vdd}",
-        "rvdda vdda_src VDDA_M 0.5",
-        "vvss VSS 0 0",
-        "",
-        "* CLOCK, RESET AND THE SEQUENCER",
-        # The sequencer's clock and reset are digital vectors (clock.txt). An analog
-        # clock into an adc_bridge made ngspice reject and redo a time step at each of
-        # its 400 crossings a microsecond; the macro's own inputs keep their kit buffers.
-        '.model clock_src d_source input_file="clock.txt"',
-        "aclk [d_clk d_rst_n] clock_src",
-        ".model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p",
-        "ain [READY] [d_ready] to_logic",
-        f'.model sequencer d_cosim simulation="{Path(workdir).resolve() / COSIM_LIBRARY}" delay=10p',
-        f"aseq [d_clk d_rst_n d_ready] [{' '.join(digital)}] sequencer",
-        ".model to_level dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n",
-        f"aout [{' '.join(digital)}] [{' '.join(levels)}] to_level",
-        "",
-        "* MACRO INPUTS THROUGH KIT BUFFERS",
-    ]
-    for name in SEQ_OUTPUTS:
-        target = MACRO_PINS.get(name, name.upper())
-        pin = f"pin_{name}" if name in MACRO_PINS and MACRO_PINS[name] else f"pin_{name}"
-        lines.append(f"xb{name} s_{name} VSS VSS VDD VDD {name if target is None else pin} sky130_fd_sc_hd__buf_2")
-    for pin in ("tw", "tb"):
-        for bit in range(3):
-            lines.append(f"v{pin}{bit} {pin}{bit}_src VSS {{{pin}{bit}*vdd}}")
-            lines.append(f"xb{pin}{bit} {pin}{bit}_src VSS VSS VDD VDD pin_{pin}{bit} sky130_fd_sc_hd__buf_2")
-    lines += ["", "* THE MACRO AND ITS LOADS", f"xmacro {' '.join(macro_pins)} citram4"]
-    for bit in range(16):
-        lines.append(f"cdout{bit} DOUT{bit} VSS 20f")
-        lines.append(f"xbdout{bit} DOUT{bit} VSS VSS VDD VDD dout_next{bit} sky130_fd_sc_hd__buf_2")
-    saves = (["VDD", "dout_valid", "pin_sense_en", "vvddm#branch", "vvdda#branch"]
-             + [f"DOUT{bit}" for bit in range(16)] + [f"xmacro.wlw{row}_15" for row in range(16)])
-    # XSPICE bridges make ngspice cut trtol to 1 for the whole circuit; the analog
-    # default of 7 is kept, because the digital side only changes on clock edges.
-    lines += ["", ".control", "set num_threads=1", "set xtrtol=7", "save " + " ".join(saves),
-              f"tran 1n {stop_ns:.1f}n"]
-    lines += control
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
+def macro_program(deck):
+    """Program mode, access count and stop time in ns of a whole-macro deck."""
+    if deck not in MACRO_DECKS:
+        raise BenchError(f"no whole-macro deck {deck}")
+    if deck == "leakage":
+        return 1, 0, LEAKAGE_WINDOW_NS[1]
+    if deck == "march":
+        return 0, 64, program_stop_ns(64)
+    return 1, READ_PROGRAM_ACCESSES, program_stop_ns(READ_PROGRAM_ACCESSES)
 
 
-def error_count_control(words, settle_ns=4.0):
-    """Counts wrong dout bits, sampled after each dout_valid strobe."""
-    lines = ["let half = v(VDD)[0] / 2", "let errors = 0", "let missing = 0"]
-    for index, word in enumerate(words):
-        lines.append(f"meas tran tv{index} when v(dout_valid)=half rise={index + 1}")
-        lines.append(f"if tv{index} > 0")
-        for bit in range(16):
-            expect_high = (word >> bit) & 1
-            lines.append(f"  meas tran q{index}_{bit} find v(DOUT{bit}) at=tv{index}+{settle_ns}n")
-            lines.append(f"  if q{index}_{bit} {'lt' if expect_high else 'gt'} half")
-            lines.append("    let errors = errors + 1")
-            lines.append("  end")
-        lines.append("else")
-        lines.append("  let missing = missing + 1")
-        lines.append("end")
-    lines += ['echo "strobes_missing = $&missing"', 'echo "errors = $&errors"']
-    return lines
+def program_params(code, accesses, stop_ns, library):
+    """Text of program.sp, the parameters of one macro run."""
+    return "\n".join([
+        "* written by citram4_bench.py for one macro run",
+        f".param {code_params(code, 'tw')} {code_params(DESIGN_BL_CODE, 'tb')}",
+        f'.param program="{library}" accesses={accesses}',
+        f".param tstop={stop_ns:.1f}n",
+    ]) + "\n"
 
 
-COSIM_LIBRARY = "march.so"
+def run_macro_deck(deck, workdir, name, header, netlist, code, stop_ns=None):
+    """Builds the program of one whole-macro deck, runs the deck in workdir and returns its waveforms."""
+    mode, accesses, full_ns = macro_program(deck)
+    stop_ns = full_ns if stop_ns is None else stop_ns
+    workdir = Path(workdir).resolve()
+    prepare_program(workdir, mode, accesses, stop_ns)
+    (workdir / "program.sp").write_text(program_params(code, accesses, stop_ns, workdir / COSIM_LIBRARY))
+    data = workdir / f"{deck}.data"
+    data.unlink(missing_ok=True)
+    variables = {"SIGNOFF_HEADER": str(Path(header).resolve()), "SIGNOFF_NETLIST": str(Path(netlist).resolve()),
+                 "SIGNOFF_DIR": str(workdir)}
+    run_deck(ROOT / "benches" / f"{deck}.sp", workdir, name, macro=True, variables=variables)
+    waves = measure.read_waves(data)
+    waves.require_until(stop_ns * 1e-9)
+    return waves
+
+
+# FIGURES OF THE MACRO DECKS
+def march_figures(waves, vdd):
+    half = vdd / 2
+    douts = [waves[f"dout{bit}"] for bit in range(16)]
+    errors = measure.error_count(waves.time, waves["dout_valid"], douts, march_reads(), half, DOUT_SETTLE_NS * 1e-9)
+    # largest rise of the far end of any WL_W over the first block of reads (design review B5)
+    strobes = measure.crossings(waves.time, waves["dout_valid"], half, "rise")
+    far_ends = [waves[f"xmacro.wlw{row}_15"] for row in range(16)]
+    drop = measure.largest_rise(waves.time, far_ends, strobes[0], strobes[15])
+    return {"errors": errors, "wlw_far_max_mv": 1000 * drop}
+
+
+def access_figures(waves, vdd):
+    douts = [waves[f"dout{bit}"] for bit in range(16)]
+    edges = [edge * 1e-9 for edge in clock_rises(waves.time[-1] * 1e9)]
+    delay = measure.access_time(waves.time, waves["pin_sense_en"], douts, access_reads(READ_PROGRAM_ACCESSES - 2),
+                                vdd / 2, edges, PERIOD_NS * 1e-9)
+    return {"read_ns": delay * 1e9}
+
+
+def power_figures(waves, vdd):
+    """Reads 3 to 6, whole cycles from the start of one read to that of another."""
+    starts = measure.crossings(waves.time, waves["pin_sense_en"], vdd / 2, "rise")
+    if len(starts) != READ_PROGRAM_ACCESSES - 2:
+        raise BenchError(f"the power run holds {len(starts)} reads, not {READ_PROGRAM_ACCESSES - 2}")
+    power = measure.read_power(waves.time, [waves["vvddm#branch"], waves["vvdda#branch"]], vdd, starts[2], starts[5])
+    return {"read_uw": power * 1e6}
+
+
+def leakage_figures(waves, _vdd):
+    start, stop = (edge * 1e-9 for edge in LEAKAGE_WINDOW_NS)
+    return {"array_ua": measure.supply_current(waves.time, waves["vvdda#branch"], start, stop) * 1e6}
+
+
+DECK_FIGURES = {"march": march_figures, "access": access_figures, "power": power_figures, "leakage": leakage_figures}
+
+
+COSIM_LIBRARY = "program.so"
 COSIM_PORT = re.compile(r"VL_(INOUT|IN|OUT)(\d*)\(&(\w+),(\d+),(\d+)\)")
 
 
@@ -359,7 +373,7 @@ def port_headers(class_header):
 
 
 def compile_program(workdir, mode, accesses):
-    """The march program and the sequencer, Verilated into a d_cosim library (march.so).
+    """The march program and the sequencer, Verilated into a d_cosim library (program.so).
 
     Verilator's shim evaluates the logic at each input event and keeps no time of its
     own, so the digital clock of clock.txt can drive it; Icarus's shim stops on the
@@ -396,11 +410,15 @@ def clock_vectors(stop_ns):
     on the falling edge before RESET_NS, so no rising edge meets the release."""
     release = CLOCK_NS * int(RESET_NS // CLOCK_NS)
     lines = ["* typed out by citram4_bench.py: time, clk, rst_n", "0 0s 0s"]
-    for edge in range(int((stop_ns - CLOCK_NS / 2) // CLOCK_NS) + 1):
-        rise = CLOCK_NS / 2 + CLOCK_NS * edge
+    for rise in clock_rises(stop_ns):
         for time_ns, clk in ((rise, 1), (rise + CLOCK_NS / 2, 0)):
             lines.append(f"{time_ns * 1e-9:.6e} {clk}s {1 if time_ns >= release else 0}s")
     return "\n".join(lines) + "\n"
+
+
+def clock_rises(stop_ns):
+    """Rising edges of clk in ns up to the stop time."""
+    return [CLOCK_NS / 2 + CLOCK_NS * edge for edge in range(int((stop_ns - CLOCK_NS / 2) // CLOCK_NS) + 1)]
 
 
 def prepare_program(workdir, mode, accesses, stop_ns):
@@ -409,36 +427,14 @@ def prepare_program(workdir, mode, accesses, stop_ns):
     (Path(workdir) / "clock.txt").write_text(clock_vectors(stop_ns))
 
 
-def start_ns(accesses):
+def program_stop_ns(accesses):
     # reset, the ready synchroniser and the preset take well under 100 ns
     return 100.0 + accesses * PERIOD_NS + 20.0
 
 
 def run_march(header, netlist, vdd, workdir, code, name):
-    prepare_program(workdir, 0, 64, start_ns(64))
-    deck = macro_deck(header, netlist, vdd, code, 0, 64, start_ns(64), error_count_control(march_reads())
-                      + line_drop_control(), workdir)
-    figures = parse_figures(run_ngspice(deck, workdir, name, macro=True))
-    for key in ("errors", "strobes_missing"):
-        if key not in figures:
-            raise BenchError(f"{name} printed no {key}")
-    if figures["strobes_missing"] != 0:
-        raise BenchError(f"{name}: {figures['strobes_missing']:.0f} reads never strobed")
-    return figures
-
-
-def line_drop_control():
-    """Largest rise of the far end of any WL_W over the first block of reads (design review B5)."""
-    lines = []
-    for row in range(16):
-        lines.append(f"meas tran w{row} max v(xmacro.wlw{row}_15) from=tv0 to=tv15")
-    # ngspice's max() takes two arguments, so the largest is kept row by row
-    lines.append("let wmax = w0")
-    for row in range(1, 16):
-        lines += [f"if w{row} gt wmax", f"  let wmax = w{row}", "end"]
-    lines.append("let wmax_mv = 1000 * wmax")
-    lines.append('echo "wlw_far_max_mv = $&wmax_mv"')
-    return lines
+    waves = run_macro_deck("march", workdir, name, header, netlist, code)
+    return march_figures(waves, vdd)
 
 
 # SENSE BENCH
@@ -446,6 +442,10 @@ def line_drop_control():
 # over a column of 1s (the harder backgrounds). Each copy has its own row drivers
 # and REFSET driver, and the other 15 columns' cells of the row and their
 # reference cells on the same word lines, REF and REFSET, with the wire between.
+FEED_CURRENT = "@m.xslice{copy}.xbias.xmpl.msky130_fd_pr__pfet_01v8[id]"
+CELL_CURRENT = "@m.xslice{copy}.xcell0.xmpb.msky130_fd_pr__pfet_01v8[id]"
+
+
 def sense_deck(header, netlist, vdd, code):
     start = 15.0
     waves = access_waves([("R", 0)], start)
@@ -457,42 +457,27 @@ def sense_deck(header, netlist, vdd, code):
         f".include {header}",
         f".include {netlist}",
         f".include {ROOT}/spice/slice.sp",
+        f".include {ROOT}/spice/readbias.sp",
         f".include {STDCELLS}",
         f".param {code_params(code, 'tw')} {code_params(DESIGN_BL_CODE, 'tb')}",
     ]
     lines += slice_sources(waves)
     for copy in (0, 1):
-        lines += [
-            f"* COPY {copy}",
-            f"xwlrw{copy} VDD VDD wl_rw_en tw0 tw1 tw2 wlrw{copy}_0 VDD VSS wldrv",
-            f"xwlw{copy} VDD VDD wl_w_en tw0 tw1 tw2 wlw{copy}_0 VDD VSS wldrv",
-            f"xwlref{copy} VDD VDD ref_en tw0 tw1 tw2 ref{copy}_0 VDD VSS wldrv",
-            f"xvddet{copy} VDD VSS ref_preset refset{copy}_0 ready{copy} vddet",
-            f"xslice{copy} bl{copy} blb{copy} wlrw{copy}_0 {grounded} wlw{copy}_0 {grounded} ref{copy}_0 "
-            f"refset{copy}_0 sense_en sae write_en dout{copy} VDD VDDA VSS slice",
-            f"cdout{copy} dout{copy} VSS 20f",
-            f"xbdout{copy} dout{copy} VSS VSS VDD VDD dout_next{copy} sky130_fd_sc_hd__buf_2",
-        ]
-        for column in range(1, 16):
-            for line in ("wlrw", "wlw", "ref", "refset"):
-                lines.append(f"r{line}{copy}_{column} {line}{copy}_{column - 1} {line}{copy}_{column} 0.38")
-                lines.append(f"c{line}{copy}_{column} {line}{copy}_{column} VSS 0.4f")
-            lines.append(f"xrow{copy}_{column} VDDA VDDA wlrw{copy}_{column} wlw{copy}_{column} VDDA VSS cell4t")
-            lines.append(f"xrref{copy}_{column} VDDA VDDA ref{copy}_{column} refset{copy}_{column} VDDA VSS refcell")
         level = 0 if copy == 0 else vdd
+        lines.append(f"* COPY {copy}")
+        lines += row_circuit(str(copy), grounded, level, vdd)
         for row in range(16):
             lines.append(f".ic v(xslice{copy}.xcell{row}.dn)={level:g} v(xslice{copy}.xcell{row}.dnb)={vdd - level:g}")
-        for column in range(1, 16):
-            lines.append(f".ic v(xrow{copy}_{column}.dn)={level:g} v(xrow{copy}_{column}.dnb)={vdd - level:g}")
     lines += [
         ".control",
         "set num_threads=1",
+        "save all " + " ".join([FEED_CURRENT.format(copy=0), FEED_CURRENT.format(copy=1), CELL_CURRENT.format(copy=0)]),
         f"tran 0.05n {start + 40:.1f}n",
         "let half = v(VDD)[0] / 2",
-        "meas tran tstrobe when v(xslice0.saed)=half rise=1",
+        "meas tran tstrobe when v(saed0)=half rise=1",
         "meas tran cso0 find v(xslice0.cso) at=tstrobe",
         "meas tran csob0 find v(xslice0.csob) at=tstrobe",
-        "meas tran tstrobe1 when v(xslice1.saed)=half rise=1",
+        "meas tran tstrobe1 when v(saed1)=half rise=1",
         "meas tran cso1 find v(xslice1.cso) at=tstrobe1",
         "meas tran csob1 find v(xslice1.csob) at=tstrobe1",
         "let diff0 = 1000 * (cso0 - csob0)",
@@ -500,10 +485,34 @@ def sense_deck(header, netlist, vdd, code):
         'echo "diff0_mv = $&diff0"',
         'echo "diff1_mv = $&diff1"',
         "meas tran sen when v(sense_en)=half rise=1",
-        "meas tran bl0 min v(bl0) from=sen to=tstrobe",
-        "meas tran blb1 min v(blb1) from=sen to=tstrobe1",
-        "let drop = 1000 * (v(VDDA)[0] - min(bl0, blb1))",
+        "meas tran lowbl0 min v(bl0) from=sen to=tstrobe",
+        "meas tran lowblb1 min v(blb1) from=sen to=tstrobe1",
+        "let drop = 1000 * (v(VDDA)[0] - min(lowbl0, lowblb1))",
         'echo "line_drop_mv = $&drop"',
+        # both lines against each other and against VDDA at the strobe; their mean is the sensing level V_S
+        "meas tran bla0 find v(bl0) at=tstrobe",
+        "meas tran blba0 find v(blb0) at=tstrobe",
+        "meas tran bla1 find v(bl1) at=tstrobe1",
+        "meas tran blba1 find v(blb1) at=tstrobe1",
+        "let split = 1000 * max(abs(bla0 - blba0), abs(bla1 - blba1))",
+        "let level = 1000 * (v(VDDA)[0] - (bla0 + blba0 + bla1 + blba1) / 4)",
+        'echo "line_split_mv = $&split"',
+        'echo "line_level_mv = $&level"',
+        # the BL feed of copy 0 carries the cell current over the standing current that copy 1's BL feed
+        # carries alone, so their charge difference over the integration, over the cell's own charge,
+        # is the share of the cell's charge that the feed passes on to the CSA
+        "meas tran tequ when v(preb0)=half rise=1",
+        f"meas tran qfeed0 integ {FEED_CURRENT.format(copy=0)} from=tequ to=tstrobe",
+        f"meas tran qfeed1 integ {FEED_CURRENT.format(copy=1)} from=tequ to=tstrobe",
+        f"meas tran qcell integ {CELL_CURRENT.format(copy=0)} from=tequ to=tstrobe",
+        "let share = 100 * (qfeed0 - qfeed1) / qcell",
+        'echo "charge_share_pct = $&share"',
+        # REF against WL_RW at the far end of the row, 1.5 ns after the enable
+        "meas tran tenable when v(ref_en)=half rise=1",
+        "meas tran reffar find v(ref0_15) at=tenable+1.5n",
+        "meas tran wlfar find v(wlrw0_15) at=tenable+1.5n",
+        "let reflag = 1000 * abs(reffar - wlfar)",
+        'echo "ref_lag_mv = $&reflag"',
         f"meas tran d0 find v(dout0) at={start + 30:.1f}n",
         f"meas tran d1 find v(dout1) at={start + 30:.1f}n",
         "let wrong = 0",
@@ -537,14 +546,17 @@ def command_sense(_args):
     header, netlist, vdd, workdir = environment()
     code, window, _ = trim_search(nominal_header(header, workdir), netlist, vdd, workdir)
     figures = parse_figures(run_ngspice(sense_deck(header, netlist, vdd, code), workdir, "sense"))
-    for key in ("diff0_mv", "diff1_mv", "line_drop_mv", "read_errors"):
+    for key in ("diff0_mv", "diff1_mv", "line_drop_mv", "line_split_mv", "line_level_mv", "charge_share_pct",
+                "ref_lag_mv", "read_errors"):
         if key not in figures:
             raise BenchError(f"sense printed no {key}")
     print(f"trim_code = {code}")
-    print(f"diff_mv = {min(figures['diff0_mv'], figures['diff1_mv']):.2f}")
+    print(f"diff_mv = {measure.worse_differential(figures['diff0_mv'], figures['diff1_mv']):.2f}")
+    print(f"balance_pct = {measure.data_balance_pct(figures['diff0_mv'], figures['diff1_mv']):.2f}")
     print(f"diff0_mv = {figures['diff0_mv']:.2f}")
     print(f"diff1_mv = {figures['diff1_mv']:.2f}")
-    print(f"line_drop_mv = {figures['line_drop_mv']:.2f}")
+    for key in ("line_drop_mv", "line_split_mv", "line_level_mv", "charge_share_pct", "ref_lag_mv"):
+        print(f"{key} = {figures[key]:.2f}")
     print(f"read_errors = {figures['read_errors']:.0f}")
 
 
@@ -554,75 +566,29 @@ def command_sense(_args):
 READ_PROGRAM_ACCESSES = 8
 
 
-def access_control(reads):
-    """Clock edge that starts each read to the last dout bit at 50%, over reads 2 on."""
-    lines = ["let half = v(VDD)[0] / 2", "let worst = 0"]
-    for read in range(2, reads + 1):
-        lines.append(f"meas tran ts{read} when v(pin_sense_en)=half rise={read}")
-        # the clock edge that starts the read: the first rising edge of clock.txt after ts - 3 ns
-        lines.append(f"let tc{read} = {CLOCK_NS / 2}e-9 + {CLOCK_NS}e-9 * ceil((ts{read} - 3e-9 - {CLOCK_NS / 2}e-9) / {CLOCK_NS}e-9)")
-        for bit in range(16):
-            lines.append(f"meas tran tb{read}_{bit} when v(DOUT{bit})=half cross=1 from=tc{read}")
-            lines.append(f"let delay = tb{read}_{bit} - tc{read}")
-            lines.append("if delay gt worst")
-            lines.append("  let worst = delay")
-            lines.append("end")
-    lines += ["let read_ns = worst * 1e9", 'echo "read_ns = $&read_ns"']
-    return lines
-
-
-def power_control(first, last):
-    """Mean macro supply power over whole read cycles, from the clock edge of read FIRST to that of read LAST."""
-    return ["let half = v(VDD)[0] / 2",
-            f"meas tran ta when v(pin_sense_en)=half rise={first}",
-            f"meas tran tz when v(pin_sense_en)=half rise={last}",
-            "meas tran qd integ i(vvddm) from=ta to=tz",
-            "meas tran qa integ i(vvdda) from=ta to=tz",
-            "let read_uw = -1e6 * v(VDD)[0] * (qd + qa) / (tz - ta)",
-            'echo "read_uw = $&read_uw"']
-
-
-def leakage_control(start_ns, stop_ns):
-    return [f"meas tran ia avg i(vvdda) from={start_ns}n to={stop_ns}n",
-            "let array_ua = -1e6 * ia",
-            'echo "array_ua = $&array_ua"']
-
-
-def read_macro(bench, control, stop_ns, code=None):
+def read_program_figure(args, name, digits):
+    """Runs the read program at the code of its own trim search and prints the code and one figure."""
     header, netlist, vdd, workdir = environment()
-    window = []
-    if code is None:
-        code, window, _ = trim_search(header, netlist, vdd, workdir)
-    accesses = READ_PROGRAM_ACCESSES if bench != "leakage" else 0
-    prepare_program(workdir, 1, accesses, stop_ns)
-    deck = macro_deck(header, netlist, vdd, code, 1, accesses, stop_ns, control, workdir)
-    figures = parse_figures(run_ngspice(deck, workdir, bench, macro=True))
-    return code, window, figures
-
-
-def read_program_figure(bench, control, name, digits):
-    """Runs the read program with its own trim search and prints the code and one figure."""
-    code, _, figures = read_macro(bench, control, start_ns(READ_PROGRAM_ACCESSES))
-    if name not in figures:
-        raise BenchError(f"{bench} printed no {name}")
+    code, _, _ = trim_search(header, netlist, vdd, workdir)
+    waves = run_macro_deck(args.bench, workdir, args.bench, header, netlist, code)
+    figures = DECK_FIGURES[args.bench](waves, vdd)
     print(f"trim_code = {code}")
     print(f"{name} = {figures[name]:.{digits}f}")
 
 
 def command_access(args):
-    read_program_figure(args.bench, access_control(READ_PROGRAM_ACCESSES - 2), "read_ns", 3)
+    read_program_figure(args, "read_ns", 3)
 
 
 def command_power(args):
-    read_program_figure(args.bench, power_control(3, READ_PROGRAM_ACCESSES - 2), "read_uw", 2)
+    read_program_figure(args, "read_uw", 2)
 
 
 def command_leakage(args):
-    # word lines grounded and the divider off: no request, so every line driver is deselected
-    _, _, figures = read_macro(args.bench, leakage_control(300, 400), 400.0, code=DESIGN_BL_CODE)
-    if "array_ua" not in figures:
-        raise BenchError("leakage printed no array_ua")
-    print(f"array_ua = {figures['array_ua']:.4f}")
+    # no request, so every line driver is deselected: word lines grounded, divider off
+    header, netlist, vdd, workdir = environment()
+    waves = run_macro_deck("leakage", workdir, args.bench, header, netlist, DESIGN_BL_CODE)
+    print(f"array_ua = {leakage_figures(waves, vdd)['array_ua']:.4f}")
 
 
 # ngspice picks SPARSE 1.3 unless told; KLU factors the macro's matrix about three times faster.
@@ -641,8 +607,9 @@ set ngbehavior=hsa
 # A whole-macro deck holds about 3.3 GB in ngspice (some 4,300 kit devices), so
 # more of them at once than the memory allows are killed by the kernel. A macro
 # run first takes one of a fixed number of slots, set by the machine's memory.
+# The lock files live in the checkout's build folder, which every run of it shares.
 MACRO_GB = 3.4
-SLOT_FOLDER = Path("/tmp/citram4-macro-slots")
+SLOT_FOLDER = ROOT / "build" / "macro-slots"
 
 
 def macro_slots():
@@ -664,23 +631,35 @@ def take_slot():
 
 
 def run_ngspice(deck_text, workdir, name, macro=False):
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    deck = workdir / f"{name}.sp"
+    deck.write_text(deck_text)
+    return run_deck(deck, workdir, name, macro)
+
+
+def run_deck(deck, workdir, name, macro=False, variables=None):
+    """Runs a deck in batch mode with workdir as its folder, variables added to the environment."""
     if macro:
         slot = take_slot()
         try:
-            return run_ngspice(deck_text, workdir, name)
+            return run_deck(deck, workdir, name, variables=variables)
         finally:
             slot.close()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
-    deck = workdir / f"{name}.sp"
-    deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True, text=True)
-    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", str(Path(deck).resolve())], cwd=workdir, capture_output=True,
+                            text=True, env={**os.environ, **(variables or {})})
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu_s = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    (workdir / f"{name}.log").write_text(result.stdout + result.stderr + f"ngspice cpu time: {cpu_s:.1f} s\n")
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {name} (exit {result.returncode}); see {workdir / name}.log")
+    # d_cosim only reports a library it cannot load, and the run goes on without the sequencer
     fatal = [line for line in (result.stdout + result.stderr).splitlines()
-             if re.search(r"\b(fatal|Error)\b", line) and "warning" not in line.lower()]
+             if re.search(r"\b(fatal|Error)\b|failed to load", line) and "warning" not in line.lower()]
     if fatal:
         raise BenchError(f"ngspice reported an error on {name}: {fatal[0]}")
     return result.stdout
@@ -725,13 +704,11 @@ def command_march(args):
     code, window, _ = trim_search(header, netlist, vdd, workdir)
     if args.bench == "adjacent":
         code = code + 1 if code + 1 in window or code == 0 else code - 1
-    temp = os.environ.get("SIGNOFF_TEMP")
     figures = run_march(header, netlist, vdd, workdir, code, args.bench)
     print(f"trim_code = {code}")
     print(f"trim_window_codes = {len(window)}")
     print(f"errors = {figures['errors']:.0f}")
-    if "wlw_far_max_mv" in figures:
-        print(f"wlw_far_max_mv = {figures['wlw_far_max_mv']:.2f}")
+    print(f"wlw_far_max_mv = {figures['wlw_far_max_mv']:.2f}")
 
 
 COMMANDS = {"trim": command_trim, "march": command_march, "adjacent": command_march, "sense": command_sense,
@@ -746,8 +723,10 @@ def plain_setup(corner, workdir):
     vdd, temp = CORNERS[corner]
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
+    if "PDK_ROOT" not in os.environ:
+        raise BenchError("PDK_ROOT is not set")
     header = workdir / "header.spice"
-    header.write_text(f".lib {os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined/sky130.lib.spice "
+    header.write_text(f".lib {os.environ['PDK_ROOT']}/sky130A/libs.tech/combined/sky130.lib.spice "
                       f"{corner}\n.temp {temp}\n.param vdd={vdd}\n")
     cells = sorted((ROOT / "build/xschem").glob("*.spice"))
     if not cells:
@@ -772,15 +751,32 @@ def command_represet(args):
 COMMANDS["represet"] = command_represet
 
 
+def command_stretch(args):
+    """A whole-macro deck in plain ngspice, to its own stop time or a shorter one."""
+    workdir = ROOT / "build" / "plain" / args.deck / args.corner
+    header, netlist, vdd = plain_setup(args.corner, workdir)
+    waves = run_macro_deck(args.deck, workdir, args.deck, header, netlist, args.code, args.stop_ns)
+    print(f"end_ns = {waves.time[-1] * 1e9:.3f}")
+    print(f"points = {len(waves.time)}")
+    if args.stop_ns is None:
+        for name, value in DECK_FIGURES[args.deck](waves, vdd).items():
+            print(f"{name} = {value:.4f}")
+
+
+COMMANDS["stretch"] = command_stretch
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(COMMANDS))
     parser.add_argument("--corner", default="tt", choices=sorted(CORNERS), help="plain runs only")
     parser.add_argument("--code", type=int, default=1, help="V_WL code of a plain run")
+    parser.add_argument("--deck", default="march", choices=MACRO_DECKS, help="whole-macro deck of a stretch")
+    parser.add_argument("--stop-ns", type=float, help="stop time of a stretch, the deck's own when left out")
     args = parser.parse_args(argv)
     try:
         COMMANDS[args.bench](args)
-    except BenchError as error:
+    except (BenchError, measure.MeasureError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -24,7 +24,7 @@ def bus(name, width):
 
 def slice_netlist():
     ports = (["BL", "BLB"] + bus("WLRW", ROWS) + bus("WLW", ROWS)
-             + ["REF", "REFSET", "SENSE_EN", "SAE", "WRITE_EN", "DOUT", "VDD", "VDDA", "VSS"])
+             + ["REF", "REFSET", "SENSE_EN", "LOFF", "BST", "PRE", "PREB", "SAED", "SBP", "SBN", "DOUT", "VDD", "VDDA", "VSS"])
     lines = [HEADER, f".subckt slice {' '.join(ports)}"]
 
     lines.append("* BIT LINES, ONE SEGMENT A CELL; ROW 0 SITS NEXT TO THE SENSE AMPLIFIERS")
@@ -41,13 +41,10 @@ def slice_netlist():
         lines.append(f"xcell{row} bl{row} blb{row} WLRW{row} WLW{row} VDDA VSS cell4t")
     lines.append("* REFERENCE CELL AT THE FAR END")
     lines.append(f"xref bl{ROWS} blb{ROWS} REF REFSET VDDA VSS refcell")
-    lines.append("* Kick dummy, turned round: each REF edge couples the same charge into BL as the")
-    lines.append("* reference cell couples into BLB.")
-    lines.append(f"xrefd blb{ROWS} bl{ROWS} REF VDDA VSS refdummy")
 
     lines.append("* READ PATH")
-    lines.append("xbias BL BLB IBL IBLB SENSE_EN SAE SAED WRITE_EN VDDA VSS blbias")
-    lines.append("xcsa IBL IBLB REF CSO CSOB SENSE_EN SAED VDD VSS csa")
+    lines.append("xbias BL BLB XL XR XL XR SBP SBN SENSE_EN LOFF BST VDDA VSS blbias")
+    lines.append("xcsa XL XR CSO CSOB PRE PREB VDD VDDA VSS csa")
     lines.append("xvsa CSO CSOB SAED DOUT VDD VSS vsa")
     lines.append(".ends slice")
     return "\n".join(lines) + "\n"
@@ -66,6 +63,10 @@ def top_netlist():
     lines.append("xvblgen " + " ".join(bus("TRIMBL", 3) + ["write_en_g", "vbl_bias", "VDD", "VSS"]) + " vblgen")
     lines.append("xvddet VDD VSS REF_PRESET refset_ READY vddet")
     lines.append("xwgate WRITE_EN READY write_en_g VDD VSS and2")
+    lines.append("xsgate SENSE_EN READY sense_en_g VDD VSS and2")
+    lines.append("* SHARED READ BIAS AND TIMING")
+    lines.append("xreadbias sense_en_g SAE write_en_g " + " ".join(bus("TRIMWL", 3))
+                 + " loff bst pre preb saed sbp sbn VDD VDDA VSS readbias")
 
     lines.append("* ROW LINES ACROSS THE SLICES")
     row_lines = [(f"wlrw_{row}", f"wlrw{row}_") for row in range(ROWS)]
@@ -82,7 +83,7 @@ def top_netlist():
         rows_rw = [f"wlrw{row}_{column}" for row in range(ROWS)]
         rows_w = [f"wlw{row}_{column}" for row in range(ROWS)]
         lines.append(f"xslice{column} bl{column} blb{column} " + " ".join(rows_rw + rows_w)
-                     + f" ref_c{column} refset_c{column} SENSE_EN SAE write_en_g DOUT{column} VDD VDDA VSS slice")
+                     + f" ref_c{column} refset_c{column} sense_en_g loff bst pre preb saed sbp sbn DOUT{column} VDD VDDA VSS slice")
         lines.append(f"xwdrv{column} DIN{column} write_en_g vbl_bias bl{column} blb{column} VDD VDDA VSS wdrv")
     lines.append(".ends citram4")
     return "\n".join(lines) + "\n"

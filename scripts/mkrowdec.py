@@ -64,8 +64,13 @@ def rowdec():
              "XGW WL_W_EN READY WEN VDD VSS rd_and2x",
              "XGREF REF_EN READY REFEN VDD VSS rd_and2",
              "",
+             "* TRIM DECODE, ONCE FOR ALL 32 ROW DRIVERS",
+             "XTD0 TRIMWL0 TRIMWLB0 VDD VSS rd_inv",
+             "XTD1 TRIMWL1 TRIMWLB1 VDD VSS rd_inv",
+             "XTD2 TRIMWL2 TRIMWLB2 VDD VSS rd_inv",
+             "",
              "* WORD-LINE DRIVERS"]
-    trim = "TRIMWL0 TRIMWL1 TRIMWL2"
+    trim = "TRIMWLB0 TRIMWLB1 TRIMWLB2"
     for row in range(16):
         select = f"PA{row % 4} PB{row // 4}"
         lines.append(f"XRW{row} {select} RWEN {trim} WLRW{row} VDD VSS wldrv")

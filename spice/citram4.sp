@@ -6,6 +6,9 @@ xrowdec ADDR0 ADDR1 ADDR2 ADDR3 WL_RW_EN WL_W_EN REF_EN READY TRIMWL0 TRIMWL1 TR
 xvblgen TRIMBL0 TRIMBL1 TRIMBL2 write_en_g vbl_bias VDD VSS vblgen
 xvddet VDD VSS REF_PRESET refset_ READY vddet
 xwgate WRITE_EN READY write_en_g VDD VSS and2
+xsgate SENSE_EN READY sense_en_g VDD VSS and2
+* SHARED READ BIAS AND TIMING
+xreadbias sense_en_g SAE write_en_g TRIMWL0 TRIMWL1 TRIMWL2 loff bst pre preb saed sbp sbn VDD VDDA VSS readbias
 * ROW LINES ACROSS THE SLICES
 rwlrw0_0 wlrw_0 wlrw0_0 0.38
 cwlrw0_0 wlrw0_0 VSS 0.4f
@@ -1096,36 +1099,36 @@ crefset_c14 refset_c14 VSS 0.4f
 rrefset_c15 refset_c14 refset_c15 0.38
 crefset_c15 refset_c15 VSS 0.4f
 * COLUMN SLICES AND WRITE DRIVERS
-xslice0 bl0 blb0 wlrw0_0 wlrw1_0 wlrw2_0 wlrw3_0 wlrw4_0 wlrw5_0 wlrw6_0 wlrw7_0 wlrw8_0 wlrw9_0 wlrw10_0 wlrw11_0 wlrw12_0 wlrw13_0 wlrw14_0 wlrw15_0 wlw0_0 wlw1_0 wlw2_0 wlw3_0 wlw4_0 wlw5_0 wlw6_0 wlw7_0 wlw8_0 wlw9_0 wlw10_0 wlw11_0 wlw12_0 wlw13_0 wlw14_0 wlw15_0 ref_c0 refset_c0 SENSE_EN SAE write_en_g DOUT0 VDD VDDA VSS slice
+xslice0 bl0 blb0 wlrw0_0 wlrw1_0 wlrw2_0 wlrw3_0 wlrw4_0 wlrw5_0 wlrw6_0 wlrw7_0 wlrw8_0 wlrw9_0 wlrw10_0 wlrw11_0 wlrw12_0 wlrw13_0 wlrw14_0 wlrw15_0 wlw0_0 wlw1_0 wlw2_0 wlw3_0 wlw4_0 wlw5_0 wlw6_0 wlw7_0 wlw8_0 wlw9_0 wlw10_0 wlw11_0 wlw12_0 wlw13_0 wlw14_0 wlw15_0 ref_c0 refset_c0 sense_en_g loff bst pre preb saed sbp sbn DOUT0 VDD VDDA VSS slice
 xwdrv0 DIN0 write_en_g vbl_bias bl0 blb0 VDD VDDA VSS wdrv
-xslice1 bl1 blb1 wlrw0_1 wlrw1_1 wlrw2_1 wlrw3_1 wlrw4_1 wlrw5_1 wlrw6_1 wlrw7_1 wlrw8_1 wlrw9_1 wlrw10_1 wlrw11_1 wlrw12_1 wlrw13_1 wlrw14_1 wlrw15_1 wlw0_1 wlw1_1 wlw2_1 wlw3_1 wlw4_1 wlw5_1 wlw6_1 wlw7_1 wlw8_1 wlw9_1 wlw10_1 wlw11_1 wlw12_1 wlw13_1 wlw14_1 wlw15_1 ref_c1 refset_c1 SENSE_EN SAE write_en_g DOUT1 VDD VDDA VSS slice
+xslice1 bl1 blb1 wlrw0_1 wlrw1_1 wlrw2_1 wlrw3_1 wlrw4_1 wlrw5_1 wlrw6_1 wlrw7_1 wlrw8_1 wlrw9_1 wlrw10_1 wlrw11_1 wlrw12_1 wlrw13_1 wlrw14_1 wlrw15_1 wlw0_1 wlw1_1 wlw2_1 wlw3_1 wlw4_1 wlw5_1 wlw6_1 wlw7_1 wlw8_1 wlw9_1 wlw10_1 wlw11_1 wlw12_1 wlw13_1 wlw14_1 wlw15_1 ref_c1 refset_c1 sense_en_g loff bst pre preb saed sbp sbn DOUT1 VDD VDDA VSS slice
 xwdrv1 DIN1 write_en_g vbl_bias bl1 blb1 VDD VDDA VSS wdrv
-xslice2 bl2 blb2 wlrw0_2 wlrw1_2 wlrw2_2 wlrw3_2 wlrw4_2 wlrw5_2 wlrw6_2 wlrw7_2 wlrw8_2 wlrw9_2 wlrw10_2 wlrw11_2 wlrw12_2 wlrw13_2 wlrw14_2 wlrw15_2 wlw0_2 wlw1_2 wlw2_2 wlw3_2 wlw4_2 wlw5_2 wlw6_2 wlw7_2 wlw8_2 wlw9_2 wlw10_2 wlw11_2 wlw12_2 wlw13_2 wlw14_2 wlw15_2 ref_c2 refset_c2 SENSE_EN SAE write_en_g DOUT2 VDD VDDA VSS slice
+xslice2 bl2 blb2 wlrw0_2 wlrw1_2 wlrw2_2 wlrw3_2 wlrw4_2 wlrw5_2 wlrw6_2 wlrw7_2 wlrw8_2 wlrw9_2 wlrw10_2 wlrw11_2 wlrw12_2 wlrw13_2 wlrw14_2 wlrw15_2 wlw0_2 wlw1_2 wlw2_2 wlw3_2 wlw4_2 wlw5_2 wlw6_2 wlw7_2 wlw8_2 wlw9_2 wlw10_2 wlw11_2 wlw12_2 wlw13_2 wlw14_2 wlw15_2 ref_c2 refset_c2 sense_en_g loff bst pre preb saed sbp sbn DOUT2 VDD VDDA VSS slice
 xwdrv2 DIN2 write_en_g vbl_bias bl2 blb2 VDD VDDA VSS wdrv
-xslice3 bl3 blb3 wlrw0_3 wlrw1_3 wlrw2_3 wlrw3_3 wlrw4_3 wlrw5_3 wlrw6_3 wlrw7_3 wlrw8_3 wlrw9_3 wlrw10_3 wlrw11_3 wlrw12_3 wlrw13_3 wlrw14_3 wlrw15_3 wlw0_3 wlw1_3 wlw2_3 wlw3_3 wlw4_3 wlw5_3 wlw6_3 wlw7_3 wlw8_3 wlw9_3 wlw10_3 wlw11_3 wlw12_3 wlw13_3 wlw14_3 wlw15_3 ref_c3 refset_c3 SENSE_EN SAE write_en_g DOUT3 VDD VDDA VSS slice
+xslice3 bl3 blb3 wlrw0_3 wlrw1_3 wlrw2_3 wlrw3_3 wlrw4_3 wlrw5_3 wlrw6_3 wlrw7_3 wlrw8_3 wlrw9_3 wlrw10_3 wlrw11_3 wlrw12_3 wlrw13_3 wlrw14_3 wlrw15_3 wlw0_3 wlw1_3 wlw2_3 wlw3_3 wlw4_3 wlw5_3 wlw6_3 wlw7_3 wlw8_3 wlw9_3 wlw10_3 wlw11_3 wlw12_3 wlw13_3 wlw14_3 wlw15_3 ref_c3 refset_c3 sense_en_g loff bst pre preb saed sbp sbn DOUT3 VDD VDDA VSS slice
 xwdrv3 DIN3 write_en_g vbl_bias bl3 blb3 VDD VDDA VSS wdrv
-xslice4 bl4 blb4 wlrw0_4 wlrw1_4 wlrw2_4 wlrw3_4 wlrw4_4 wlrw5_4 wlrw6_4 wlrw7_4 wlrw8_4 wlrw9_4 wlrw10_4 wlrw11_4 wlrw12_4 wlrw13_4 wlrw14_4 wlrw15_4 wlw0_4 wlw1_4 wlw2_4 wlw3_4 wlw4_4 wlw5_4 wlw6_4 wlw7_4 wlw8_4 wlw9_4 wlw10_4 wlw11_4 wlw12_4 wlw13_4 wlw14_4 wlw15_4 ref_c4 refset_c4 SENSE_EN SAE write_en_g DOUT4 VDD VDDA VSS slice
+xslice4 bl4 blb4 wlrw0_4 wlrw1_4 wlrw2_4 wlrw3_4 wlrw4_4 wlrw5_4 wlrw6_4 wlrw7_4 wlrw8_4 wlrw9_4 wlrw10_4 wlrw11_4 wlrw12_4 wlrw13_4 wlrw14_4 wlrw15_4 wlw0_4 wlw1_4 wlw2_4 wlw3_4 wlw4_4 wlw5_4 wlw6_4 wlw7_4 wlw8_4 wlw9_4 wlw10_4 wlw11_4 wlw12_4 wlw13_4 wlw14_4 wlw15_4 ref_c4 refset_c4 sense_en_g loff bst pre preb saed sbp sbn DOUT4 VDD VDDA VSS slice
 xwdrv4 DIN4 write_en_g vbl_bias bl4 blb4 VDD VDDA VSS wdrv
-xslice5 bl5 blb5 wlrw0_5 wlrw1_5 wlrw2_5 wlrw3_5 wlrw4_5 wlrw5_5 wlrw6_5 wlrw7_5 wlrw8_5 wlrw9_5 wlrw10_5 wlrw11_5 wlrw12_5 wlrw13_5 wlrw14_5 wlrw15_5 wlw0_5 wlw1_5 wlw2_5 wlw3_5 wlw4_5 wlw5_5 wlw6_5 wlw7_5 wlw8_5 wlw9_5 wlw10_5 wlw11_5 wlw12_5 wlw13_5 wlw14_5 wlw15_5 ref_c5 refset_c5 SENSE_EN SAE write_en_g DOUT5 VDD VDDA VSS slice
+xslice5 bl5 blb5 wlrw0_5 wlrw1_5 wlrw2_5 wlrw3_5 wlrw4_5 wlrw5_5 wlrw6_5 wlrw7_5 wlrw8_5 wlrw9_5 wlrw10_5 wlrw11_5 wlrw12_5 wlrw13_5 wlrw14_5 wlrw15_5 wlw0_5 wlw1_5 wlw2_5 wlw3_5 wlw4_5 wlw5_5 wlw6_5 wlw7_5 wlw8_5 wlw9_5 wlw10_5 wlw11_5 wlw12_5 wlw13_5 wlw14_5 wlw15_5 ref_c5 refset_c5 sense_en_g loff bst pre preb saed sbp sbn DOUT5 VDD VDDA VSS slice
 xwdrv5 DIN5 write_en_g vbl_bias bl5 blb5 VDD VDDA VSS wdrv
-xslice6 bl6 blb6 wlrw0_6 wlrw1_6 wlrw2_6 wlrw3_6 wlrw4_6 wlrw5_6 wlrw6_6 wlrw7_6 wlrw8_6 wlrw9_6 wlrw10_6 wlrw11_6 wlrw12_6 wlrw13_6 wlrw14_6 wlrw15_6 wlw0_6 wlw1_6 wlw2_6 wlw3_6 wlw4_6 wlw5_6 wlw6_6 wlw7_6 wlw8_6 wlw9_6 wlw10_6 wlw11_6 wlw12_6 wlw13_6 wlw14_6 wlw15_6 ref_c6 refset_c6 SENSE_EN SAE write_en_g DOUT6 VDD VDDA VSS slice
+xslice6 bl6 blb6 wlrw0_6 wlrw1_6 wlrw2_6 wlrw3_6 wlrw4_6 wlrw5_6 wlrw6_6 wlrw7_6 wlrw8_6 wlrw9_6 wlrw10_6 wlrw11_6 wlrw12_6 wlrw13_6 wlrw14_6 wlrw15_6 wlw0_6 wlw1_6 wlw2_6 wlw3_6 wlw4_6 wlw5_6 wlw6_6 wlw7_6 wlw8_6 wlw9_6 wlw10_6 wlw11_6 wlw12_6 wlw13_6 wlw14_6 wlw15_6 ref_c6 refset_c6 sense_en_g loff bst pre preb saed sbp sbn DOUT6 VDD VDDA VSS slice
 xwdrv6 DIN6 write_en_g vbl_bias bl6 blb6 VDD VDDA VSS wdrv
-xslice7 bl7 blb7 wlrw0_7 wlrw1_7 wlrw2_7 wlrw3_7 wlrw4_7 wlrw5_7 wlrw6_7 wlrw7_7 wlrw8_7 wlrw9_7 wlrw10_7 wlrw11_7 wlrw12_7 wlrw13_7 wlrw14_7 wlrw15_7 wlw0_7 wlw1_7 wlw2_7 wlw3_7 wlw4_7 wlw5_7 wlw6_7 wlw7_7 wlw8_7 wlw9_7 wlw10_7 wlw11_7 wlw12_7 wlw13_7 wlw14_7 wlw15_7 ref_c7 refset_c7 SENSE_EN SAE write_en_g DOUT7 VDD VDDA VSS slice
+xslice7 bl7 blb7 wlrw0_7 wlrw1_7 wlrw2_7 wlrw3_7 wlrw4_7 wlrw5_7 wlrw6_7 wlrw7_7 wlrw8_7 wlrw9_7 wlrw10_7 wlrw11_7 wlrw12_7 wlrw13_7 wlrw14_7 wlrw15_7 wlw0_7 wlw1_7 wlw2_7 wlw3_7 wlw4_7 wlw5_7 wlw6_7 wlw7_7 wlw8_7 wlw9_7 wlw10_7 wlw11_7 wlw12_7 wlw13_7 wlw14_7 wlw15_7 ref_c7 refset_c7 sense_en_g loff bst pre preb saed sbp sbn DOUT7 VDD VDDA VSS slice
 xwdrv7 DIN7 write_en_g vbl_bias bl7 blb7 VDD VDDA VSS wdrv
-xslice8 bl8 blb8 wlrw0_8 wlrw1_8 wlrw2_8 wlrw3_8 wlrw4_8 wlrw5_8 wlrw6_8 wlrw7_8 wlrw8_8 wlrw9_8 wlrw10_8 wlrw11_8 wlrw12_8 wlrw13_8 wlrw14_8 wlrw15_8 wlw0_8 wlw1_8 wlw2_8 wlw3_8 wlw4_8 wlw5_8 wlw6_8 wlw7_8 wlw8_8 wlw9_8 wlw10_8 wlw11_8 wlw12_8 wlw13_8 wlw14_8 wlw15_8 ref_c8 refset_c8 SENSE_EN SAE write_en_g DOUT8 VDD VDDA VSS slice
+xslice8 bl8 blb8 wlrw0_8 wlrw1_8 wlrw2_8 wlrw3_8 wlrw4_8 wlrw5_8 wlrw6_8 wlrw7_8 wlrw8_8 wlrw9_8 wlrw10_8 wlrw11_8 wlrw12_8 wlrw13_8 wlrw14_8 wlrw15_8 wlw0_8 wlw1_8 wlw2_8 wlw3_8 wlw4_8 wlw5_8 wlw6_8 wlw7_8 wlw8_8 wlw9_8 wlw10_8 wlw11_8 wlw12_8 wlw13_8 wlw14_8 wlw15_8 ref_c8 refset_c8 sense_en_g loff bst pre preb saed sbp sbn DOUT8 VDD VDDA VSS slice
 xwdrv8 DIN8 write_en_g vbl_bias bl8 blb8 VDD VDDA VSS wdrv
-xslice9 bl9 blb9 wlrw0_9 wlrw1_9 wlrw2_9 wlrw3_9 wlrw4_9 wlrw5_9 wlrw6_9 wlrw7_9 wlrw8_9 wlrw9_9 wlrw10_9 wlrw11_9 wlrw12_9 wlrw13_9 wlrw14_9 wlrw15_9 wlw0_9 wlw1_9 wlw2_9 wlw3_9 wlw4_9 wlw5_9 wlw6_9 wlw7_9 wlw8_9 wlw9_9 wlw10_9 wlw11_9 wlw12_9 wlw13_9 wlw14_9 wlw15_9 ref_c9 refset_c9 SENSE_EN SAE write_en_g DOUT9 VDD VDDA VSS slice
+xslice9 bl9 blb9 wlrw0_9 wlrw1_9 wlrw2_9 wlrw3_9 wlrw4_9 wlrw5_9 wlrw6_9 wlrw7_9 wlrw8_9 wlrw9_9 wlrw10_9 wlrw11_9 wlrw12_9 wlrw13_9 wlrw14_9 wlrw15_9 wlw0_9 wlw1_9 wlw2_9 wlw3_9 wlw4_9 wlw5_9 wlw6_9 wlw7_9 wlw8_9 wlw9_9 wlw10_9 wlw11_9 wlw12_9 wlw13_9 wlw14_9 wlw15_9 ref_c9 refset_c9 sense_en_g loff bst pre preb saed sbp sbn DOUT9 VDD VDDA VSS slice
 xwdrv9 DIN9 write_en_g vbl_bias bl9 blb9 VDD VDDA VSS wdrv
-xslice10 bl10 blb10 wlrw0_10 wlrw1_10 wlrw2_10 wlrw3_10 wlrw4_10 wlrw5_10 wlrw6_10 wlrw7_10 wlrw8_10 wlrw9_10 wlrw10_10 wlrw11_10 wlrw12_10 wlrw13_10 wlrw14_10 wlrw15_10 wlw0_10 wlw1_10 wlw2_10 wlw3_10 wlw4_10 wlw5_10 wlw6_10 wlw7_10 wlw8_10 wlw9_10 wlw10_10 wlw11_10 wlw12_10 wlw13_10 wlw14_10 wlw15_10 ref_c10 refset_c10 SENSE_EN SAE write_en_g DOUT10 VDD VDDA VSS slice
+xslice10 bl10 blb10 wlrw0_10 wlrw1_10 wlrw2_10 wlrw3_10 wlrw4_10 wlrw5_10 wlrw6_10 wlrw7_10 wlrw8_10 wlrw9_10 wlrw10_10 wlrw11_10 wlrw12_10 wlrw13_10 wlrw14_10 wlrw15_10 wlw0_10 wlw1_10 wlw2_10 wlw3_10 wlw4_10 wlw5_10 wlw6_10 wlw7_10 wlw8_10 wlw9_10 wlw10_10 wlw11_10 wlw12_10 wlw13_10 wlw14_10 wlw15_10 ref_c10 refset_c10 sense_en_g loff bst pre preb saed sbp sbn DOUT10 VDD VDDA VSS slice
 xwdrv10 DIN10 write_en_g vbl_bias bl10 blb10 VDD VDDA VSS wdrv
-xslice11 bl11 blb11 wlrw0_11 wlrw1_11 wlrw2_11 wlrw3_11 wlrw4_11 wlrw5_11 wlrw6_11 wlrw7_11 wlrw8_11 wlrw9_11 wlrw10_11 wlrw11_11 wlrw12_11 wlrw13_11 wlrw14_11 wlrw15_11 wlw0_11 wlw1_11 wlw2_11 wlw3_11 wlw4_11 wlw5_11 wlw6_11 wlw7_11 wlw8_11 wlw9_11 wlw10_11 wlw11_11 wlw12_11 wlw13_11 wlw14_11 wlw15_11 ref_c11 refset_c11 SENSE_EN SAE write_en_g DOUT11 VDD VDDA VSS slice
+xslice11 bl11 blb11 wlrw0_11 wlrw1_11 wlrw2_11 wlrw3_11 wlrw4_11 wlrw5_11 wlrw6_11 wlrw7_11 wlrw8_11 wlrw9_11 wlrw10_11 wlrw11_11 wlrw12_11 wlrw13_11 wlrw14_11 wlrw15_11 wlw0_11 wlw1_11 wlw2_11 wlw3_11 wlw4_11 wlw5_11 wlw6_11 wlw7_11 wlw8_11 wlw9_11 wlw10_11 wlw11_11 wlw12_11 wlw13_11 wlw14_11 wlw15_11 ref_c11 refset_c11 sense_en_g loff bst pre preb saed sbp sbn DOUT11 VDD VDDA VSS slice
 xwdrv11 DIN11 write_en_g vbl_bias bl11 blb11 VDD VDDA VSS wdrv
-xslice12 bl12 blb12 wlrw0_12 wlrw1_12 wlrw2_12 wlrw3_12 wlrw4_12 wlrw5_12 wlrw6_12 wlrw7_12 wlrw8_12 wlrw9_12 wlrw10_12 wlrw11_12 wlrw12_12 wlrw13_12 wlrw14_12 wlrw15_12 wlw0_12 wlw1_12 wlw2_12 wlw3_12 wlw4_12 wlw5_12 wlw6_12 wlw7_12 wlw8_12 wlw9_12 wlw10_12 wlw11_12 wlw12_12 wlw13_12 wlw14_12 wlw15_12 ref_c12 refset_c12 SENSE_EN SAE write_en_g DOUT12 VDD VDDA VSS slice
+xslice12 bl12 blb12 wlrw0_12 wlrw1_12 wlrw2_12 wlrw3_12 wlrw4_12 wlrw5_12 wlrw6_12 wlrw7_12 wlrw8_12 wlrw9_12 wlrw10_12 wlrw11_12 wlrw12_12 wlrw13_12 wlrw14_12 wlrw15_12 wlw0_12 wlw1_12 wlw2_12 wlw3_12 wlw4_12 wlw5_12 wlw6_12 wlw7_12 wlw8_12 wlw9_12 wlw10_12 wlw11_12 wlw12_12 wlw13_12 wlw14_12 wlw15_12 ref_c12 refset_c12 sense_en_g loff bst pre preb saed sbp sbn DOUT12 VDD VDDA VSS slice
 xwdrv12 DIN12 write_en_g vbl_bias bl12 blb12 VDD VDDA VSS wdrv
-xslice13 bl13 blb13 wlrw0_13 wlrw1_13 wlrw2_13 wlrw3_13 wlrw4_13 wlrw5_13 wlrw6_13 wlrw7_13 wlrw8_13 wlrw9_13 wlrw10_13 wlrw11_13 wlrw12_13 wlrw13_13 wlrw14_13 wlrw15_13 wlw0_13 wlw1_13 wlw2_13 wlw3_13 wlw4_13 wlw5_13 wlw6_13 wlw7_13 wlw8_13 wlw9_13 wlw10_13 wlw11_13 wlw12_13 wlw13_13 wlw14_13 wlw15_13 ref_c13 refset_c13 SENSE_EN SAE write_en_g DOUT13 VDD VDDA VSS slice
+xslice13 bl13 blb13 wlrw0_13 wlrw1_13 wlrw2_13 wlrw3_13 wlrw4_13 wlrw5_13 wlrw6_13 wlrw7_13 wlrw8_13 wlrw9_13 wlrw10_13 wlrw11_13 wlrw12_13 wlrw13_13 wlrw14_13 wlrw15_13 wlw0_13 wlw1_13 wlw2_13 wlw3_13 wlw4_13 wlw5_13 wlw6_13 wlw7_13 wlw8_13 wlw9_13 wlw10_13 wlw11_13 wlw12_13 wlw13_13 wlw14_13 wlw15_13 ref_c13 refset_c13 sense_en_g loff bst pre preb saed sbp sbn DOUT13 VDD VDDA VSS slice
 xwdrv13 DIN13 write_en_g vbl_bias bl13 blb13 VDD VDDA VSS wdrv
-xslice14 bl14 blb14 wlrw0_14 wlrw1_14 wlrw2_14 wlrw3_14 wlrw4_14 wlrw5_14 wlrw6_14 wlrw7_14 wlrw8_14 wlrw9_14 wlrw10_14 wlrw11_14 wlrw12_14 wlrw13_14 wlrw14_14 wlrw15_14 wlw0_14 wlw1_14 wlw2_14 wlw3_14 wlw4_14 wlw5_14 wlw6_14 wlw7_14 wlw8_14 wlw9_14 wlw10_14 wlw11_14 wlw12_14 wlw13_14 wlw14_14 wlw15_14 ref_c14 refset_c14 SENSE_EN SAE write_en_g DOUT14 VDD VDDA VSS slice
+xslice14 bl14 blb14 wlrw0_14 wlrw1_14 wlrw2_14 wlrw3_14 wlrw4_14 wlrw5_14 wlrw6_14 wlrw7_14 wlrw8_14 wlrw9_14 wlrw10_14 wlrw11_14 wlrw12_14 wlrw13_14 wlrw14_14 wlrw15_14 wlw0_14 wlw1_14 wlw2_14 wlw3_14 wlw4_14 wlw5_14 wlw6_14 wlw7_14 wlw8_14 wlw9_14 wlw10_14 wlw11_14 wlw12_14 wlw13_14 wlw14_14 wlw15_14 ref_c14 refset_c14 sense_en_g loff bst pre preb saed sbp sbn DOUT14 VDD VDDA VSS slice
 xwdrv14 DIN14 write_en_g vbl_bias bl14 blb14 VDD VDDA VSS wdrv
-xslice15 bl15 blb15 wlrw0_15 wlrw1_15 wlrw2_15 wlrw3_15 wlrw4_15 wlrw5_15 wlrw6_15 wlrw7_15 wlrw8_15 wlrw9_15 wlrw10_15 wlrw11_15 wlrw12_15 wlrw13_15 wlrw14_15 wlrw15_15 wlw0_15 wlw1_15 wlw2_15 wlw3_15 wlw4_15 wlw5_15 wlw6_15 wlw7_15 wlw8_15 wlw9_15 wlw10_15 wlw11_15 wlw12_15 wlw13_15 wlw14_15 wlw15_15 ref_c15 refset_c15 SENSE_EN SAE write_en_g DOUT15 VDD VDDA VSS slice
+xslice15 bl15 blb15 wlrw0_15 wlrw1_15 wlrw2_15 wlrw3_15 wlrw4_15 wlrw5_15 wlrw6_15 wlrw7_15 wlrw8_15 wlrw9_15 wlrw10_15 wlrw11_15 wlrw12_15 wlrw13_15 wlrw14_15 wlrw15_15 wlw0_15 wlw1_15 wlw2_15 wlw3_15 wlw4_15 wlw5_15 wlw6_15 wlw7_15 wlw8_15 wlw9_15 wlw10_15 wlw11_15 wlw12_15 wlw13_15 wlw14_15 wlw15_15 ref_c15 refset_c15 sense_en_g loff bst pre preb saed sbp sbn DOUT15 VDD VDDA VSS slice
 xwdrv15 DIN15 write_en_g vbl_bias bl15 blb15 VDD VDDA VSS wdrv
 .ends citram4

@@ -1,6 +1,6 @@
 * typed out by scripts/mknet.py; edit the script, not this file
 
-.subckt slice BL BLB WLRW0 WLRW1 WLRW2 WLRW3 WLRW4 WLRW5 WLRW6 WLRW7 WLRW8 WLRW9 WLRW10 WLRW11 WLRW12 WLRW13 WLRW14 WLRW15 WLW0 WLW1 WLW2 WLW3 WLW4 WLW5 WLW6 WLW7 WLW8 WLW9 WLW10 WLW11 WLW12 WLW13 WLW14 WLW15 REF REFSET SENSE_EN SAE WRITE_EN DOUT VDD VDDA VSS
+.subckt slice BL BLB WLRW0 WLRW1 WLRW2 WLRW3 WLRW4 WLRW5 WLRW6 WLRW7 WLRW8 WLRW9 WLRW10 WLRW11 WLRW12 WLRW13 WLRW14 WLRW15 WLW0 WLW1 WLW2 WLW3 WLW4 WLW5 WLW6 WLW7 WLW8 WLW9 WLW10 WLW11 WLW12 WLW13 WLW14 WLW15 REF REFSET SENSE_EN LOFF BST PRE PREB SAED SBP SBN DOUT VDD VDDA VSS
 * BIT LINES, ONE SEGMENT A CELL; ROW 0 SITS NEXT TO THE SENSE AMPLIFIERS
 rbl0 BL bl0 2.3
 rblb0 BLB blb0 2.3
@@ -89,11 +89,8 @@ xcell14 bl14 blb14 WLRW14 WLW14 VDDA VSS cell4t
 xcell15 bl15 blb15 WLRW15 WLW15 VDDA VSS cell4t
 * REFERENCE CELL AT THE FAR END
 xref bl16 blb16 REF REFSET VDDA VSS refcell
-* Kick dummy, turned round: each REF edge couples the same charge into BL as the
-* reference cell couples into BLB.
-xrefd blb16 bl16 REF VDDA VSS refdummy
 * READ PATH
-xbias BL BLB IBL IBLB SENSE_EN SAE SAED WRITE_EN VDDA VSS blbias
-xcsa IBL IBLB REF CSO CSOB SENSE_EN SAED VDD VSS csa
+xbias BL BLB XL XR XL XR SBP SBN SENSE_EN LOFF BST VDDA VSS blbias
+xcsa XL XR CSO CSOB PRE PREB VDD VDDA VSS csa
 xvsa CSO CSOB SAED DOUT VDD VSS vsa
 .ends slice

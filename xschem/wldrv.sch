@@ -4,353 +4,313 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by scripts/mksch.py from wldrv.dev} 0 -160 0 0 0.3 0.3 {}
-C {devices/ipin.sym} -200 0 0 0 {name=p1 lab=SA}
-C {devices/ipin.sym} -200 20 0 0 {name=p2 lab=SB}
-C {devices/ipin.sym} -200 40 0 0 {name=p3 lab=EN}
-C {devices/ipin.sym} -200 60 0 0 {name=p4 lab=TRIM0}
-C {devices/ipin.sym} -200 80 0 0 {name=p5 lab=TRIM1}
-C {devices/ipin.sym} -200 100 0 0 {name=p6 lab=TRIM2}
-C {devices/opin.sym} -200 120 0 0 {name=p7 lab=WL}
-C {devices/iopin.sym} -200 140 0 0 {name=p8 lab=VDD}
-C {devices/iopin.sym} -200 160 0 0 {name=p9 lab=VSS}
-N 20 30 20 50 {lab=X}
-C {devices/lab_pin.sym} 20 50 0 0 {name=l0_0 lab=X}
-N 20 -30 20 -50 {lab=VDD}
-C {devices/lab_pin.sym} 20 -50 0 0 {name=l0_1 lab=VDD}
-N -20 0 -40 0 {lab=SA}
-C {devices/lab_pin.sym} -40 0 0 0 {name=l0_2 lab=SA}
-N 20 0 40 0 {lab=VDD}
-C {devices/lab_pin.sym} 40 0 0 0 {name=l0_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {NAND pull-up, one of three in parallel} -40 60 0 0 0.15 0.15 {}
-N 280 30 280 50 {lab=X}
-C {devices/lab_pin.sym} 280 50 0 0 {name=l1_0 lab=X}
-N 280 -30 280 -50 {lab=VDD}
-C {devices/lab_pin.sym} 280 -50 0 0 {name=l1_1 lab=VDD}
-N 240 0 220 0 {lab=SB}
-C {devices/lab_pin.sym} 220 0 0 0 {name=l1_2 lab=SB}
-N 280 0 300 0 {lab=VDD}
-C {devices/lab_pin.sym} 300 0 0 0 {name=l1_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 260 0 0 0 {name=MPB L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {NAND pull-up, one of three in parallel} 220 60 0 0 0.15 0.15 {}
-N 540 30 540 50 {lab=X}
-C {devices/lab_pin.sym} 540 50 0 0 {name=l2_0 lab=X}
-N 540 -30 540 -50 {lab=VDD}
-C {devices/lab_pin.sym} 540 -50 0 0 {name=l2_1 lab=VDD}
-N 500 0 480 0 {lab=EN}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l2_2 lab=EN}
-N 540 0 560 0 {lab=VDD}
-C {devices/lab_pin.sym} 560 0 0 0 {name=l2_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 520 0 0 0 {name=MPE L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {NAND pull-up, one of three in parallel} 480 60 0 0 0.15 0.15 {}
-N 800 -30 800 -50 {lab=X}
-C {devices/lab_pin.sym} 800 -50 0 0 {name=l3_0 lab=X}
-N 800 30 800 50 {lab=NX1}
-C {devices/lab_pin.sym} 800 50 0 0 {name=l3_1 lab=NX1}
-N 760 0 740 0 {lab=EN}
-C {devices/lab_pin.sym} 740 0 0 0 {name=l3_2 lab=EN}
-N 800 0 820 0 {lab=VSS}
-C {devices/lab_pin.sym} 820 0 0 0 {name=l3_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 780 0 0 0 {name=MNE L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {three in series, 1.5 times the single width for a balanced fall} 740 60 0 0 0.15 0.15 {}
-N 1060 -30 1060 -50 {lab=NX1}
-C {devices/lab_pin.sym} 1060 -50 0 0 {name=l4_0 lab=NX1}
-N 1060 30 1060 50 {lab=NX2}
-C {devices/lab_pin.sym} 1060 50 0 0 {name=l4_1 lab=NX2}
-N 1020 0 1000 0 {lab=SA}
-C {devices/lab_pin.sym} 1000 0 0 0 {name=l4_2 lab=SA}
-N 1060 0 1080 0 {lab=VSS}
-C {devices/lab_pin.sym} 1080 0 0 0 {name=l4_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 0 0 0 {name=MNA L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {series NAND stack} 1000 60 0 0 0.15 0.15 {}
-N 1320 -30 1320 -50 {lab=NX2}
-C {devices/lab_pin.sym} 1320 -50 0 0 {name=l5_0 lab=NX2}
-N 1320 30 1320 50 {lab=VSS}
-C {devices/lab_pin.sym} 1320 50 0 0 {name=l5_1 lab=VSS}
-N 1280 0 1260 0 {lab=SB}
-C {devices/lab_pin.sym} 1260 0 0 0 {name=l5_2 lab=SB}
-N 1320 0 1340 0 {lab=VSS}
-C {devices/lab_pin.sym} 1340 0 0 0 {name=l5_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 0 0 0 {name=MNB L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {series NAND stack} 1260 60 0 0 0.15 0.15 {}
-N 20 230 20 250 {lab=SEL}
-C {devices/lab_pin.sym} 20 250 0 0 {name=l6_0 lab=SEL}
-N 20 170 20 150 {lab=VDD}
-C {devices/lab_pin.sym} 20 150 0 0 {name=l6_1 lab=VDD}
-N -20 200 -40 200 {lab=X}
-C {devices/lab_pin.sym} -40 200 0 0 {name=l6_2 lab=X}
-N 20 200 40 200 {lab=VDD}
-C {devices/lab_pin.sym} 40 200 0 0 {name=l6_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPS L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {first stage, fanout about 5 into the second} -40 260 0 0 0.15 0.15 {}
-N 280 170 280 150 {lab=SEL}
-C {devices/lab_pin.sym} 280 150 0 0 {name=l7_0 lab=SEL}
-N 280 230 280 250 {lab=VSS}
-C {devices/lab_pin.sym} 280 250 0 0 {name=l7_1 lab=VSS}
-N 240 200 220 200 {lab=X}
-C {devices/lab_pin.sym} 220 200 0 0 {name=l7_2 lab=X}
-N 280 200 300 200 {lab=VSS}
-C {devices/lab_pin.sym} 300 200 0 0 {name=l7_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 200 0 0 {name=MNS L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {first stage} 220 260 0 0 0.15 0.15 {}
-N 540 230 540 250 {lab=PDG}
-C {devices/lab_pin.sym} 540 250 0 0 {name=l8_0 lab=PDG}
-N 540 170 540 150 {lab=VDD}
-C {devices/lab_pin.sym} 540 150 0 0 {name=l8_1 lab=VDD}
-N 500 200 480 200 {lab=SEL}
-C {devices/lab_pin.sym} 480 200 0 0 {name=l8_2 lab=SEL}
-N 540 200 560 200 {lab=VDD}
-C {devices/lab_pin.sym} 560 200 0 0 {name=l8_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 520 200 0 0 {name=MPG L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {drives the 80 um pull-down gate and the divider switches} 480 260 0 0 0.15 0.15 {}
-N 800 170 800 150 {lab=PDG}
-C {devices/lab_pin.sym} 800 150 0 0 {name=l9_0 lab=PDG}
-N 800 230 800 250 {lab=VSS}
-C {devices/lab_pin.sym} 800 250 0 0 {name=l9_1 lab=VSS}
-N 760 200 740 200 {lab=SEL}
-C {devices/lab_pin.sym} 740 200 0 0 {name=l9_2 lab=SEL}
-N 800 200 820 200 {lab=VSS}
-C {devices/lab_pin.sym} 820 200 0 0 {name=l9_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 780 200 0 0 {name=MNG L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {turns the pull-down off fast, which starts the rise} 740 260 0 0 0.15 0.15 {}
-N 1060 170 1060 150 {lab=WL}
-C {devices/lab_pin.sym} 1060 150 0 0 {name=l10_0 lab=WL}
-N 1060 230 1060 250 {lab=VSS}
-C {devices/lab_pin.sym} 1060 250 0 0 {name=l10_1 lab=VSS}
-N 1020 200 1000 200 {lab=PDG}
-C {devices/lab_pin.sym} 1000 200 0 0 {name=l10_2 lab=PDG}
-N 1060 200 1080 200 {lab=VSS}
-C {devices/lab_pin.sym} 1080 200 0 0 {name=l10_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 200 0 0 {name=MNPD L=0.15 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {under 10 ohm at ff 85 C so 16 cell currents of 10 uA lift the line less than 3 mV} 1000 260 0 0 0.15 0.15 {}
-N 1320 230 1320 250 {lab=WL}
-C {devices/lab_pin.sym} 1320 250 0 0 {name=l11_0 lab=WL}
-N 1320 170 1320 150 {lab=VDD}
-C {devices/lab_pin.sym} 1320 150 0 0 {name=l11_1 lab=VDD}
-N 1280 200 1260 200 {lab=PDG}
-C {devices/lab_pin.sym} 1260 200 0 0 {name=l11_2 lab=PDG}
-N 1320 200 1340 200 {lab=VDD}
-C {devices/lab_pin.sym} 1340 200 0 0 {name=l11_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 200 0 0 {name=MPDIV L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {long pull-up sets the divider current near 12 uA at tt} 1260 260 0 0 0.15 0.15 {}
-N 20 370 20 350 {lab=WL}
-C {devices/lab_pin.sym} 20 350 0 0 {name=l12_0 lab=WL}
-N 20 430 20 450 {lab=VM}
-C {devices/lab_pin.sym} 20 450 0 0 {name=l12_1 lab=VM}
-N -20 400 -40 400 {lab=WL}
-C {devices/lab_pin.sym} -40 400 0 0 {name=l12_2 lab=WL}
-N 20 400 40 400 {lab=VSS}
-C {devices/lab_pin.sym} 40 400 0 0 {name=l12_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MND L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {diode at minimum length, because its gate area is the largest load on the line} -40 460 0 0 0.15 0.15 {}
-N 280 370 280 350 {lab=R1}
-C {devices/lab_pin.sym} 280 350 0 0 {name=l13_0 lab=R1}
-N 280 430 280 450 {lab=VM}
-C {devices/lab_pin.sym} 280 450 0 0 {name=l13_1 lab=VM}
-N 240 400 220 400 {lab=VDD}
-C {devices/lab_pin.sym} 220 400 0 0 {name=l13_2 lab=VDD}
-N 280 400 300 400 {lab=VSS}
-C {devices/lab_pin.sym} 300 400 0 0 {name=l13_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 260 400 0 0 {name=MNR0 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {trim segment of one step, shorted below code 1} 220 460 0 0 0.15 0.15 {}
-N 540 370 540 350 {lab=R2}
-C {devices/lab_pin.sym} 540 350 0 0 {name=l14_0 lab=R2}
-N 540 430 540 450 {lab=R1}
-C {devices/lab_pin.sym} 540 450 0 0 {name=l14_1 lab=R1}
-N 500 400 480 400 {lab=VDD}
-C {devices/lab_pin.sym} 480 400 0 0 {name=l14_2 lab=VDD}
-N 540 400 560 400 {lab=VSS}
-C {devices/lab_pin.sym} 560 400 0 0 {name=l14_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 400 0 0 {name=MNR1 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {trim segment of two steps} 480 460 0 0 0.15 0.15 {}
-N 800 370 800 350 {lab=VSS}
-C {devices/lab_pin.sym} 800 350 0 0 {name=l15_0 lab=VSS}
-N 800 430 800 450 {lab=R2}
-C {devices/lab_pin.sym} 800 450 0 0 {name=l15_1 lab=R2}
-N 760 400 740 400 {lab=VDD}
-C {devices/lab_pin.sym} 740 400 0 0 {name=l15_2 lab=VDD}
-N 800 400 820 400 {lab=VSS}
-C {devices/lab_pin.sym} 820 400 0 0 {name=l15_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 780 400 0 0 {name=MNR2 L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {trim segment of four steps} 740 460 0 0 0.15 0.15 {}
-N 1060 370 1060 350 {lab=VM}
-C {devices/lab_pin.sym} 1060 350 0 0 {name=l16_0 lab=VM}
-N 1060 430 1060 450 {lab=R1}
-C {devices/lab_pin.sym} 1060 450 0 0 {name=l16_1 lab=R1}
-N 1020 400 1000 400 {lab=TB0}
-C {devices/lab_pin.sym} 1000 400 0 0 {name=l16_2 lab=TB0}
-N 1060 400 1080 400 {lab=VSS}
-C {devices/lab_pin.sym} 1080 400 0 0 {name=l16_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 400 0 0 {name=MNT0 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {bypass of segment 0, wide against the segment resistance} 1000 460 0 0 0.15 0.15 {}
-N 1320 370 1320 350 {lab=R1}
-C {devices/lab_pin.sym} 1320 350 0 0 {name=l17_0 lab=R1}
-N 1320 430 1320 450 {lab=R2}
-C {devices/lab_pin.sym} 1320 450 0 0 {name=l17_1 lab=R2}
-N 1280 400 1260 400 {lab=TB1}
-C {devices/lab_pin.sym} 1260 400 0 0 {name=l17_2 lab=TB1}
-N 1320 400 1340 400 {lab=VSS}
-C {devices/lab_pin.sym} 1340 400 0 0 {name=l17_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 400 0 0 {name=MNT1 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {bypass of segment 1} 1260 460 0 0 0.15 0.15 {}
-N 20 570 20 550 {lab=R2}
-C {devices/lab_pin.sym} 20 550 0 0 {name=l18_0 lab=R2}
-N 20 630 20 650 {lab=VSS}
-C {devices/lab_pin.sym} 20 650 0 0 {name=l18_1 lab=VSS}
-N -20 600 -40 600 {lab=TB2}
-C {devices/lab_pin.sym} -40 600 0 0 {name=l18_2 lab=TB2}
-N 20 600 40 600 {lab=VSS}
-C {devices/lab_pin.sym} 40 600 0 0 {name=l18_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 600 0 0 {name=MNT2 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {bypass of segment 2} -40 660 0 0 0.15 0.15 {}
-N 280 630 280 650 {lab=TB0}
-C {devices/lab_pin.sym} 280 650 0 0 {name=l19_0 lab=TB0}
-N 280 570 280 550 {lab=VDD}
-C {devices/lab_pin.sym} 280 550 0 0 {name=l19_1 lab=VDD}
-N 240 600 220 600 {lab=TRIM0}
-C {devices/lab_pin.sym} 220 600 0 0 {name=l19_2 lab=TRIM0}
-N 280 600 300 600 {lab=VDD}
-C {devices/lab_pin.sym} 300 600 0 0 {name=l19_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 260 600 0 0 {name=MPT0 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {static, minimum} 220 660 0 0 0.15 0.15 {}
-N 540 570 540 550 {lab=TB0}
-C {devices/lab_pin.sym} 540 550 0 0 {name=l20_0 lab=TB0}
-N 540 630 540 650 {lab=VSS}
-C {devices/lab_pin.sym} 540 650 0 0 {name=l20_1 lab=VSS}
-N 500 600 480 600 {lab=TRIM0}
-C {devices/lab_pin.sym} 480 600 0 0 {name=l20_2 lab=TRIM0}
-N 540 600 560 600 {lab=VSS}
-C {devices/lab_pin.sym} 560 600 0 0 {name=l20_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 600 0 0 {name=MNI0 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {static, minimum} 480 660 0 0 0.15 0.15 {}
-N 800 630 800 650 {lab=TB1}
-C {devices/lab_pin.sym} 800 650 0 0 {name=l21_0 lab=TB1}
-N 800 570 800 550 {lab=VDD}
-C {devices/lab_pin.sym} 800 550 0 0 {name=l21_1 lab=VDD}
-N 760 600 740 600 {lab=TRIM1}
-C {devices/lab_pin.sym} 740 600 0 0 {name=l21_2 lab=TRIM1}
-N 800 600 820 600 {lab=VDD}
-C {devices/lab_pin.sym} 820 600 0 0 {name=l21_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 780 600 0 0 {name=MPT1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {static, minimum} 740 660 0 0 0.15 0.15 {}
-N 1060 570 1060 550 {lab=TB1}
-C {devices/lab_pin.sym} 1060 550 0 0 {name=l22_0 lab=TB1}
-N 1060 630 1060 650 {lab=VSS}
-C {devices/lab_pin.sym} 1060 650 0 0 {name=l22_1 lab=VSS}
-N 1020 600 1000 600 {lab=TRIM1}
-C {devices/lab_pin.sym} 1000 600 0 0 {name=l22_2 lab=TRIM1}
-N 1060 600 1080 600 {lab=VSS}
-C {devices/lab_pin.sym} 1080 600 0 0 {name=l22_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 600 0 0 {name=MNI1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {static, minimum} 1000 660 0 0 0.15 0.15 {}
-N 1320 630 1320 650 {lab=TB2}
-C {devices/lab_pin.sym} 1320 650 0 0 {name=l23_0 lab=TB2}
-N 1320 570 1320 550 {lab=VDD}
-C {devices/lab_pin.sym} 1320 550 0 0 {name=l23_1 lab=VDD}
-N 1280 600 1260 600 {lab=TRIM2}
-C {devices/lab_pin.sym} 1260 600 0 0 {name=l23_2 lab=TRIM2}
-N 1320 600 1340 600 {lab=VDD}
-C {devices/lab_pin.sym} 1340 600 0 0 {name=l23_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 600 0 0 {name=MPT2 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {static, minimum} 1260 660 0 0 0.15 0.15 {}
-N 20 770 20 750 {lab=TB2}
-C {devices/lab_pin.sym} 20 750 0 0 {name=l24_0 lab=TB2}
-N 20 830 20 850 {lab=VSS}
-C {devices/lab_pin.sym} 20 850 0 0 {name=l24_1 lab=VSS}
-N -20 800 -40 800 {lab=TRIM2}
-C {devices/lab_pin.sym} -40 800 0 0 {name=l24_2 lab=TRIM2}
-N 20 800 40 800 {lab=VSS}
-C {devices/lab_pin.sym} 40 800 0 0 {name=l24_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=MNI2 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {static, minimum} -40 860 0 0 0.15 0.15 {}
-N 280 830 280 850 {lab=BX}
-C {devices/lab_pin.sym} 280 850 0 0 {name=l25_0 lab=BX}
-N 280 770 280 750 {lab=VDD}
-C {devices/lab_pin.sym} 280 750 0 0 {name=l25_1 lab=VDD}
-N 240 800 220 800 {lab=PDG}
-C {devices/lab_pin.sym} 220 800 0 0 {name=l25_2 lab=PDG}
-N 280 800 300 800 {lab=VDD}
-C {devices/lab_pin.sym} 300 800 0 0 {name=l25_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 260 800 0 0 {name=MPBO L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {boost switch, on while selected} 220 860 0 0 0.15 0.15 {}
-N 540 770 540 750 {lab=BX}
-C {devices/lab_pin.sym} 540 750 0 0 {name=l26_0 lab=BX}
-N 540 830 540 850 {lab=WL}
-C {devices/lab_pin.sym} 540 850 0 0 {name=l26_1 lab=WL}
-N 500 800 480 800 {lab=ST}
-C {devices/lab_pin.sym} 480 800 0 0 {name=l26_2 lab=ST}
-N 540 800 560 800 {lab=VSS}
-C {devices/lab_pin.sym} 560 800 0 0 {name=l26_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 800 0 0 {name=MNBS L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {boost follower, fades as ST falls and as the line rises} 480 860 0 0 0.15 0.15 {}
-N 800 830 800 850 {lab=WL}
-C {devices/lab_pin.sym} 800 850 0 0 {name=l27_0 lab=WL}
-N 800 770 800 750 {lab=BX}
-C {devices/lab_pin.sym} 800 750 0 0 {name=l27_1 lab=BX}
-N 760 800 740 800 {lab=STB}
-C {devices/lab_pin.sym} 740 800 0 0 {name=l27_2 lab=STB}
-N 800 800 820 800 {lab=VDD}
-C {devices/lab_pin.sym} 820 800 0 0 {name=l27_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 780 800 0 0 {name=MPBP L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {PMOS half of the boost, reaches the upper codes at 1.62 V where the follower cannot} 740 860 0 0 0.15 0.15 {}
-N 1060 770 1060 750 {lab=ST}
-C {devices/lab_pin.sym} 1060 750 0 0 {name=l28_0 lab=ST}
-N 1060 830 1060 850 {lab=VM}
-C {devices/lab_pin.sym} 1060 850 0 0 {name=l28_1 lab=VM}
-N 1020 800 1000 800 {lab=WL}
-C {devices/lab_pin.sym} 1000 800 0 0 {name=l28_2 lab=WL}
-N 1060 800 1080 800 {lab=VSS}
-C {devices/lab_pin.sym} 1080 800 0 0 {name=l28_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 800 0 0 {name=MNDT L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {copy of the divider diode, trips when the diode carries about half the divider current} 1000 860 0 0 0.15 0.15 {}
-N 1320 830 1320 850 {lab=ST}
-C {devices/lab_pin.sym} 1320 850 0 0 {name=l29_0 lab=ST}
-N 1320 770 1320 750 {lab=SY}
-C {devices/lab_pin.sym} 1320 750 0 0 {name=l29_1 lab=SY}
-N 1280 800 1260 800 {lab=STB}
-C {devices/lab_pin.sym} 1260 800 0 0 {name=l29_2 lab=STB}
-N 1320 800 1340 800 {lab=VDD}
-C {devices/lab_pin.sym} 1340 800 0 0 {name=l29_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 800 0 0 {name=MPLD L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {latch load, about a third of the divider current} 1260 860 0 0 0.15 0.15 {}
-N 20 1030 20 1050 {lab=SY}
-C {devices/lab_pin.sym} 20 1050 0 0 {name=l30_0 lab=SY}
-N 20 970 20 950 {lab=VDD}
-C {devices/lab_pin.sym} 20 950 0 0 {name=l30_1 lab=VDD}
-N -20 1000 -40 1000 {lab=PDG}
-C {devices/lab_pin.sym} -40 1000 0 0 {name=l30_2 lab=PDG}
-N 20 1000 40 1000 {lab=VDD}
-C {devices/lab_pin.sym} 40 1000 0 0 {name=l30_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1000 0 0 {name=MPLE L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {powers the latch load while selected} -40 1060 0 0 0.15 0.15 {}
-N 280 1030 280 1050 {lab=STB}
-C {devices/lab_pin.sym} 280 1050 0 0 {name=l31_0 lab=STB}
-N 280 970 280 950 {lab=VDD}
-C {devices/lab_pin.sym} 280 950 0 0 {name=l31_1 lab=VDD}
-N 240 1000 220 1000 {lab=ST}
-C {devices/lab_pin.sym} 220 1000 0 0 {name=l31_2 lab=ST}
-N 280 1000 300 1000 {lab=VDD}
-C {devices/lab_pin.sym} 300 1000 0 0 {name=l31_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1000 0 0 {name=MPSI L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {latch inverter, minimum} 220 1060 0 0 0.15 0.15 {}
-N 540 970 540 950 {lab=STB}
-C {devices/lab_pin.sym} 540 950 0 0 {name=l32_0 lab=STB}
-N 540 1030 540 1050 {lab=VSS}
-C {devices/lab_pin.sym} 540 1050 0 0 {name=l32_1 lab=VSS}
-N 500 1000 480 1000 {lab=ST}
-C {devices/lab_pin.sym} 480 1000 0 0 {name=l32_2 lab=ST}
-N 540 1000 560 1000 {lab=VSS}
-C {devices/lab_pin.sym} 560 1000 0 0 {name=l32_3 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 520 1000 0 0 {name=MNSI L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-T {latch inverter, minimum} 480 1060 0 0 0.15 0.15 {}
-N 800 1030 800 1050 {lab=ST}
-C {devices/lab_pin.sym} 800 1050 0 0 {name=l33_0 lab=ST}
-N 800 970 800 950 {lab=VDD}
-C {devices/lab_pin.sym} 800 950 0 0 {name=l33_1 lab=VDD}
-N 760 1000 740 1000 {lab=SEL}
-C {devices/lab_pin.sym} 740 1000 0 0 {name=l33_2 lab=SEL}
-N 800 1000 820 1000 {lab=VDD}
-C {devices/lab_pin.sym} 820 1000 0 0 {name=l33_3 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 780 1000 0 0 {name=MPSR L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {resets the latch while deselected} 740 1060 0 0 0.15 0.15 {}
+C {devices/ipin.sym} -120 190 0 0 {name=p1 lab=SA}
+C {devices/ipin.sym} -120 310 0 0 {name=p2 lab=SB}
+C {devices/ipin.sym} -120 0 0 0 {name=p3 lab=EN}
+C {devices/ipin.sym} 1240 520 0 0 {name=p4 lab=TRIMB0}
+C {devices/ipin.sym} 1240 720 0 0 {name=p5 lab=TRIMB1}
+C {devices/ipin.sym} 1240 920 0 0 {name=p6 lab=TRIMB2}
+C {devices/opin.sym} 1400 120 0 0 {name=p7 lab=WL}
+C {devices/iopin.sym} -120 -180 0 1 {name=p8 lab=VDD}
+C {devices/iopin.sym} -120 380 0 1 {name=p9 lab=VSS}
+N -120 -180 20 -180 {lab=VDD}
+N 20 -180 240 -180 {lab=VDD}
+N 240 -180 460 -180 {lab=VDD}
+N 460 -180 720 -180 {lab=VDD}
+N 720 -180 960 -180 {lab=VDD}
+N 960 -180 1720 -180 {lab=VDD}
+N 1880 -380 1920 -380 {lab=VDD}
+N 1920 -380 2420 -380 {lab=VDD}
+N 2420 -380 2600 -380 {lab=VDD}
+N 2600 -380 2820 -380 {lab=VDD}
+N -120 380 20 380 {lab=VSS}
+N 20 380 720 380 {lab=VSS}
+N 720 380 960 380 {lab=VSS}
+N 960 380 1180 380 {lab=VSS}
+N 20 -110 20 -180 {lab=VDD}
+N 20 -80 20 -110 {lab=VDD}
+N 20 -50 20 0 {lab=X}
+N 240 -110 240 -180 {lab=VDD}
+N 240 -80 240 -110 {lab=VDD}
+N 240 -50 240 0 {lab=X}
+N 460 -110 460 -180 {lab=VDD}
+N 460 -80 460 -110 {lab=VDD}
+N 460 -50 460 0 {lab=X}
+N 20 0 240 0 {lab=X}
+N 240 0 460 0 {lab=X}
+N 20 0 20 40 {lab=X}
+N 20 100 20 130 {lab=NX1}
+N 20 130 20 160 {lab=NX1}
+N 20 220 20 250 {lab=NX2}
+N 20 250 20 280 {lab=NX2}
+N 20 340 20 380 {lab=VSS}
+N 20 310 20 340 {lab=VSS}
+N 20 70 110 70 {lab=VSS}
+N 20 190 110 190 {lab=VSS}
+N -20 -80 -40 -80 {lab=EN}
+N -40 -80 -40 0 {lab=EN}
+N -40 0 -40 70 {lab=EN}
+N -40 70 -20 70 {lab=EN}
+N -120 0 -40 0 {lab=EN}
+N -120 190 -20 190 {lab=SA}
+N -120 310 -20 310 {lab=SB}
+N 200 -80 170 -80 {lab=SA}
+N 420 -80 390 -80 {lab=SB}
+N 720 -100 720 -180 {lab=VDD}
+N 720 100 720 380 {lab=VSS}
+N 720 -70 720 -100 {lab=VDD}
+N 720 70 720 100 {lab=VSS}
+N 680 -70 660 -70 {lab=X}
+N 660 -70 660 0 {lab=X}
+N 660 0 660 70 {lab=X}
+N 660 70 680 70 {lab=X}
+N 720 -40 720 0 {lab=SEL}
+N 720 0 720 40 {lab=SEL}
+N 460 0 600 0 {lab=X}
+N 600 0 660 0 {lab=X}
+N 960 -100 960 -180 {lab=VDD}
+N 960 100 960 380 {lab=VSS}
+N 960 -70 960 -100 {lab=VDD}
+N 960 70 960 100 {lab=VSS}
+N 920 -70 900 -70 {lab=SEL}
+N 900 -70 900 0 {lab=SEL}
+N 900 0 900 70 {lab=SEL}
+N 900 70 920 70 {lab=SEL}
+N 960 -40 960 0 {lab=PDG}
+N 960 0 960 40 {lab=PDG}
+N 720 0 840 0 {lab=SEL}
+N 840 0 900 0 {lab=SEL}
+N 960 0 1060 0 {lab=PDG}
+N 1060 0 1100 0 {lab=PDG}
+N 1100 0 1100 70 {lab=PDG}
+N 1100 70 1140 70 {lab=PDG}
+N 1180 100 1180 380 {lab=VSS}
+N 1180 70 1180 100 {lab=VSS}
+N 1180 40 1180 0 {lab=WL}
+N 1180 0 1400 0 {lab=WL}
+N 1400 0 1720 0 {lab=WL}
+N 1720 0 1920 0 {lab=WL}
+N 1920 0 2200 0 {lab=WL}
+N 1400 0 1400 120 {lab=WL}
+N 1720 -100 1720 -180 {lab=VDD}
+N 1720 -70 1720 -100 {lab=VDD}
+N 1720 -40 1720 0 {lab=WL}
+N 1680 -70 1650 -70 {lab=PDG}
+N 1720 0 1720 260 {lab=WL}
+N 1720 260 1720 300 {lab=WL}
+N 1760 330 1800 330 {lab=WL}
+N 1800 330 1800 260 {lab=WL}
+N 1800 260 1720 260 {lab=WL}
+N 1720 330 1630 330 {lab=VSS}
+N 1720 360 1720 420 {lab=VM}
+N 1400 420 1560 420 {lab=VM}
+N 1560 420 1720 420 {lab=VM}
+N 1720 420 2420 420 {lab=VM}
+N 1400 490 1400 420 {lab=VM}
+N 1400 550 1400 620 {lab=R1}
+N 1720 490 1720 420 {lab=VM}
+N 1720 550 1720 620 {lab=R1}
+N 1400 620 1560 620 {lab=R1}
+N 1560 620 1720 620 {lab=R1}
+N 1400 520 1490 520 {lab=VSS}
+N 1720 520 1810 520 {lab=VSS}
+N 1680 520 1640 520 {lab=VDD}
+N 1400 690 1400 620 {lab=R1}
+N 1400 750 1400 820 {lab=R2}
+N 1720 690 1720 620 {lab=R1}
+N 1720 750 1720 820 {lab=R2}
+N 1400 820 1560 820 {lab=R2}
+N 1560 820 1720 820 {lab=R2}
+N 1400 720 1490 720 {lab=VSS}
+N 1720 720 1810 720 {lab=VSS}
+N 1680 720 1640 720 {lab=VDD}
+N 1400 890 1400 820 {lab=R2}
+N 1400 950 1400 1020 {lab=VSS}
+N 1720 890 1720 820 {lab=R2}
+N 1720 950 1720 1020 {lab=VSS}
+N 1400 920 1400 950 {lab=VSS}
+N 1720 920 1810 920 {lab=VSS}
+N 1680 920 1640 920 {lab=VDD}
+N 1400 1020 1720 1020 {lab=VSS}
+N 1920 -330 1920 -380 {lab=VDD}
+N 1920 -300 1920 -330 {lab=VDD}
+N 1920 -270 1920 -200 {lab=BX}
+N 1920 -200 1920 -130 {lab=BX}
+N 1920 -200 2060 -200 {lab=BX}
+N 2060 -200 2200 -200 {lab=BX}
+N 2200 -200 2200 -130 {lab=BX}
+N 1920 -70 1920 0 {lab=WL}
+N 2200 -70 2200 0 {lab=WL}
+N 1920 -100 1970 -100 {lab=VSS}
+N 2200 -100 2290 -100 {lab=VDD}
+N 1880 -300 1850 -300 {lab=PDG}
+N 1880 -100 1850 -100 {lab=ST}
+N 2160 -100 2110 -100 {lab=STB}
+N 2420 -10 2420 -380 {lab=VDD}
+N 2420 20 2420 -10 {lab=VDD}
+N 2420 50 2420 90 {lab=SY}
+N 2420 90 2420 130 {lab=SY}
+N 2420 160 2510 160 {lab=VDD}
+N 2420 190 2420 240 {lab=ST}
+N 2420 240 2420 300 {lab=ST}
+N 2420 360 2420 420 {lab=VM}
+N 2420 330 2510 330 {lab=VSS}
+N 1760 330 1800 330 {lab=WL}
+N 1800 330 2380 330 {lab=WL}
+N 2380 20 2340 20 {lab=PDG}
+N 2380 160 2340 160 {lab=STB}
+N 2600 90 2600 -380 {lab=VDD}
+N 2600 120 2600 90 {lab=VDD}
+N 2600 150 2600 240 {lab=ST}
+N 2560 120 2520 120 {lab=SEL}
+N 2820 140 2820 -380 {lab=VDD}
+N 2820 340 2820 400 {lab=VSS}
+N 2820 170 2820 140 {lab=VDD}
+N 2820 310 2820 340 {lab=VSS}
+N 2780 170 2760 170 {lab=ST}
+N 2760 170 2760 240 {lab=ST}
+N 2760 240 2760 310 {lab=ST}
+N 2760 310 2780 310 {lab=ST}
+N 2820 200 2820 240 {lab=STB}
+N 2820 240 2820 280 {lab=STB}
+N 2420 240 2600 240 {lab=ST}
+N 2600 240 2690 240 {lab=ST}
+N 2690 240 2760 240 {lab=ST}
+N 2820 240 2900 240 {lab=STB}
+N 1240 520 1360 520 {lab=TRIMB0}
+N 1240 720 1360 720 {lab=TRIMB1}
+N 1240 920 1360 920 {lab=TRIMB2}
+C {devices/lab_pin.sym} 1880 -380 0 0 {name=l1 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MPE L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -80 0 0 {name=MPA L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -80 0 0 {name=MPB L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 70 0 0 {name=MNE L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 190 0 0 {name=MNA L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 310 0 0 {name=MNB L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_wire.sym} 20 130 0 0 {name=lw_NX1_20_130 lab=NX1}
+C {devices/lab_wire.sym} 20 250 0 0 {name=lw_NX2_20_250 lab=NX2}
+C {devices/lab_pin.sym} 110 70 0 1 {name=l2 lab=VSS}
+C {devices/lab_pin.sym} 110 190 0 1 {name=l3 lab=VSS}
+C {devices/lab_pin.sym} 170 -80 0 0 {name=l4 lab=SA}
+C {devices/lab_pin.sym} 390 -80 0 0 {name=l5 lab=SB}
+T {NAND pull-up, one of three
+in parallel} 30 -52 0 0 0.15 0.15 {}
+T {NAND pull-up, one of three
+in parallel} 250 -52 0 0 0.15 0.15 {}
+T {NAND pull-up, one of three
+in parallel} 470 -52 0 0 0.15 0.15 {}
+T {three in series, 1.5 times
+the single width for a
+balanced fall} 30 98 0 0 0.15 0.15 {}
+T {series NAND stack} 30 218 0 0 0.15 0.15 {}
+T {series NAND stack} 30 338 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -70 0 0 {name=MPS L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 700 70 0 0 {name=MNS L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {first stage, fanout
+about 5 into the second} 730 -42 0 0 0.15 0.15 {}
+T {first stage} 730 98 0 0 0.15 0.15 {}
+C {devices/lab_wire.sym} 600 0 0 0 {name=lw_X_600_0 lab=X}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -70 0 0 {name=MPG L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 940 70 0 0 {name=MNG L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {drives the 80 um pull-down
+gate and the divider
+switches} 970 -42 0 0 0.15 0.15 {}
+T {turns the pull-down off
+fast, which starts the
+rise} 970 98 0 0 0.15 0.15 {}
+C {devices/lab_wire.sym} 840 0 0 0 {name=lw_SEL_840_0 lab=SEL}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 70 0 0 {name=MNPD L=0.15 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_wire.sym} 1060 0 0 0 {name=lw_PDG_1060_0 lab=PDG}
+T {under 10 ohm at ff 85 C so 16
+cell currents of 10 uA lift
+the line less than 3 mV} 1190 98 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -70 0 0 {name=MPDIV L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1650 -70 0 0 {name=l6 lab=PDG}
+T {long pull-up sets the
+divider current near 12 uA
+at tt} 1730 -42 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 330 0 1 {name=MND L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1630 330 0 0 {name=l7 lab=VSS}
+T {diode at minimum length,
+because its gate area is the
+largest load on the line} 1710 358 0 1 0.15 0.15 {}
+C {devices/lab_wire.sym} 1560 420 0 0 {name=lw_VM_1560_420 lab=VM}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 520 0 0 {name=MNT0 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 520 2 1 {name=MNR0 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_wire.sym} 1560 620 0 0 {name=lw_R1_1560_620 lab=R1}
+C {devices/lab_pin.sym} 1490 520 0 1 {name=l8 lab=VSS}
+C {devices/lab_pin.sym} 1810 520 0 1 {name=l9 lab=VSS}
+C {devices/lab_pin.sym} 1640 520 0 0 {name=l10 lab=VDD}
+T {bypass of segment 0, wide
+against the segment
+resistance} 1410 548 0 0 0.15 0.15 {}
+T {trim segment of one step,
+shorted below code 1} 1730 548 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 720 0 0 {name=MNT1 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 720 2 1 {name=MNR1 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_wire.sym} 1560 820 0 0 {name=lw_R2_1560_820 lab=R2}
+C {devices/lab_pin.sym} 1490 720 0 1 {name=l11 lab=VSS}
+C {devices/lab_pin.sym} 1810 720 0 1 {name=l12 lab=VSS}
+C {devices/lab_pin.sym} 1640 720 0 0 {name=l13 lab=VDD}
+T {bypass of segment 1} 1410 748 0 0 0.15 0.15 {}
+T {trim segment of two steps} 1730 748 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 920 0 0 {name=MNT2 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 920 2 1 {name=MNR2 L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1810 920 0 1 {name=l14 lab=VSS}
+C {devices/lab_pin.sym} 1640 920 0 0 {name=l15 lab=VDD}
+T {bypass of segment 2} 1410 948 0 0 0.15 0.15 {}
+T {trim segment of four steps} 1730 948 0 0 0.15 0.15 {}
+C {devices/lab_pin.sym} 1400 1020 0 0 {name=l16 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPBO L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MNBS L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 -100 0 0 {name=MPBP L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_wire.sym} 2060 -200 0 0 {name=lw_BX_2060_-200 lab=BX}
+C {devices/lab_pin.sym} 1970 -100 0 1 {name=l17 lab=VSS}
+C {devices/lab_pin.sym} 2290 -100 0 1 {name=l18 lab=VDD}
+C {devices/lab_pin.sym} 1850 -300 0 0 {name=l19 lab=PDG}
+C {devices/lab_pin.sym} 1850 -100 0 0 {name=l20 lab=ST}
+C {devices/lab_pin.sym} 2110 -100 0 0 {name=l21 lab=STB}
+T {boost switch, on while
+selected} 1930 -272 0 0 0.15 0.15 {}
+T {boost follower, fades as
+ST falls and as the line
+rises} 1930 -66 0 0 0.15 0.15 {}
+T {PMOS half of the boost,
+reaches the upper codes at
+1.62 V where the follower
+cannot} 2210 -72 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 20 0 0 {name=MPLE L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 160 0 0 {name=MPLD L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=MNDT L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2580 120 0 0 {name=MPSR L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {devices/lab_wire.sym} 2420 90 0 0 {name=lw_SY_2420_90 lab=SY}
+C {devices/lab_pin.sym} 2510 160 0 1 {name=l22 lab=VDD}
+C {devices/lab_pin.sym} 2510 330 0 1 {name=l23 lab=VSS}
+C {devices/lab_pin.sym} 2340 20 0 0 {name=l24 lab=PDG}
+C {devices/lab_pin.sym} 2340 160 0 0 {name=l25 lab=STB}
+C {devices/lab_pin.sym} 2520 120 0 0 {name=l26 lab=SEL}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 170 0 0 {name=MPSI L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2800 310 0 0 {name=MNSI L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {latch inverter, minimum} 2830 198 0 0 0.15 0.15 {}
+T {latch inverter, minimum} 2830 338 0 0 0.15 0.15 {}
+C {devices/lab_wire.sym} 2690 240 0 0 {name=lw_ST_2690_240 lab=ST}
+C {devices/gnd.sym} 2820 400 0 0 {name=ls_VSS_2820_400 lab=VSS}
+C {devices/lab_pin.sym} 2900 240 0 1 {name=l27 lab=STB}
+T {powers the latch load while
+selected} 2430 48 0 0 0.15 0.15 {}
+T {latch load, about a third of
+the divider current} 2430 188 0 0 0.15 0.15 {}
+T {copy of the divider diode,
+trips when the diode carries
+about half the divider current} 2430 358 0 0 0.15 0.15 {}
+T {resets the latch while
+deselected} 2610 148 0 0 0.15 0.15 {}
+T {ROW NAND} -120 -260 0 0 0.35 0.35 {layer=4}
+T {BUFFERS} 620 -260 0 0 0.35 0.35 {layer=4}
+T {LINE PULL-DOWN} 1060 -260 0 0 0.35 0.35 {layer=4}
+T {DIVIDER} 1620 -260 0 0 0.35 0.35 {layer=4}
+T {The trim bits come in inverted from
+the row decoder's one shared decoder.} 1100 440 0 0 0.2 0.2 {}
+T {BOOST STOPPED BY THE DIVIDER CURRENT} 1840 -540 0 0 0.35 0.35 {layer=4}
+T {MNDT mirrors the divider diode, so the latch trips as the diode starts to take
+the current near V_WL, at any code and corner.} 1840 -495 0 0 0.2 0.2 {}

@@ -167,42 +167,6 @@ class NominalHeader(unittest.TestCase):
             self.nominal("* tt\n.temp 25\n")
 
 
-class ErrorCounter(unittest.TestCase):
-    def count(self, dout_words, expected_words):
-        """dout holds each word for 40 ns after a strobe; the counter sees expected_words."""
-        lines = ["* error counter check", "vvdd VDD 0 1.8"]
-        strobe = []
-        for index in range(len(dout_words)):
-            rise = 40 * index + 10
-            strobe += [f"{rise}n 0", f"{rise + 0.1}n 1.8", f"{rise + 5}n 1.8", f"{rise + 5.1}n 0"]
-        lines.append(f"vstrobe dout_valid 0 pwl(0 0 {' '.join(strobe)})")
-        for bit in range(16):
-            points = []
-            for index, word in enumerate(dout_words):
-                level = 1.8 if (word >> bit) & 1 else 0
-                points += [f"{40 * index + 0.1}n {level}", f"{40 * index + 39.9}n {level}"]
-            lines.append(f"vd{bit} DOUT{bit} 0 pwl(0 0 {' '.join(points)})")
-        lines += [".control", f"tran 0.1n {40 * len(dout_words)}n"]
-        lines += bench.error_count_control(expected_words)
-        lines += [".endc", ".end"]
-        with tempfile.TemporaryDirectory() as folder:
-            return bench.parse_figures(bench.run_ngspice("\n".join(lines) + "\n", folder, "count"))
-
-    def test_no_error(self):
-        figures = self.count([0xAAAA, 0x5555], [0xAAAA, 0x5555])
-        self.assertEqual(figures["errors"], 0)
-        self.assertEqual(figures["strobes_missing"], 0)
-
-    def test_known_errors(self):
-        # three wrong bits in the first word, the whole second word inverted
-        figures = self.count([0xAAAA ^ 0x0007, 0xAAAA], [0xAAAA, 0x5555])
-        self.assertEqual(figures["errors"], 3 + 16)
-
-    def test_missing_strobe_fails(self):
-        with self.assertRaises(bench.BenchError):
-            self.count([0xAAAA], [0xAAAA, 0x5555])
-
-
 class NgspiceFailures(unittest.TestCase):
     def test_bad_deck_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -51,6 +51,16 @@ class RowDecoder(unittest.TestCase):
         ref = [line.split() for line in committed_lines() if line.startswith("XREF ")]
         self.assertEqual(ref[0][1:4], ["VDD", "VDD", "REFEN"])
 
+    def test_trim_decoded_once_for_every_driver(self):
+        lines = committed_lines()
+        decoders = [line.split() for line in lines if line.startswith("XTD")]
+        self.assertEqual([fields[1:3] for fields in decoders],
+                         [[f"TRIMWL{bit}", f"TRIMWLB{bit}"] for bit in range(3)])
+        for line in lines:
+            fields = line.split()
+            if fields and fields[-1] == "wldrv":
+                self.assertEqual(fields[4:7], ["TRIMWLB0", "TRIMWLB1", "TRIMWLB2"])
+
     def test_devices_carry_junction_geometry(self):
         for line in committed_lines():
             if "sky130_fd_pr__" in line:

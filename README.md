@@ -2,14 +2,17 @@
 
 citram4 is a 256-bit SRAM macro, 16 words of 16 bits, on SKY130. It is the scratch and retention RAM of a low-power microcontroller, supplied from 1.62 to 1.98 V over -40 to 85 C. It is built on the source-controlled 4T cell of Chung and Kim ("Small-Swing Low-Power SRAM Based on Source-Controlled 4T Memory Cell", Journal of the Institute of Electronics Engineers of Korea, 2010, section II). The cell is two cross-coupled inverters with no access devices. The PMOS sources sit on the bit lines and the NMOS sources on two word lines, so every access moves sources, never gates. A read raises WL_RW to a trimmed V_WL between the NMOS threshold and the trip point and senses the cell current against a reference cell. A write lowers one bit line to a trimmed V_BL and pulses WL_RW, then WL_W.
 
-This is the first cut. Every block is on transistors, the sequencer runs co-simulated, and nothing is drawn yet.
+Every block is on transistors, the sequencer runs co-simulated, and nothing is drawn yet. This second cut rebuilds the read path around held bit lines.
 
 ## Design
 
 - **Cell.** The NMOS are 0.84/0.5 um and the PMOS 0.42/0.15 um. L = 0.5 um puts the NMOS in the kit's reverse short-channel dip, which keeps the cell writable at ss, -40 C (doc/cell.md). A write lowers the bit line by 0.35 V (V_BL code 3).
-- **Reference.** The reference cell is four cell-sized copies of each device, two in series and two in parallel, plus a preset NMOS on RNB. A turned-round dummy on the other line cancels the charge that the reference couples into BLB at each REF edge.
-- **Read path.** PMOS holders keep the bit lines near VDDA. PMOS conveyors pass part of the cell and reference currents to NMOS mirrors, which discharge the precharged CSO and CSOB nodes, so the CSA integrates. REF itself releases the equaliser. The strobe is delayed about 1.5 ns inside the slice, so the integration spans both word-line edges. At the strobe a latch on CSO and CSOB themselves, with a PMOS and an NMOS cross-coupled pair, resolves the differential at any common mode from 0.5 to 1.3 V. A NAND hold latch, opened only while the strobe is high, drives dout, and the CSA's precharge waits for the strobe to fall.
-- **Row driver.** A static NAND drives a PMOS pull-up against an NMOS diode and three binary NMOS trim segments, with a boost for the rise into 16 cells. An 80 um NMOS holds a deselected line.
+- **Reference.** The reference cell's current path is two parallel branches of two cell-sized devices in series, so its current is about a cell's with half the mismatch. Its other inverter, which only passes REF to the gates, is a single pair, which keeps the kick of each REF edge about a quarter of the first cut's. A preset NMOS on RNB sets it while REFSET is high.
+- **Bit-line feed.** Each line is held by a flipped follower. A PMOS sensing device has its source on the line and a standing sink on its drain, and that node drives the gate of a PMOS feed from VDDA. The feed works in triode 40 to 70 mV below VDDA and carries the cell current, because nothing else takes it while sensing. A replica of the sensing device at twice its current density sets the sensing level, the same for both lines. The sink gates sit on a replica line at the read code, driven for the whole of sense_en, so the standing current follows the die. Standby holders keep the lines at VDDA between reads and through the word-line and REF rise.
+- **CSA.** Copies of the two feed currents drive CSO and CSOB. Each node gets its own line's copy and loses the other's through an NMOS mirror, so only the difference is integrated. Both nodes start from NMOS followers at about VDD - Vtn, where the copies and mirrors are saturated.
+- **Read timing.** One block for the macro (rdctl) derives everything from sense_en and sae through inverter delays: a start pulse that pulls the feed gates down (0.8 ns at tt), the holder release (1.2 ns), the CSA release (2.3 ns) and the strobe, about 1.4 ns after sae, so the integration spans both word-line edges. The CSA is never released from REF.
+- **VSA.** A latch on CSO and CSOB with a PMOS and an NMOS cross-coupled pair resolves the differential at any common mode. A NAND hold latch, opened only while the strobe is high, drives dout.
+- **Row driver.** A static NAND drives a PMOS pull-up against an NMOS diode and three binary NMOS trim segments, with a boost for the rise into 16 cells. An 80 um NMOS holds a deselected line. The trim is decoded once in the row decoder for all 33 drivers.
 - **Write driver.** Each line to be lowered gets a PMOS follower, whose gate bias comes from the V_BL generator's replica. The initial discharge therefore ends on the line's own voltage.
 - **VDD detector.** An NMOS divider and detector hold REFSET at VDD until the supply passes about 1.2 V. A 48 um pull-down then holds REFSET low, and ref_preset raises it again.
 
@@ -21,13 +24,15 @@ This is the first cut. Every block is on transistors, the sequencer runs co-simu
  wl_w_en  --> WL_RW[15:0], WL_W[15:0], REF |                       |
  ref_en            |                       v                       v
                    |   +------ column slice x16 -----------+  write driver x16
-                   +-->| 16 cells, reference cell, dummy   |<- din[i], write_en
+                   +-->| 16 cells, reference cell          |<- din[i], write_en
  VDD detector -------->| REFSET (power-on and ref_preset)  |
-   ready <--           | bit-line bias and strobe delay    |
-                       | CSA (sense_en, REF) -> VSA -------+-> dout[i]
-                       +-----------------------------------+
+   ready <--           | bit-line feeds and holders        |
+ read bias and timing->| CSA -> VSA -----------------------+-> dout[i]
+ (sense_en, sae)       +-----------------------------------+
  200 MHz clk -> citram4_seq (SystemVerilog) -> addr, din, phase enables
 ```
+
+Leaf schematics of the read path and the line drivers are drawn by hand in xschem (doc/schematics/). The cell, reference cell, write path, detector and gates are still typed out from device tables by scripts/mksch.py.
 
 ## Results
 
@@ -102,12 +107,12 @@ make test     # the project's own tests; .ci/run calls this
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: `NAME.dev` device tables and the `NAME.sch` schematics that `scripts/mksch.py` types out from them |
-| spice/ | levels above the leaves: `slice.sp` and `citram4.sp` typed out by `scripts/mknet.py`, `rowdec.sp` by `scripts/mkrowdec.py` |
+| xschem/ | leaf cells: hand-drawn schematics of the read path and line drivers (blbias, csa, vsa, rdbias, rdctl, wldrv, refdrv), and `NAME.dev` device tables with the `NAME.sch` that `scripts/mksch.py` types out from them for the rest |
+| spice/ | levels above the leaves: `slice.sp` and `citram4.sp` typed out by `scripts/mknet.py`, `rowdec.sp` by `scripts/mkrowdec.py`, and the hand-written `readbias.sp` |
 | rtl/ | `citram4_seq.sv` and its d_cosim wrapper |
-| benches/ | ngspice decks of the block benches, the cell bench, the power-on bench, the cosim demo, and the march program |
-| scripts/ | the schematic and netlist generators, and `citram4_bench.py`, which runs the trim search and the macro benches |
-| signoff/ | `citram4.toml`, the locked `citram4.limits.toml`, and `pending` |
+| benches/ | plain ngspice decks: the whole-macro benches (march, access, power, leakage), the cell, power-on, read-loop and row-driver benches, the block benches, the cosim demo, and the march program |
+| scripts/ | the schematic and netlist generators, `citram4_bench.py` (trim search, sense deck, program build and runs), `measure.py` (every figure computed outside ngspice) and `count_devices.py` |
+| signoff/ | `citram4.toml`, the locked `citram4.limits.toml` and `slice.limits.toml`, and `pending` |
 | flow/seq/ | the sequencer's stock OpenROAD flow |
-| tests/ | the project's tests; `tests/faults` holds the planted faults |
-| doc/ | `cell.md`, `datasheet.md`, `design_review.rst`, `failures.md` |
+| tests/ | the project's tests; `tests/faults` holds the planted faults and `tests/cases` the synthetic inputs of the measurement tests |
+| doc/ | `cell.md`, `datasheet.md`, `design_review.rst`, `failures.md`, the schematic plots |

@@ -25,6 +25,20 @@ Each entry gives what failed, why, and what we changed. Figures come from the ru
 - **The latch's own faults.** The first cut left the header and footer nodes floating between strobes. They kept charge from the last read, so the pairs regenerated on the integrating nodes before the strobe (a data-1 read at code 0 gave -558 mV in the sense bench). Both nodes are now parked at the far rails. The CSA's precharge also began when sense_en fell, 1.5 ns before the delayed strobe ended, so it fought the latch. That raised read power from 273 to 437 uW, and the precharge could reach the hold latch while it was still open. EQ now rises only once the strobe has fallen. The two PMOS that set EQ are in series and each twice as wide, because at the old width the keeper held EQ at 0.54 V and the lines were never precharged again.
 - **Data-1 differential set by the CSA's ratio.** With the latch on CSO and CSOB, their load grew and the data-1 differential fell to 56 mV at code 1. A shorter mirror output (0.42/2) gave 250 mV for a 0 but only 13 mV for a 1, because both nodes fell to 0.53 V and the mirror left saturation. At 0.42/3 the sense bench at tt gives 130 mV (0) and 66 mV (1) at code 1.
 
+## Read path, second cut
+
+The second cut replaced the triode holder and PMOS conveyor by a flipped follower on each line, whose feed current is copied into a fully differential CSA. This closes the first cut's open items on the 5 mV line rule, the lone-slice trim search (the trim deck now carries the other 15 columns of its row) and the low common mode at the strobe. The entries below were met on the way.
+
+- **Follower started late.** With the feed gate parked at VDDA and only the few-uA standing sink to slew it by about 0.8 V, the feed came on 5 to 10 ns into the read (plain ngspice exploration decks of one column at tt). A strong sink, 5 uA, still took 4 ns. A pulse of about 0.8 ns at the start of sensing (BST) now pulls every feed gate and the replica's SBP low, and the loop settles from below in 1 to 2 ns while the standby holder still holds the line.
+- **Loop poorly damped with a large feed.** A 4 um feed with a 1.5 uA sink rang at about 1 GHz and the lines swung 1.5 to 2.1 V. The feed is now 0.94/0.15 in triode and the sensing device 2/0.15, and the loop bench gives 66 to 107 degrees of phase margin over the corners (fvf_loop).
+- **Replica gate driven from a diode.** A sink bias from a PMOS current into an NMOS diode had 32 sink gates, about 115 fF, on a node with a few uA, and took about 19 ns to settle from a cold start. The sink gates now sit on a replica line driven at the read code by a copy of the REF driver for the whole of sense_en.
+- **Split precharge burned 200 uA.** Precharging CSO to VDD and CSOB to VSS and then sharing the charge put both latch pairs of the VSA in conduction between reads (203 uA for two columns in the exploration deck). Precharging both to VDD stopped that, but then the PMOS copies had no headroom and only the mirrored sinks acted, so the common mode collapsed at ff and fs. Both nodes are now precharged by NMOS followers to about VDD - Vtn, where copies and sinks are both saturated.
+- **REF kick.** The 2x2 pass device of the reference cell pushed about 10 fC into BLB at each REF edge, several times the ss signal. The pass is now one 1.68/0.5 NMOS. A minimum 0.42/0.15 pass made the reference flip during reads at ss and sf, because its higher threshold raised the trip point of that inverter. With one cell-sized pass the reference still flipped at ss at 0.8 V (static 10 ns read, line 50 mV below VDDA), while the cell holds to about 0.89 V, because the series PMOS pair of the current path is weakened by body effect. The pass is now twice the cell width and the current-path PMOS 0.55 um wide (0.42 in the cell), which gives I_R about equal to I_C at tt.
+- **Every read in the macro returned the same word.** The first march at tt with the new read path read 263 of 512 bits wrong, all columns alike (signoff sim march at tt). The shared strobe, driven by a 2/1 um inverter into the 16 VSAs, rose so slowly that the latch footer pulled both nodes down before the pairs regenerated, and the hold latch kept its old state. The strobe now has two buffer stages and a 10/5 um output, and the same access program then read every word right (plain ngspice on the access deck with probes, tt, code 3).
+- **Operating points with metastable cells.** The loop bench's operating point left its unset cells between their states, and they drew tens of uA from the lines. Every latch in the bench now has a `.nodeset` and a `.ic`. A static read also flips a cell at V_WL, so the bench draws its read current through a copy of the cell's read path.
+- **Reads of 0 lost at ss and sf.** At ss the cell current is about 0.2 uA, 1 fC over T2, while the reference kick at the fall of REF (its RN node recharged from BLB) is several fC and arrives in the integration window. The trim search at ss finds no passing code: every read of a 0 comes out 1 (plain ngspice on the trim deck at ss, code 3). This is open, with the ss and sf rows.
+- **Loop gain.** The follower's loop gain is only 5 to 14 dB (fvf_loop), because the feed works in triode and the sensing device is short. The lines meet the 5 mV split at tt (4.5 mV) but not at ss and sf. This is open.
+
 ## Row driver, V_BL and write driver
 
 - **Slow word-line rise.** The 16 zero-cells of a row pass the line to DN through MNA and hang the gate charge of the next inverter on it, about 150 fF during the ramp rather than the 40 fF estimated. The rise took 4 to 7 ns. A boost (an NMOS follower and a small PMOS) now drives the first part of the rise. A copy of the divider diode stops it.
@@ -34,6 +48,9 @@ Each entry gives what failed, why, and what we changed. Figures come from the ru
 - **Line undershoot at enable.** With VBL_BIAS grounded while idle, the followers pulled the line to 0.87 V when the write started. VBL_BIAS is now held at VDD while idle and settles from above.
 
 - **Second row-driver attempt.** A driver with a timed second divider in place of the latch-stopped boost cut the overshoot to 14 mV at every corner. But its t95 at ss grew to 4.3 to 5.9 ns, and the trim search found no passing code at tt, where the first driver found one. It was set aside, and the first driver is used.
+- **Shared ladder with a replica follower.** A row driver built from one shared trimmed ladder per phase and an 11-device driver per row was designed from device data (NMOS and PMOS diode voltages at every corner and three temperatures, and the zero-temperature-coefficient point of nfet_01v8 at four lengths). It removed the boost overshoot (0 to 1 mV against 96 to 118 mV) and would cut the decoder to about 490 devices. Its codes missed every target: a step made of a PMOS-defined current times an NMOS segment resistance varied 2.5 to 5 times between ss and sf at 1.62 V, -40 C and ff and fs at 1.98 V, 85 C, and the NMOS diode is flat with temperature only at its zero-coefficient point, 0.91 to 0.99 V, above every window centre. A step that holds its size needs a ratio-based reference with a separate offset for the drift, which means a closed loop or a self-biased block with its own start-up bench. The driver was not adopted, and the first driver stays.
+- **Weaker boost.** Halving the boost follower (MNBS 3 to 1.5 um) cut the worst overshoot from 96 to 43 mV at tt and from 108 to 75 mV at sf, but only from 118 to 92 mV at ss, where the PMOS half of the boost does the work, and t95 at ss grew from 1.24 to 1.52 ns, over the 1.5 ns allowed (row-driver bench at tt, ss and sf, plain ngspice). It was reverted.
+- **Trim decode in every driver.** Each of the 32 row drivers carried its own three trim inverters. The row decoder now decodes the trim once and hands the inverted bits to every row driver, which saves 192 devices.
 - **Write driver settling.** The lowered line settles within 20 mV of V_BL in 5 to 6 ns on a heavy line, against 2 ns. VBL_BIAS carries the gates of 16 drivers and itself settles about 3 ns after write_en. Widening the follower did not help. This is open.
 
 ## VDD detector
@@ -45,7 +62,7 @@ Each entry gives what failed, why, and what we changed. Figures come from the ru
 
 - **Whole-macro march too slow.** The first march at tt ran for over 50 CPU minutes without finishing. ngspice had picked its SPARSE 1.3 solver, and the XSPICE bridges of the co-simulation made it cut trtol to 1 for the whole circuit. The macro decks now set `.option klu` and `set xtrtol=7`, save only the nodes that the measures use, and print every 1 ns. A 100 ns stretch then took 85 s instead of 116 s with KLU alone. A whole march still takes about 35 to 45 CPU minutes, against the 12 minutes budgeted.
 - **Macro runs killed for memory.** A whole-macro deck holds about 3.3 GB in ngspice, about 0.7 MB a kit device, whatever the solver or the saved nodes. The first full sign-off run started eight of them at once on a 23 GB machine, and the kernel killed five. A macro run now waits for one of a fixed number of slots (90% of the memory at 3.4 GB a run, six here).
-- **Trim result moved with the time step.** At tt the trim search passed code 1 with a 50 ps step and code 0 with 0.1 ns. The margins there are close to the numerical error, so the trim keeps 50 ps. With the latch VSA, a trim at tt with the step capped at 0.1 ns failed code 1 because its first read of a 0 flipped the cell (DN rose to VDD during the read), while 50 ps and 20 ps both passed codes 0 and 1 (plain ngspice on the trim deck). Code 1 sits at the read-disturb limit at tt, and a 0.2 ns cap failed every code. The trim keeps 50 ps; the narrow window is the open window rows.
+- **Trim result moved with the time step.** At tt the trim search of the first cut passed code 1 with a 50 ps step and code 0 with 0.1 ns. The margins there were close to the numerical error, so the trim kept 50 ps. With the latch VSA, a trim at tt with the step capped at 0.1 ns failed code 1 because its first read of a 0 flipped the cell (DN rose to VDD during the read), while 50 ps and 20 ps both passed codes 0 and 1 (plain ngspice on the trim deck). Code 1 sat at the read-disturb limit at tt, and a 0.2 ns cap failed every code. With the second read path the margins are wide, and 100 ps and 50 ps give the same failure counts at codes 2 and 5 at tt and ss (plain ngspice on the trim deck), so the trim now steps at 100 ps, which saves about a third of its time.
 
 - **Line-drop measure voided every macro run.** ngspice's `max()` takes two arguments, so the march's line `max(w0, ..., w15)` was an error, and the bench, which treats any ngspice error as a failed run, printed no figure for march and adjacent. The largest far-end rise is now kept row by row.
 - **Sign-off run past its time limit.** With six macro runs at once (the memory allows no more), a march at tt took about 57 minutes in the clean-clone run above, and the whole run was heading past 120 minutes. The clock's pulse source set a breakpoint at each 0.1 ns ramp, every 2.5 ns. A sine into the same kit buffer gives the same sharp edge at the buffer's output and sets no breakpoints. Over the first 400 ns of the march at tt that cut the transient iterations from 18,852 to 13,867 (plain ngspice on the march deck). A digital d_osc clock cut them to 10,864, but the Icarus shim then reported time reversal, since the analog side stepped back after the sequencer had moved on, so it is not used. Looser vntol and abstol gave 13,541, no gain, and were dropped. With the sine clock the clean-clone run of commit 260608a still had not finished after 100 minutes: six marches at once took about 52 minutes each, the ten marches and adjacent runs need two such waves, and each of the 30 sense samples spends about 10 minutes, most of it in its own trim search. This is open. The macro needs fewer devices (the 33 row dividers alone are a quarter of them) or the benches a cheaper deck.
