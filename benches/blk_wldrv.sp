@@ -3,8 +3,10 @@ blk_wldrv: word-line driver, V_WL per code, rise time and pull-down drop
 .include build/xschem/wldrv.spice
 .include build/xschem/cell4t.spice
 .param vdd=1.8
-.temp 25
 .param tb0=0 tb1=0 tb2=0 ileak=0
+* drift=1 (plain runs through make) adds a pass at 25 C for the drift of each code; sign-off
+* runs hold the corner's temperature throughout, so they leave it out.
+.csparam drift=0
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -196,6 +198,9 @@ echo "deselected_current_na = $&idle_na"
 * DRIFT FROM THE 25 C TRIM
 * Last, because it leaves the circuit at 25 C.
 let code = 0
+if drift eq 0
+  let code = 8
+end
 while code < 8
   let bit0 = code % 2
   let bit1 = floor(code/2) % 2
@@ -211,7 +216,9 @@ while code < 8
   let drifts[code] = abs(vwls[code] - vwl25)
   let code = code + 1
 end
-let drift_mv = 1000*vecmax(drifts)
-echo "drift_worst_mv = $&drift_mv"
+if drift gt 0
+  let drift_mv = 1000*vecmax(drifts)
+  echo "drift_worst_mv = $&drift_mv"
+end
 .endc
 .end

@@ -1,18 +1,25 @@
 citram4 cell bench: trip points, write ceiling, write and disturb limits, reach
 * One cell4t with its bit lines at VDDA and V_BL and its word lines driven with
-* 0.5 ns edges. Inverter B of the cell (MPB, MNB) is repeated as a kit-device
+* 0.5 ns edges. The lines come through 5 kohm and 40 fF, about the held line's output
+* impedance (fvf_loop) and a bit line's load, and the word lines through 500 ohm. Inverter B of the cell (MPB, MNB) is repeated as a kit-device
 * replica for the static trip points, and an NMOS of the cell's size for the
 * threshold at the trip point.
 
-.param vbl_drop=0.35 vwl=0.7 vblx={vdd-vbl_drop} vhi={vdd-0.05} vsup={vdd-vbl_drop}
+.param vbl_drop=0.35 vblb_drop=0 vwl=0.7 ovs=0 vblx={vdd-vbl_drop} vhi={vdd-0.05} vsup={vdd-vbl_drop}
 .param vnode=0.5
 
 * CELL UNDER TEST
+* ovs is the row driver's overshoot, which decays over 1.5 ns after the rise.
 vdda vdda 0 {vdd}
-vblb blb 0 {vdd}
-vbl bl 0 pwl(0 {vdd} 1n {vdd} 2n {vblx})
+vblb blb_src 0 {vdd-vblb_drop}
+vbl bl_src 0 pwl(0 {vdd} 1n {vdd} 2n {vblx})
+rbl bl_src bl 5k
+rblb blb_src blb 5k
+cbl bl 0 40f
+cblb blb 0 40f
 vwlw wlw 0 0
-vwl wlrw 0 pwl(0 0 3n 0 3.5n {vwl} 13n {vwl} 13.5n 0)
+vwl wl_src 0 pwl(0 0 3n 0 3.5n {vwl+ovs} 5n {vwl} 13n {vwl} 13.5n 0)
+rwl wl_src wlrw 500
 xcell bl blb wlrw wlw vdda 0 cell4t
 
 * REPLICA OF INVERTER B FOR THE STATIC TRIP POINT
@@ -106,6 +113,33 @@ echo "window_mv = $&win"
 let centre = (dl+$wr )/2
 set centrex = $&centre
 echo "window_centre_v = $centrex"
+
+* disturb limit again with both lines at the sensing level, 60 mV below VDDA as the
+* read path holds them, and the word line with the row driver's 100 mV overshoot
+set dv = -1
+alterparam vbl_drop = 0.06
+alterparam vblb_drop = 0.06
+alterparam ovs = 0.1
+let vw = 0.40
+set vwx = $&vw
+while vw < 1.30
+  alterparam vwl = $vwx
+  reset
+  tran 20p 16n
+  let fin = v(xcell.dn)[length(v(xcell.dn))-1]-v(xcell.dnb)[length(v(xcell.dnb))-1]
+  if fin > 0
+    set dv = $vwx
+    break
+  end
+  let vw = $vwx +0.01
+  set vwx = $&vw
+end
+let dlv = $dv -0.01
+echo "disturb_limit_vs_v = $&dlv"
+let winvs = (dlv-$wr )*1000
+echo "window_vs_mv = $&winvs"
+alterparam vblb_drop = 0
+alterparam ovs = 0
 
 * most an NMOS pull-up from VDD gives, threshold with its source at the centre
 alterparam vnode = $centrex

@@ -31,7 +31,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - The NMOS divider cannot reach the sf window at 1.62 V; the last 10% of the rise is subthreshold.
      - serious
      - The divider is a PMOS pull-up against an NMOS diode with trimmed NMOS segments, with a boost for the rise.
-     - Row-driver bench ``wldrv`` (benches/blk_wldrv.sp) in signoff at every corner, rows row_driver_rise_slow, row_driver_overshoot, row_driver_step_low, row_driver_step_high and row_driver_drift. t95 is 1.24 ns at ss. The overshoot (up to 118 mV), the step and the drift are open and listed.
+     - Row-driver bench ``wldrv`` (benches/blk_wldrv.sp) in signoff at every corner, rows row_driver_rise_slow, row_driver_overshoot, row_driver_step_low and row_driver_step_high; the drift from 25 C comes from ``make wldrv_bench``. t95 is 1.24 ns at ss. The overshoot (up to 118 mV), the step and the drift are open and listed.
    * - O5
      - The bit-line step at sense_en injects a data-dependent charge (all-1 column hangs 17 nodes on BLB).
      - serious
@@ -121,7 +121,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - The V_WL ladder is off centre and does not track.
      - serious
      - A shared ladder with replica followers was designed and removed the overshoot, but its step and drift were worse than the first driver's (doc/failures.md). The first ladder stays; the trim is decoded once for all rows.
-     - Row-driver bench, rows row_driver_step_low, row_driver_step_high, row_driver_drift. Open.
+     - Row-driver bench, rows row_driver_step_low and row_driver_step_high, and the drift from ``make wldrv_bench``. Open.
    * - F6
      - The boost overshoots into the disturb margin.
      - serious
@@ -135,13 +135,13 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - F8
      - Benches stand ideal parts in for the IP.
      - serious
-     - The loop bench draws its read current through a copy of the cell's read path and takes its sink bias from the real replica driver; the sense and trim decks carry the other 15 columns of the row. The cell bench's ideal sources remain.
-     - Cell bench. Open for the cell and write-driver benches.
+     - The loop bench draws its read current through a copy of the cell's read path and takes its sink bias from the real replica driver; the sense and trim decks carry the other 15 columns of the row with the march's checkerboard. The cell bench drives the lines through 5 kohm and 40 fF and the word line through 500 ohm, and measures its window again with both lines at the sensing level and the row driver's overshoot.
+     - Cell bench (doc/cell.md). The write-driver bench still loads with ideal capacitors (open, with the write path).
    * - F9
      - Figures rest on untested code and on several commits.
      - serious
      - Every figure the bench code computes is in scripts/measure.py with short tests; the macro benches are plain decks; the README's figures name their runs.
-     - ``make test`` (tests/bench). Done.
+     - ``make test`` (tests/bench). The trim and sense benches are plain decks too (benches/trim.sp, benches/sense.sp). Done.
    * - F10
      - The sign-off takes 92 minutes.
      - serious

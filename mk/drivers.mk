@@ -14,8 +14,8 @@ wdrv_bench: $(DRIVER_CORNERS:%=build/benches/blk_wdrv_%.log)
 define driver_run
 build/benches/$1_$2.sp: benches/$1.sp
 	@mkdir -p build/benches
-	sed -e 's/^\(\.lib .*\) tt$$$$/\1 $2/' -e 's/^\.param vdd=1\.8$$$$/.param vdd=$(call corner_vdd,$2)/' \
-	    -e 's/^\.temp 25$$$$/.temp $(call corner_temp,$2)/' $$< >$$@
+	sed -e 's/^\(\.lib .*\) tt$$$$/\1 $2/' -e 's/^\.param vdd=1\.8$$$$/.param vdd=$(call corner_vdd,$2)\n.temp $(call corner_temp,$2)/' \
+	    -e 's/^\.temp 25$$$$/.temp $(call corner_temp,$2)/' -e 's/^\.csparam drift=0$$$$/.csparam drift=1/' $$< >$$@
 
 build/benches/$1_$2.log: build/benches/$1_$2.sp $$(DRIVER_NETLISTS)
 	/usr/bin/time -f 'cpu_s = %U' ngspice -b $$< >$$@ 2>&1 || { tail -20 $$@; exit 1; }

@@ -120,61 +120,8 @@ def code_params(code, prefix):
     return " ".join(f"{prefix}{bit}={(code >> bit) & 1}" for bit in range(3))
 
 
-def buffered_sources(waves):
-    lines = []
-    for name, points in waves.items():
-        lines.append(f"v{name} {name}_src 0 pwl({' '.join(points)})")
-        lines.append(f"xb{name} {name}_src VSS VSS VDD VDD {name} sky130_fd_sc_hd__buf_2")
-    return lines
-
-
-def slice_sources(waves):
-    """Supplies with 0.5 ohm of wire, controls through kit buffers and the trim pins of a slice deck."""
-    lines = [
-        "",
-        "* SUPPLIES",
-        "vvdd vdd_src 0 {vdd}",
-        "rvdd vdd_src VDD 0.5",
-        "vvdda vdda_src 0 {vdd}",
-        "rvdda vdda_src VDDA 0.5",
-        "vvss VSS 0 0",
-        "",
-        "* CONTROLS THROUGH KIT BUFFERS",
-    ]
-    lines += buffered_sources(waves)
-    lines += [f"v{pin}{bit} {pin}{bit} VSS {{{pin}{bit}*vdd}}" for pin in ("tw", "tb") for bit in range(3)]
-    # the row drivers take the trim bits inverted, as the row decoder's shared decoder gives them
-    lines += [f"vtwb{bit} twb{bit} VSS {{(1-tw{bit})*vdd}}" for bit in range(3)]
-    return lines
-
-
-def row_circuit(tag, grounded_rows, level, vdd):
-    """One column slice with its row drivers, read bias and VDD detector, and the other
-    15 columns' cells and reference cells of its row on WL_RW, WL_W, REF and REFSET with
-    their wire. The other columns' cells start at LEVEL (0 or vdd)."""
-    lines = [
-        f"xwlrw{tag} VDD VDD wl_rw_en twb0 twb1 twb2 wlrw{tag}_0 VDD VSS wldrv",
-        f"xwlw{tag} VDD VDD wl_w_en twb0 twb1 twb2 wlw{tag}_0 VDD VSS wldrv",
-        f"xwlref{tag} VDD VDD ref_en twb0 twb1 twb2 ref{tag}_0 VDD VSS wldrv",
-        f"xvddet{tag} VDD VSS ref_preset refset{tag}_0 ready{tag} vddet",
-        f"xreadbias{tag} sense_en sae write_en tw0 tw1 tw2 loff{tag} bst{tag} pre{tag} preb{tag} saed{tag} sbp{tag} sbn{tag} "
-        "VDD VDDA VSS readbias",
-        f"xslice{tag} bl{tag} blb{tag} wlrw{tag}_0 {grounded_rows} wlw{tag}_0 {grounded_rows} ref{tag}_0 "
-        f"refset{tag}_0 sense_en loff{tag} bst{tag} pre{tag} preb{tag} saed{tag} sbp{tag} sbn{tag} dout{tag} VDD VDDA VSS slice",
-        f"cdout{tag} dout{tag} VSS 20f",
-        f"xbdout{tag} dout{tag} VSS VSS VDD VDD dout_next{tag} sky130_fd_sc_hd__buf_2",
-    ]
-    for column in range(1, 16):
-        for line in ("wlrw", "wlw", "ref", "refset"):
-            lines.append(f"r{line}{tag}_{column} {line}{tag}_{column - 1} {line}{tag}_{column} 0.38")
-            lines.append(f"c{line}{tag}_{column} {line}{tag}_{column} VSS 0.4f")
-        lines.append(f"xrow{tag}_{column} VDDA VDDA wlrw{tag}_{column} wlw{tag}_{column} VDDA VSS cell4t")
-        lines.append(f"xrref{tag}_{column} VDDA VDDA ref{tag}_{column} refset{tag}_{column} VDDA VSS refcell")
-        lines.append(f".ic v(xrow{tag}_{column}.dn)={level:g} v(xrow{tag}_{column}.dnb)={vdd - level:g}")
-    return lines
-
-
-def trim_deck(header, netlist, vdd, program=TRIM_PROGRAM, preset_ns=5.0, codes=range(8), flipped_reference=False):
+def trim_program(vdd, program=TRIM_PROGRAM, preset_ns=5.0, codes=range(8), flipped_reference=False):
+    """trim_program.sp of benches/trim.sp: control waves, stop time, read strobes, codes and starting data."""
     start = (preset_ns or 0.0) + 10.0
     waves = access_waves(program, start)
     if preset_ns is not None:
@@ -182,71 +129,46 @@ def trim_deck(header, netlist, vdd, program=TRIM_PROGRAM, preset_ns=5.0, codes=r
         waves["ref_preset"] = ["0 0", f"{preset_ns:.3f}n 0", f"{preset_ns + EDGE_NS:.3f}n {{vdd}}",
                                f"{preset_ns + 5:.3f}n {{vdd}}", f"{preset_ns + 5 + EDGE_NS:.3f}n 0"] + \
             waves["ref_preset"][1:]
-    stop = start + len(program) * PERIOD_NS
     strobes = read_strobes(program, start)
-    grounded = " ".join(["VSS"] * 15)
-    lines = [
-        "* citram4 trim search: one slice with its row drivers at every V_WL code, 25 C",
-        SOLVER_OPTIONS,
-        f".include {header}",
-        ".temp 25",
-        f".include {netlist}",
-        f".include {ROOT}/spice/slice.sp",
-        f".include {ROOT}/spice/readbias.sp",
-        f".include {STDCELLS}",
-        f".param {code_params(0, 'tw')} {code_params(DESIGN_BL_CODE, 'tb')}",
-    ]
-    lines += slice_sources(waves)
-    lines += [
-        "",
-        "* ROW 0 OF COLUMN 0 WITH THE FULL LOAD OF ITS ROW; THE OTHER ROWS ARE HELD LOW",
-        "xvblgen tb0 tb1 tb2 write_en vbl_bias VDD VSS vblgen",
-        "xwdrv din write_en vbl_bias bl blb VDD VDDA VSS wdrv",
-    ]
-    lines += row_circuit("", grounded, 0.0, vdd)
-    lines += [
-        "",
-        "* STARTING DATA",
-        ".ic v(xslice.xcell0.dn)=0",
-    ]
+    if len(strobes) < 2:
+        raise BenchError("a trim program needs at least two reads, because ngspice makes a one-value vector a scalar")
+    lines = ["* typed out by scripts/citram4_bench.py for benches/trim.sp"]
+    lines += [f"v{name} {name}_src 0 pwl({' '.join(points)})" for name, points in waves.items()]
+    lines.append(f".csparam tstop={start + len(program) * PERIOD_NS:.1f}n")
+    # a strobe whose bit is -1 is read but not judged
+    lines += [".control",
+              f"compose strobe_ns values {' '.join(f'{time_ns:.1f}' for time_ns, _ in strobes)}",
+              f"compose strobe_bit values {' '.join(str(-1 if bit is None else bit) for _, bit in strobes)}",
+              f"set codes = ( {' '.join(str(code) for code in codes)} )",
+              ".endc",
+              ".ic v(xslice.xcell0.dn)=0"]
     for row, bit in HALF_SELECTED.items():
         lines.append(f".ic v(xslice.xcell{row}.dn)={bit * vdd:g} v(xslice.xcell{row}.dnb)={(1 - bit) * vdd:g}")
+    for row in range(1 + max(HALF_SELECTED), 16):
+        # the rest of the column alternates, as the checkerboard leaves it
+        level = vdd * (row % 2)
+        lines.append(f".ic v(xslice.xcell{row}.dn)={level:g} v(xslice.xcell{row}.dnb)={vdd - level:g}")
+    for column in range(1, 16):
+        # the other columns of the row hold the checkerboard, as in the march: only half of
+        # them load the word line, so it rises faster and overshoots more than under 0s
+        level = vdd * (column % 2)
+        lines.append(f".ic v(xload.xcell{column}.dn)={level:g} v(xload.xcell{column}.dnb)={vdd - level:g}")
     if flipped_reference:
         # a reference cell knocked over, as a trim sweep above the disturb limit can do
         lines.append(f".ic v(xslice.xref.rn)=0 v(xslice.xref.rnb)={vdd:g}")
-    lines += [
-        "",
-        ".control",
-        "set num_threads=1",
-        "save dout VDD " + " ".join(f"xslice.xcell{row}.dn xslice.xcell{row}.dnb" for row in HALF_SELECTED),
-        "set trim_passed = 0",
-        "foreach code " + " ".join(str(code) for code in codes),
-    ]
-    for bit in range(3):
-        lines.append(f"  let b{bit} = floor($code / {1 << bit}) - 2 * floor($code / {2 << bit})")
-        lines.append(f"  alterparam tw{bit} = $&b{bit}")
-    lines += ["  reset", f"  tran 100p {stop:.1f}n", "  let bad = 0", "  let vmid = v(VDD)[0] / 2"]
-    for index, (time_ns, bit) in enumerate(strobes):
-        lines.append(f"  meas tran r{index} find v(dout) at={time_ns:.1f}n")
-        if bit is None:
-            continue
-        compare = "lt" if bit else "gt"
-        lines.append(f"  if r{index} {compare} vmid")
-        lines.append("    let bad = bad + 1")
-        lines.append("  end")
-    for row, bit in HALF_SELECTED.items():
-        lines.append(f"  let keep{row} = v(xslice.xcell{row}.dn)[length(v(xslice.xcell{row}.dn)) - 1]"
-                     f" - v(xslice.xcell{row}.dnb)[length(v(xslice.xcell{row}.dnb)) - 1]")
-        compare = "lt" if bit else "gt"
-        lines.append(f"  if keep{row} {compare} 0")
-        lines.append("    let bad = bad + 1")
-        lines.append("  end")
-    # the first failing code above a pass ends the search; a set variable outlives reset
-    lines += ["  echo \"trim_failures_code$code = $&bad\"",
-              "  if bad gt 0", "    if $trim_passed eq 1", "      break", "    end", "  else", "    set trim_passed = 1",
-              "  end", "end", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
+
+def run_trim_deck(header, netlist, vdd, workdir, **program):
+    """Runs benches/trim.sp in workdir and returns its failure counts by code."""
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "trim_program.sp").write_text(trim_program(vdd, **program))
+    variables = {"SIGNOFF_HEADER": str(Path(header).resolve()), "SIGNOFF_NETLIST": str(Path(netlist).resolve()),
+                 "SIGNOFF_DIR": str(workdir)}
+    figures = parse_figures(run_deck(ROOT / "benches" / "trim.sp", workdir, "trim", variables=variables))
+    return {int(key[len("trim_failures_code"):]): value for key, value in figures.items()
+            if key.startswith("trim_failures_code")}
 
 # MACRO BENCHES
 # Each whole-macro bench is a plain deck in benches/, run in its run folder beside
@@ -442,91 +364,26 @@ def run_march(header, netlist, vdd, workdir, code, name):
 # over a column of 1s (the harder backgrounds). Each copy has its own row drivers
 # and REFSET driver, and the other 15 columns' cells of the row and their
 # reference cells on the same word lines, REF and REFSET, with the wire between.
-FEED_CURRENT = "@m.xslice{copy}.xbias.xmpl.msky130_fd_pr__pfet_01v8[id]"
-CELL_CURRENT = "@m.xslice{copy}.xcell0.xmpb.msky130_fd_pr__pfet_01v8[id]"
 
 
-def sense_deck(header, netlist, vdd, code):
-    start = 15.0
-    waves = access_waves([("R", 0)], start)
-    waves["ref_preset"] = ["0 0", "5.000n 0", "5.100n {vdd}", "10.000n {vdd}", "10.100n 0"]
-    grounded = " ".join(["VSS"] * 15)
-    lines = [
-        "* citram4 sense differential, data 0 and data 1 over their harder backgrounds",
-        SOLVER_OPTIONS,
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/spice/slice.sp",
-        f".include {ROOT}/spice/readbias.sp",
-        f".include {STDCELLS}",
-        f".param {code_params(code, 'tw')} {code_params(DESIGN_BL_CODE, 'tb')}",
-    ]
-    lines += slice_sources(waves)
-    for copy in (0, 1):
-        level = 0 if copy == 0 else vdd
-        lines.append(f"* COPY {copy}")
-        lines += row_circuit(str(copy), grounded, level, vdd)
+def sense_program(vdd, code):
+    """sense_program.sp of benches/sense.sp: the V_WL code and the starting data of both copies."""
+    lines = ["* typed out by scripts/citram4_bench.py for benches/sense.sp", f".param {code_params(code, 'tw')}"]
+    for copy, level in ((0, 0.0), (1, vdd)):
         for row in range(16):
             lines.append(f".ic v(xslice{copy}.xcell{row}.dn)={level:g} v(xslice{copy}.xcell{row}.dnb)={vdd - level:g}")
-    lines += [
-        ".control",
-        "set num_threads=1",
-        "save all " + " ".join([FEED_CURRENT.format(copy=0), FEED_CURRENT.format(copy=1), CELL_CURRENT.format(copy=0)]),
-        f"tran 0.05n {start + 40:.1f}n",
-        "let half = v(VDD)[0] / 2",
-        "meas tran tstrobe when v(saed0)=half rise=1",
-        "meas tran cso0 find v(xslice0.cso) at=tstrobe",
-        "meas tran csob0 find v(xslice0.csob) at=tstrobe",
-        "meas tran tstrobe1 when v(saed1)=half rise=1",
-        "meas tran cso1 find v(xslice1.cso) at=tstrobe1",
-        "meas tran csob1 find v(xslice1.csob) at=tstrobe1",
-        "let diff0 = 1000 * (cso0 - csob0)",
-        "let diff1 = 1000 * (csob1 - cso1)",
-        'echo "diff0_mv = $&diff0"',
-        'echo "diff1_mv = $&diff1"',
-        "meas tran sen when v(sense_en)=half rise=1",
-        "meas tran lowbl0 min v(bl0) from=sen to=tstrobe",
-        "meas tran lowblb1 min v(blb1) from=sen to=tstrobe1",
-        "let drop = 1000 * (v(VDDA)[0] - min(lowbl0, lowblb1))",
-        'echo "line_drop_mv = $&drop"',
-        # both lines against each other and against VDDA at the strobe; their mean is the sensing level V_S
-        "meas tran bla0 find v(bl0) at=tstrobe",
-        "meas tran blba0 find v(blb0) at=tstrobe",
-        "meas tran bla1 find v(bl1) at=tstrobe1",
-        "meas tran blba1 find v(blb1) at=tstrobe1",
-        "let split = 1000 * max(abs(bla0 - blba0), abs(bla1 - blba1))",
-        "let level = 1000 * (v(VDDA)[0] - (bla0 + blba0 + bla1 + blba1) / 4)",
-        'echo "line_split_mv = $&split"',
-        'echo "line_level_mv = $&level"',
-        # the BL feed of copy 0 carries the cell current over the standing current that copy 1's BL feed
-        # carries alone, so their charge difference over the integration, over the cell's own charge,
-        # is the share of the cell's charge that the feed passes on to the CSA
-        "meas tran tequ when v(preb0)=half rise=1",
-        f"meas tran qfeed0 integ {FEED_CURRENT.format(copy=0)} from=tequ to=tstrobe",
-        f"meas tran qfeed1 integ {FEED_CURRENT.format(copy=1)} from=tequ to=tstrobe",
-        f"meas tran qcell integ {CELL_CURRENT.format(copy=0)} from=tequ to=tstrobe",
-        "let share = 100 * (qfeed0 - qfeed1) / qcell",
-        'echo "charge_share_pct = $&share"',
-        # REF against WL_RW at the far end of the row, 1.5 ns after the enable
-        "meas tran tenable when v(ref_en)=half rise=1",
-        "meas tran reffar find v(ref0_15) at=tenable+1.5n",
-        "meas tran wlfar find v(wlrw0_15) at=tenable+1.5n",
-        "let reflag = 1000 * abs(reffar - wlfar)",
-        'echo "ref_lag_mv = $&reflag"',
-        f"meas tran d0 find v(dout0) at={start + 30:.1f}n",
-        f"meas tran d1 find v(dout1) at={start + 30:.1f}n",
-        "let wrong = 0",
-        "if d0 gt half",
-        "  let wrong = wrong + 1",
-        "end",
-        "if d1 lt half",
-        "  let wrong = wrong + 1",
-        "end",
-        'echo "read_errors = $&wrong"',
-        ".endc",
-        ".end",
-    ]
+        for column in range(1, 16):
+            lines.append(f".ic v(xload{copy}.xcell{column}.dn)={level:g} v(xload{copy}.xcell{column}.dnb)={vdd - level:g}")
     return "\n".join(lines) + "\n"
+
+
+def run_sense_deck(header, netlist, vdd, workdir, code):
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "sense_program.sp").write_text(sense_program(vdd, code))
+    variables = {"SIGNOFF_HEADER": str(Path(header).resolve()), "SIGNOFF_NETLIST": str(Path(netlist).resolve()),
+                 "SIGNOFF_DIR": str(workdir)}
+    return parse_figures(run_deck(ROOT / "benches" / "sense.sp", workdir, "sense", variables=variables))
 
 
 MISMATCH_SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
@@ -545,9 +402,9 @@ def nominal_header(header, workdir):
 def command_sense(_args):
     header, netlist, vdd, workdir = environment()
     code, window, _ = trim_search(nominal_header(header, workdir), netlist, vdd, workdir)
-    figures = parse_figures(run_ngspice(sense_deck(header, netlist, vdd, code), workdir, "sense"))
-    for key in ("diff0_mv", "diff1_mv", "line_drop_mv", "line_split_mv", "line_level_mv", "charge_share_pct",
-                "ref_lag_mv", "read_errors"):
+    figures = run_sense_deck(header, netlist, vdd, workdir, code)
+    for key in ("diff0_mv", "diff1_mv", "line_drop_mv", "line_split_mv", "line_level_mv", "ref_lag_mv",
+                "read_errors"):
         if key not in figures:
             raise BenchError(f"sense printed no {key}")
     print(f"trim_code = {code}")
@@ -555,8 +412,10 @@ def command_sense(_args):
     print(f"balance_pct = {measure.data_balance_pct(figures['diff0_mv'], figures['diff1_mv']):.2f}")
     print(f"diff0_mv = {figures['diff0_mv']:.2f}")
     print(f"diff1_mv = {figures['diff1_mv']:.2f}")
+    # the charge share is missing where the read cell flipped; the rows that judge it then get no value
     for key in ("line_drop_mv", "line_split_mv", "line_level_mv", "charge_share_pct", "ref_lag_mv"):
-        print(f"{key} = {figures[key]:.2f}")
+        if key in figures:
+            print(f"{key} = {figures[key]:.2f}")
     print(f"read_errors = {figures['read_errors']:.0f}")
 
 
@@ -666,12 +525,7 @@ def run_deck(deck, workdir, name, macro=False, variables=None):
 
 
 def trim_search(header, netlist, vdd, workdir):
-    figures = parse_figures(run_ngspice(trim_deck(header, netlist, vdd), workdir, "trim"))
-    failures = {}
-    for code in range(8):
-        key = f"trim_failures_code{code}"
-        if key in figures:
-            failures[code] = figures[key]
+    failures = run_trim_deck(header, netlist, vdd, workdir)
     if not failures:
         raise BenchError("trim search printed no trim_failures_code0")
     passes = {code: count == 0 for code, count in failures.items()}
@@ -739,13 +593,11 @@ def plain_setup(corner, workdir):
 def command_represet(args):
     workdir = ROOT / "build" / "represet" / args.corner
     header, netlist, vdd = plain_setup(args.corner, workdir)
-    deck = trim_deck(header, netlist, vdd, REPRESET_PROGRAM, preset_ns=None, codes=[args.code],
-                     flipped_reference=True)
-    figures = parse_figures(run_ngspice(deck, workdir, "represet"))
-    key = f"trim_failures_code{args.code}"
-    if key not in figures:
-        raise BenchError(f"represet printed no {key}")
-    print(f"represet_failures = {figures[key]:.0f}")
+    failures = run_trim_deck(header, netlist, vdd, workdir, program=REPRESET_PROGRAM, preset_ns=None,
+                             codes=[args.code], flipped_reference=True)
+    if args.code not in failures:
+        raise BenchError(f"represet printed no trim_failures_code{args.code}")
+    print(f"represet_failures = {failures[args.code]:.0f}")
 
 
 COMMANDS["represet"] = command_represet

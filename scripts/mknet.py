@@ -89,10 +89,26 @@ def top_netlist():
     return "\n".join(lines) + "\n"
 
 
+def rowload_netlist():
+    """The other 15 columns of one row, for benches of a single slice: their cells and
+    reference cells on WL_RW, WL_W, REF and REFSET, with the wire between the slices."""
+    lines = [HEADER, ".subckt rowload WLRW WLW REF REFSET VDDA VSS"]
+    for column in range(1, COLUMNS):
+        for port, stem in (("WLRW", "wlrw"), ("WLW", "wlw"), ("REF", "ref"), ("REFSET", "refset")):
+            left = port if column == 1 else f"{stem}{column - 1}"
+            lines.append(f"r{stem}{column} {left} {stem}{column} {ROW_SEGMENT_OHM}")
+            lines.append(f"c{stem}{column} {stem}{column} VSS {ROW_SEGMENT_FF}f")
+        lines.append(f"xcell{column} VDDA VDDA wlrw{column} wlw{column} VDDA VSS cell4t")
+        lines.append(f"xref{column} VDDA VDDA ref{column} refset{column} VDDA VSS refcell")
+    lines.append(".ends rowload")
+    return "\n".join(lines) + "\n"
+
+
 def main(argv):
     out = Path(argv[1]) if len(argv) > 1 else Path("spice")
     (out / "slice.sp").write_text(slice_netlist())
     (out / "citram4.sp").write_text(top_netlist())
+    (out / "rowload.sp").write_text(rowload_netlist())
 
 
 if __name__ == "__main__":

@@ -31,7 +31,7 @@ regenerated() {  # the committed generated files equal what their scripts type o
     for file in "$out"/xschem/*.sch; do
         cmp "$file" "xschem/$(basename "$file")" || return 1
     done
-    for file in slice.sp citram4.sp rowdec.sp; do
+    for file in slice.sp citram4.sp rowload.sp rowdec.sp; do
         cmp "$out/spice/$file" "spice/$file" || return 1
     done
 }

@@ -1,35 +1,13 @@
-* typed out by scripts/mkrowdec.py; needs wldrv from build/xschem/wldrv.spice
-
-* GATES
-.subckt rd_inv A Y VDD VSS
-XMP Y A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum inverter, PMOS twice the NMOS
-XMN Y A VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverter
-.ends
-.subckt rd_and2 A B Y VDD VSS
-XMPA YB A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up
-XMPB YB B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ NAND pull-up
-XMNA YB A NS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair, twice the inverter NMOS
-XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ series pair
-XMPO Y YB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ drives eight or more NAND inputs of the row drivers
-XMNO Y YB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ drives eight or more NAND inputs
-.ends
-.subckt rd_and2x A B Y VDD VSS
-XMPA YB A VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND pull-up, sized for the wide output stage
-XMPB YB B VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ NAND pull-up
-XMNA YB A NS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair
-XMNB NS B VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ series pair
-XMPO Y YB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ phase enable into 16 row drivers, about 30 fF
-XMNO Y YB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ phase enable into 16 row drivers
-.ends
+* typed out by scripts/mkrowdec.py; needs wldrv, rdinv, rdand2 and rdand2x from build/xschem
 
 * 2-TO-4 PREDECODER
 .subckt rd_predec A0 A1 P0 P1 P2 P3 VDD VSS
-XI0 A0 A0B VDD VSS rd_inv
-XI1 A1 A1B VDD VSS rd_inv
-XP0 A0B A1B P0 VDD VSS rd_and2
-XP1 A0 A1B P1 VDD VSS rd_and2
-XP2 A0B A1 P2 VDD VSS rd_and2
-XP3 A0 A1 P3 VDD VSS rd_and2
+XI0 A0 A0B VDD VSS rdinv
+XI1 A1 A1B VDD VSS rdinv
+XP0 A0B A1B P0 VDD VSS rdand2
+XP1 A0 A1B P1 VDD VSS rdand2
+XP2 A0B A1 P2 VDD VSS rdand2
+XP3 A0 A1 P3 VDD VSS rdand2
 .ends
 
 * ROW DECODER
@@ -39,14 +17,14 @@ XPRE1 ADDR2 ADDR3 PB0 PB1 PB2 PB3 VDD VSS rd_predec
 
 * READY GATING
 * Every phase enable is ANDed with ready, so an unknown input during the supply ramp raises no line.
-XGRW WL_RW_EN READY RWEN VDD VSS rd_and2x
-XGW WL_W_EN READY WEN VDD VSS rd_and2x
-XGREF REF_EN READY REFEN VDD VSS rd_and2
+XGRW WL_RW_EN READY RWEN VDD VSS rdand2x
+XGW WL_W_EN READY WEN VDD VSS rdand2x
+XGREF REF_EN READY REFEN VDD VSS rdand2
 
 * TRIM DECODE, ONCE FOR ALL 32 ROW DRIVERS
-XTD0 TRIMWL0 TRIMWLB0 VDD VSS rd_inv
-XTD1 TRIMWL1 TRIMWLB1 VDD VSS rd_inv
-XTD2 TRIMWL2 TRIMWLB2 VDD VSS rd_inv
+XTD0 TRIMWL0 TRIMWLB0 VDD VSS rdinv
+XTD1 TRIMWL1 TRIMWLB1 VDD VSS rdinv
+XTD2 TRIMWL2 TRIMWLB2 VDD VSS rdinv
 
 * WORD-LINE DRIVERS
 XRW0 PA0 PB0 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW0 VDD VSS wldrv

@@ -102,13 +102,30 @@ class MarchPattern(unittest.TestCase):
 
 
 class Decks(unittest.TestCase):
-    def test_trim_deck_runs_at_25c_for_every_code(self):
-        deck = bench.trim_deck("header.spice", "cells.spice", 1.62)
+    def test_trim_deck_runs_at_25c_and_stops_above_its_window(self):
+        deck = (bench.ROOT / "benches" / "trim.sp").read_text()
         lines = deck.splitlines()
-        self.assertLess(lines.index(".include header.spice"), lines.index(".temp 25"))
-        self.assertIn("foreach code 0 1 2 3 4 5 6 7", deck)
+        self.assertLess(lines.index(".include $SIGNOFF_HEADER"), lines.index(".temp 25"))
         self.assertIn("      break", deck)
-        self.assertIn(".ic v(xslice.xcell2.dn)=1.62 v(xslice.xcell2.dnb)=0", deck)
+        self.assertIn("tran 100p $&tstop", deck)
+
+    def test_trim_program_of_every_code(self):
+        program = bench.trim_program(1.62)
+        self.assertIn("set codes = ( 0 1 2 3 4 5 6 7 )", program)
+        self.assertIn("compose strobe_ns values 85.0 165.0 245.0 285.0 365.0", program)
+        self.assertIn("compose strobe_bit values 1 1 0 0 0", program)
+        self.assertIn(".csparam tstop=375.0n", program)
+        self.assertIn(".ic v(xslice.xcell2.dn)=1.62 v(xslice.xcell2.dnb)=0", program)
+
+    def test_represet_program_reads_first_without_judging(self):
+        program = bench.trim_program(1.8, bench.REPRESET_PROGRAM, preset_ns=None, codes=[3], flipped_reference=True)
+        self.assertIn("compose strobe_bit values -1 1 0", program)
+        self.assertIn(".ic v(xslice.xref.rn)=0 v(xslice.xref.rnb)=1.8", program)
+        self.assertNotIn("5.100n", program.split("vref_preset")[1].split("\n")[0])
+
+    def test_program_with_one_read_fails(self):
+        with self.assertRaises(bench.BenchError):
+            bench.trim_program(1.8, [("W", 1), ("R", 1)])
 
 
 class ClockVectors(unittest.TestCase):

@@ -218,3 +218,28 @@ class LeakageFigures(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class SliceDecks(unittest.TestCase):
+    def test_title_includes_and_program(self):
+        for name, program in (("trim", "trim_program.sp"), ("sense", "sense_program.sp")):
+            with self.subTest(name):
+                text = deck_text(name)
+                self.assertTrue(text.startswith("citram4 "))
+                includes = command(text, ".include")
+                self.assertEqual(includes[:1], ["$SIGNOFF_HEADER"])
+                self.assertIn("$SIGNOFF_NETLIST", includes)
+                self.assertIn(f"$SIGNOFF_DIR/{program}", includes)
+                for part in ("slice", "readbias", "rowload"):
+                    self.assertIn(f"../spice/{part}.sp", includes)
+                self.assertNotIn("/opt/pdk", text)
+
+    def test_every_row_carries_the_other_columns(self):
+        self.assertEqual(len([line for line in joined_lines(deck_text("trim")) if line.endswith(" rowload")]), 1)
+        self.assertEqual(len([line for line in joined_lines(deck_text("sense")) if line.endswith(" rowload")]), 2)
+
+    def test_sense_program_sets_both_backgrounds(self):
+        program = bench.sense_program(1.8, 5)
+        self.assertIn(".param tw0=1 tw1=0 tw2=1", program)
+        self.assertIn(".ic v(xslice0.xcell7.dn)=0 v(xslice0.xcell7.dnb)=1.8", program)
+        self.assertIn(".ic v(xload1.xcell15.dn)=1.8 v(xload1.xcell15.dnb)=0", program)

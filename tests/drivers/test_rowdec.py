@@ -61,11 +61,11 @@ class RowDecoder(unittest.TestCase):
             if fields and fields[-1] == "wldrv":
                 self.assertEqual(fields[4:7], ["TRIMWLB0", "TRIMWLB1", "TRIMWLB2"])
 
-    def test_devices_carry_junction_geometry(self):
-        for line in committed_lines():
-            if "sky130_fd_pr__" in line:
-                for key in ("ad=", "as=", "pd=", "ps="):
-                    self.assertIn(key, line)
+    def test_gates_are_leaf_schematics(self):
+        lines = committed_lines()
+        self.assertFalse(any("sky130_fd_pr__" in line for line in lines))
+        used = {line.split()[-1] for line in lines if line.split() and line.split()[0].upper().startswith("X")}
+        self.assertEqual(used, {"rdinv", "rdand2", "rdand2x", "rd_predec", "wldrv"})
 
     def test_generator_refuses_a_missing_output(self):
         result = subprocess.run([sys.executable, SCRIPT], capture_output=True)

@@ -32,63 +32,83 @@ Every block is on transistors, the sequencer runs co-simulated, and nothing is d
  200 MHz clk -> citram4_seq (SystemVerilog) -> addr, din, phase enables
 ```
 
-Leaf schematics of the read path and the line drivers are drawn by hand in xschem (doc/schematics/). The cell, reference cell, write path, detector and gates are still typed out from device tables by scripts/mksch.py.
+Leaf schematics of the read path, the line drivers and the row decoder's gates are drawn by hand in xschem (plots in doc/schematics/). The cell, reference cell, write path, detector and write gate are still typed out from device tables by scripts/mksch.py.
 
 ## Results
 
-Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. `signoff run` is the whole sign-off; `signoff sim CONFIG BENCH --corner C` is one bench at one corner.
+Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit 9edb2f0 (56 minutes; SIGNOFF FAIL only because the row-driver deck changed its own temperature for a drift pass, which signoff refuses, fixed since by leaving drift to the make target; every other missed row was on the pending list). The read path, drivers and cells simulated there are the ones in this tree; later commits changed the benches' backgrounds and the documents. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
-| function_typical | march.errors | 0 bits | 43 at code 0, not met (0 at code 1, the adjacent run) | tt | schematic | clean-clone `.ci/run` of commit 9e5ef2d; `signoff sim signoff/citram4.toml march --corner tt` |
-| function | march.errors | 0 bits | tt 43, ss 304, ff 256, fs 336 (code 0 each), sf 242 (fallback code 5), not met | every corner | schematic | clean-clone `.ci/run` of commit 9e5ef2d |
-| trim_adjacent | adjacent.errors | 0 bits | tt 0, ff 0, ss 284, fs 178 (code 1 each), sf 219 (code 4), not met | every corner | schematic | clean-clone `.ci/run` of commit 9e5ef2d |
-| access_time | access.read_ns | 15 ns | a dout bit never switched (-40 C: fifth read, 85 C: fourth), so nothing was measured; not met | ss | schematic | clean-clone `.ci/run` of commit 9e5ef2d |
-| read_power | power.read_uw | 300 uW | 297.24 at code 0, met | tt | schematic | clean-clone `.ci/run` of commit 9e5ef2d; `signoff sim signoff/citram4.toml power --corner tt` |
-| standby_leakage | leakage.array_ua | 5 uA | 1.5688, met | ff | schematic | `signoff sim signoff/citram4.toml leakage --corner ff` on commit 536c375 (in the clean-clone run of 9e5ef2d its program failed to build, doc/failures.md) |
-| sense_differential | sense.diff_mv | 60 mV | 30 samples from -144.4 to 116.4, 7 at 60 or more, 8 with a wrong read; nominal 64.2 (data 0) and 23.9 (data 1), all at code 0; not met | tt | schematic | clean-clone `.ci/run` of commit 9e5ef2d; nominal: `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
-| refset_release | por.release_v | 0.9 to 1.55 V | tt 1.244, ss 1.430, sf 1.291, ff 1.060, fs 1.233, met | every corner | schematic | `signoff sim signoff/citram4.toml por --corner C` |
-| reference_preset | por.preset_failures | 0 cells | 0 at every corner, met | every corner | schematic | the same runs |
-| sequencer_reset | sequencer_reset.unknown_outputs | 0 bits | 0, met | none | RTL in Icarus | `make test` |
-| sequencer_routed and slacks | sequencer_flow | 0 markers, slack 0 ns or more | 0 markers; setup slow 0.36, hold slow 0.65, setup fast 3.10, hold fast 0.21 ns, met | flow corners | stock flow | `signoff sim signoff/citram4.toml sequencer_flow` |
+| function_typical | march.errors | 0 bits | 0 at code 3, met | tt | schematic | CI |
+| function | march.errors | 0 bits | tt 0, ff 0 (code 1), fs 112 (code 1), ss 256, sf 256 (fallback code 3), not met | every corner | schematic | CI |
+| trim_adjacent | adjacent.errors | 0 bits | tt 2 (code 4), ff 256, fs 256 (code 2), ss 256, sf 256, not met | every corner | schematic | CI |
+| access_time | access.read_ns | 15 ns | no time: reads of 0 fail at ss, not met | ss | schematic | CI |
+| read_power | power.read_uw | 300 uW | 173.81, met | tt | schematic | CI |
+| standby_leakage | leakage.array_ua | 5 uA | 0.9945, met | ff | schematic | CI |
+| sense_differential | sense.diff_mv | 60 mV | ss -786.9 to +805.7 (5 of 30 at 60 mV or more); sf -695.9 to +382.1 (21 samples measured), not met | ss, sf | schematic | CI |
+| refset_release | por.release_v | 0.9 to 1.55 V | 1.061 to 1.4295, met | every corner | schematic | CI |
+| reference_preset | por.preset_failures | 0 cells | 0, met | every corner | schematic | CI |
+| sequencer_reset | sequencer_reset.unknown_outputs | 0 bits | 0, met | none | RTL in Icarus | CI |
+| sequencer_routed and slacks | sequencer_flow | 0 markers, slack 0 ns or more | 0 markers; setup slow 0.3606, hold slow 0.6537, setup fast 3.1023, hold fast 0.2081 ns, met | flow corners | stock flow | CI |
 | sequencer_bench, model_window, model_agreement, stretch_50mhz | | | not built | | | signoff/pending |
-| window_error_budget (project row, review R1 and R3) | cell.window_mv | at least 220 mV | tt 290, ss 100, sf 70, ff 150, fs 160, not met but at tt | every corner | schematic | `signoff sim signoff/citram4.toml cell --corner C` |
-| trim_window_budget (project row, review R3) | march.trim_window_codes | at least 6 codes | tt 2, ff 2, fs 2, ss 1, sf 0, not met | every corner | schematic | clean-clone `.ci/run` of commit 9e5ef2d |
+| window_error_budget (project, R1 and R3) | cell.window_mv | 220 mV | tt 200, ss 100, sf 70, ff 130, fs 150, not met | every corner | schematic | `signoff sim ... cell --corner C` (doc/cell.md) |
+| trim_window_budget (project, R3) | march.trim_window_codes | 6 codes | tt 8, ff 3, fs 3, ss 0, sf 0, not met | every corner | schematic | CI |
+| read_loop_phase_margin (project, F1) | fvf_loop.phase_margin_deg | 45 deg | 66.1 (ss) to 104.9 (sf), met | every corner | schematic | CI |
+| sense_typical (project) | sense.diff_mv | 200 mV | 600.32, met | tt | schematic | CI |
+| sense_balance_typical (project, F3) | sense.balance_pct | 20 % | 9.92, met | tt | schematic | CI |
+| sense_line_split_typical (project, P1) | sense.line_split_mv | 5 mV | 4.51, met | tt | schematic | CI |
+| sense_charge_share_typical (project, F1) | sense.charge_share_pct | 80 % | 100.83, met | tt | schematic | CI |
+| ref_tracking_slow (project, F4) | sense.ref_lag_mv | 10 mV | 133.41, not met | ss | schematic | CI |
+| row_driver_overshoot, step_low, step_high, rise_slow (project, F5, F6, O4) | wldrv | see below | overshoot and steps not met, rise met | every corner | schematic | `make wldrv_bench`; `signoff sim ... wldrv --corner ss` |
 
-Design figures behind these rows:
+### Sense bench, nominal
 
-| figure | value | source | run |
-|---|---|---|---|
-| cell window, write limit to disturb limit | tt 290 mV, ss 100, sf 70, ff 150, fs 160 | schematic | `signoff sim signoff/citram4.toml cell --corner C` (doc/cell.md) |
-| trim search, passing V_WL codes at 25 C | tt, ff and fs 0 and 1, ss 0, sf none | schematic | the trim searches inside the marches of the clean-clone `.ci/run` of commit 9e5ef2d |
-| V_WL codes 0 to 7, tt | 0.73 to 0.97 V, 35 mV steps, t95 0.87 ns, overshoot up to 96 mV | schematic | `make wldrv_bench` |
-| WL_W pull-down with 16 x 10 uA, ff | 2.7 mV | schematic | `make wldrv_bench` |
-| bit-line drop while sensing, tt, code 0 | 144 mV | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
-| sense differential, nominal, tt, codes 0, 1 and 2 | data 0: 64, 130 and 138 mV; data 1: 24, 66 and 84 mV | schematic | the sense deck of that run in plain ngspice at each code |
-| lone 0 in a column of 1s and the reverse, ff, 85 C, 1.62 and 1.98 V, V_BL codes 4 and 7 | kept at all 8 crossings | schematic | `make lone0` |
-| reference cell knocked over, read after one read cycle, tt, code 1 | 0 failures | schematic | `make represet` |
+Both copies of one row with the other 15 columns on its lines, each read over its harder background, no mismatch, at the code of the bench's own trim search (`signoff sim signoff/citram4.toml sense --corner C --samples 0`, schematic). Line level is the mean of BL and BLB below VDDA at the strobe; split is BL against BLB there. At ss and sf no code passes, so the bench uses the fallback code 3.
 
-![cell window and row-driver codes](doc/window.png)
+| corner | code | data 0 (mV) | data 1 (mV) | line level (mV) | split (mV) | charge share (%) | REF lag (mV) | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 3 | 666.4 | 600.3 | 56.6 | 4.5 | 100.8 | 59.7 | 2.1 min |
+| ss | 3 | -438.7 | 641.8 | 41.0 | 12.6 | 52.9 | 133.4 | 2.0 min |
+| sf | 3 | -366.6 | 503.6 | 48.0 | 18.7 | 40.6 | 86.7 | 2.5 min |
+| ff | 1 | 553.2 | 396.3 | 66.3 | 9.4 | 101.6 | 28.2 | 1.4 min |
+| fs | 1 | 649.0 | 480.4 | 58.5 | 3.3 | 102.0 | 41.7 | 1.5 min |
 
-The plot (`make plots`) sets the cell's static write-to-disturb window from the cell bench against the row driver's eight codes at each corner. During a read the bit line sits about 160 mV below VDDA, which lowers the disturb limit by roughly 60 mV. The trim search measures that in the slice.
+### Row driver and REF
 
-CPU time of each bench run, one ngspice thread:
+`make wldrv_bench` (plain ngspice, 16 cells storing 0 on the line, about 16 s a corner). Drift is each code at 25 C against the corner's temperature.
 
-| bench run | CPU time | how it was run |
+| corner | codes 0 to 7 (V) | step min / max (mV) | centre (V) | overshoot (mV) | t95 (ns) | drift (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.729 to 0.972 | 33.4 / 36.1 | 0.848 | 95.8 | 0.87 | 0 |
+| ss | 0.765 to 0.869 | 13.9 / 15.6 | 0.816 | 117.7 | 1.24 | 34.9 |
+| sf | 0.682 to 0.768 | 11.9 / 12.6 | 0.724 | 108.3 | 0.73 | 31.8 |
+| ff | 0.696 to 1.117 | 56.2 / 63.0 | 0.908 | 79.5 | 1.05 | 78.7 |
+| fs | 0.781 to 1.216 | 55.7 / 74.7 | 1.008 | 70.2 | 0.89 | 68.8 |
+
+REF is within 59.7 mV of WL_RW at tt and 133.4 mV at ss at the far end of the row 1.5 ns after enable (sense bench above). A REF driver four times the row driver (refdrv) brought that to about 30 mV, but its boost pushed REF to 1.1 V in the macro and flipped the reference cells, so REF keeps the row driver and refdrv drives only the replica sink line (doc/failures.md).
+
+### Read loop
+
+`fvf_loop` (CI): DC loop gain 5 to 14 dB, unity gain at 200 to 580 MHz, phase margin 66 to 105 degrees, a read-current step settles to within 5 mV in 1.5 to 4.3 ns.
+
+### CPU and size
+
+The macro has 3,430 kit devices (`make devices`): 1,024 cells, 176 in the reference row, 903 in the read paths with their shared bias and timing, 1,004 in the row decoder and its 33 drivers, 323 in the write path, detector and gating. The first cut had 4,089; the budget is 3,000.
+
+| bench run | CPU time | run |
 |---|---|---|
-| cell bench, one corner | about 6 s | `signoff sim signoff/citram4.toml cell --corner C` |
-| por, one corner | about 15 s | `signoff sim signoff/citram4.toml por --corner C` |
-| trim search on one slice, 50 ps step | 7 to 8 min for 8 codes with six runs at once; 2.6 min for codes 0 to 2 (tt, where the search now stops) with four | inside every bench that needs a code; plain ngspice on the trim deck |
-| march or adjacent, 64 accesses | 33 to 35 min after the trim search, with five to six runs at once; 12 min budgeted | `signoff sim ... march --corner tt` and `adjacent --corner tt` |
-| the first 400 ns of the march at tt, transient iterations | 15,135 with the analog clock into Icarus, 10,779 with the digital clock into Verilator (both with device bypass) | plain ngspice on the march deck |
-| power, 8 accesses | 5.6 min after its trim search | `signoff sim ... power --corner tt`, six runs at once |
-| leakage | 3.6 min | `signoff sim ... leakage --corner ff`, four runs at once, before the latest changes |
-| sense, one sample | 0.7 min after its trim search | `signoff sim ... sense --corner tt --samples 0`, six runs at once |
-| sequencer flow | about 90 s | `signoff sim signoff/citram4.toml sequencer_flow` |
+| march (and adjacent), 64 accesses | 15.3 to 17.6 min with six runs at once, after a trim search of 1.5 to 3.3 min | CI, ngspice time in each run's log |
+| access, 8 accesses | 2.0 to 2.3 min | CI |
+| power, 8 accesses | 2.3 min | CI |
+| leakage | 0.6 min | CI |
+| sense, one sample | 2.2 min with its trim search | CI |
+| cell, one corner | 7 s | `signoff sim ... cell --corner tt` |
+| fvf_loop, one corner | 4 s | `signoff sim ... fvf_loop --corner tt` |
+| wldrv, one corner | 16 s | `make wldrv_bench` |
+| whole `.ci/run` | 56 min on 8 cores | CI |
 
-The whole sign-off runs 14 whole-macro runs, 43 trim searches and 30 sense samples. A macro run holds 3.4 GB, so six run at once on this 8-core, 23 GB machine, and the ten marches and adjacent runs make two waves. Three changes cut the run: the sequencer's clock is a digital source into a Verilated sequencer (29% fewer transient iterations), ngspice's device bypass is on (about 15% less time), and the trim search stops at the first failing code above its window. The clean-clone `.ci/run` of commit 9e5ef2d took about 92 minutes on this machine (started 19:38, its last macro run ended at 21:05), against the 30 minutes aimed at (design review B4) and the 120 allowed. Its marches took 33 to 40 minutes each; signoff starts the benches in the order of the limits' rows, so two marches waited a wave for memory and the sense samples ran after the macro runs.
-
-What is not met or not built is listed, with its best figure and reason, in `signoff/pending`, which CI prints.
+The sign-off starts the marches first: six hold the memory slots (3.0 GB each) while two workers wait for one, so the sense samples start only once the first wave ends. What is not met or not built is in `signoff/pending`, which CI prints.
 
 ## Running it
 
@@ -107,7 +127,7 @@ make test     # the project's own tests; .ci/run calls this
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: hand-drawn schematics of the read path and line drivers (blbias, csa, vsa, rdbias, rdctl, wldrv, refdrv), and `NAME.dev` device tables with the `NAME.sch` that `scripts/mksch.py` types out from them for the rest |
+| xschem/ | leaf cells: hand-drawn schematics of the read path, line drivers and decoder gates (blbias, csa, vsa, rdbias, rdctl, wldrv, refdrv, rdinv, rdand2, rdand2x), and `NAME.dev` device tables with the `NAME.sch` that `scripts/mksch.py` types out from them for the rest |
 | spice/ | levels above the leaves: `slice.sp` and `citram4.sp` typed out by `scripts/mknet.py`, `rowdec.sp` by `scripts/mkrowdec.py`, and the hand-written `readbias.sp` |
 | rtl/ | `citram4_seq.sv` and its d_cosim wrapper |
 | benches/ | plain ngspice decks: the whole-macro benches (march, access, power, leakage), the cell, power-on, read-loop and row-driver benches, the block benches, the cosim demo, and the march program |

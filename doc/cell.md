@@ -36,6 +36,20 @@ Every figure below comes from `signoff sim signoff/citram4.toml cell --corner CO
 | read current at the centre (uA) | 5.6 | 0.36 | 0.31 | 8.2 | 5.3 |
 | half-select: stored 0 held with BL at code 7 (V across the latch) | 1.25 | 1.07 | 1.07 | 1.42 | 1.42 |
 
+## Window at the sensing level
+
+The read path holds both lines at the same sensing level, 40 to 70 mV below VDDA, and the row driver overshoots by 70 to 120 mV. The cell bench therefore also measures the disturb limit with both lines 60 mV below VDDA and a word line that rises 100 mV past V_WL and settles over 1.5 ns, every line driven through 5 kohm and 40 fF (the held line's output impedance and a bit line's load). The limits above are measured through the same impedances, which lowered the tt disturb limit from 0.93 to 0.84 V against the first figures. From `signoff sim signoff/citram4.toml cell --corner C` on the schematic:
+
+| figure | tt | ss | sf | ff | fs |
+|---|---|---|---|---|---|
+| write limit (V) | 0.64 | 0.79 | 0.70 | 0.69 | 0.71 |
+| disturb limit, BL 50 mV below VDDA, BLB at VDDA (V) | 0.84 | 0.89 | 0.77 | 0.82 | 0.86 |
+| window (mV) | 200 | 100 | 70 | 130 | 150 |
+| disturb limit, both lines at the sensing level, overshoot 100 mV (V) | 1.27 | 0.82 | 0.70 | 0.79 | 0.85 |
+| window at the sensing level (mV) | 630 | 30 | 0 | 100 | 140 |
+
+A line held alone below its partner is what disturbs a stored 0, so holding both lines at one level raises the tt disturb limit a long way. At ss and sf the overshoot takes what is left of the window, which is why the trim search finds no code there.
+
 ## V_BL design code
 
 The V_BL codes lower the bit line by 0.20 V (code 0) to 0.55 V (code 7) in 50 mV steps. We use code 3, a 0.35 V drop. A larger drop widens the window at tt, ff and fs, but the write ceiling falls by about 23 mV a code at every corner, and at ss it is already negative at code 3. The sf window stays at about 70 mV whatever the drop, so it does not favour either direction. Code 3 keeps at least 60 mV of ceiling margin at tt, sf, ff and fs.

@@ -37,6 +37,8 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **Every read in the macro returned the same word.** The first march at tt with the new read path read 263 of 512 bits wrong, all columns alike (signoff sim march at tt). The shared strobe, driven by a 2/1 um inverter into the 16 VSAs, rose so slowly that the latch footer pulled both nodes down before the pairs regenerated, and the hold latch kept its old state. The strobe now has two buffer stages and a 10/5 um output, and the same access program then read every word right (plain ngspice on the access deck with probes, tt, code 3).
 - **Operating points with metastable cells.** The loop bench's operating point left its unset cells between their states, and they drew tens of uA from the lines. Every latch in the bench now has a `.nodeset` and a `.ic`. A static read also flips a cell at V_WL, so the bench draws its read current through a copy of the cell's read path.
 - **Reads of 0 lost at ss and sf.** At ss the cell current is about 0.2 uA, 1 fC over T2, while the reference kick at the fall of REF (its RN node recharged from BLB) is several fC and arrives in the integration window. The trim search at ss finds no passing code: every read of a 0 comes out 1 (plain ngspice on the trim deck at ss, code 3). This is open, with the ss and sf rows.
+- **Divide by a zero cell charge.** In 9 of the 30 sf mismatch samples of the clean-clone run of commit 9edb2f0 the read cell flipped, carried no charge, and the charge-share line divided by zero, which voided the sample's differential too. The share is now printed only when the cell carried charge.
+- **Adjacent code at tt.** The same run read 2 bits wrong at code 4, next to the production code 3: a 0 in column 0, nearest the row driver, of rows 8 and 12. A plain-ngspice rerun of that march to its tenth read got every word right and showed the cell holding 0 throughout, so the read of a 0 there is marginal rather than a flipped cell. The trim search passes all eight codes at tt, so it does not see this. Its row background was all 0s, which is the heaviest word-line load but not the march's; it now carries the checkerboard in its row and column; with the checkerboard in the row alone it still passed codes 3 to 7 at tt (plain ngspice on the trim deck). This is open.
 - **Loop gain.** The follower's loop gain is only 5 to 14 dB (fvf_loop), because the feed works in triode and the sensing device is short. The lines meet the 5 mV split at tt (4.5 mV) but not at ss and sf. This is open.
 
 ## Row driver, V_BL and write driver
@@ -59,6 +61,8 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **Reference cells not preset at sf, -40 C.** With REFSET at VDD the reference latch can sit between its states during the ramp, RN one threshold below RNB, and only the REFSET edge at release kicked it the right way. At sf, -40 C all 16 cells ended with RN low. The reference cell now has one more NMOS that pulls RNB low while REFSET is high. It is off in every read. The kick dummy cannot carry it, because its REFSET sits on VDDA, so the dummy became a leaf of its own (refdummy) without it.
 
 ## Logic and tools
+
+- **Row-driver deck refused by signoff.** The drift pass switched the deck to 25 C with `option temp`, and signoff refuses a deck that runs at another temperature than its corner's, so every row of that bench had no value. The drift pass now runs only in the make target (`.csparam drift=1`), and the drift row is a make-target figure.
 
 - **Whole-macro march too slow.** The first march at tt ran for over 50 CPU minutes without finishing. ngspice had picked its SPARSE 1.3 solver, and the XSPICE bridges of the co-simulation made it cut trtol to 1 for the whole circuit. The macro decks now set `.option klu` and `set xtrtol=7`, save only the nodes that the measures use, and print every 1 ns. A 100 ns stretch then took 85 s instead of 116 s with KLU alone. A whole march still takes about 35 to 45 CPU minutes, against the 12 minutes budgeted.
 - **Macro runs killed for memory.** A whole-macro deck holds about 3.3 GB in ngspice, about 0.7 MB a kit device, whatever the solver or the saved nodes. The first full sign-off run started eight of them at once on a 23 GB machine, and the kernel killed five. A macro run now waits for one of a fixed number of slots (90% of the memory at 3.4 GB a run, six here).
