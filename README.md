@@ -36,30 +36,30 @@ Leaf schematics of the read path, the line drivers and the row decoder's gates a
 
 ## Results
 
-Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit 9edb2f0 (56 minutes; SIGNOFF FAIL only because the row-driver deck changed its own temperature for a drift pass, which signoff refuses, fixed since by leaving drift to the make target; every other missed row was on the pending list). The read path, drivers and cells simulated there are the ones in this tree; later commits changed the benches' backgrounds and the documents. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
+Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit 7030bc1: tests 10 passed, 0 failed, SIGNOFF OPEN (every missed row on the pending list), 61 minutes. Later commits changed only documents and the pending list. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
 | function_typical | march.errors | 0 bits | 0 at code 3, met | tt | schematic | CI |
-| function | march.errors | 0 bits | tt 0, ff 0 (code 1), fs 112 (code 1), ss 256, sf 256 (fallback code 3), not met | every corner | schematic | CI |
-| trim_adjacent | adjacent.errors | 0 bits | tt 2 (code 4), ff 256, fs 256 (code 2), ss 256, sf 256, not met | every corner | schematic | CI |
+| function | march.errors | 0 bits | tt 0, fs 0 (code 0), ff 8 (code 1), ss 256, sf 256 (fallback code 3), not met | every corner | schematic | CI |
+| trim_adjacent | adjacent.errors | 0 bits | tt 4 (code 4), ff 256 (code 2), fs 179 (code 1), ss 256, sf 256, not met | every corner | schematic | CI |
 | access_time | access.read_ns | 15 ns | no time: reads of 0 fail at ss, not met | ss | schematic | CI |
-| read_power | power.read_uw | 300 uW | 173.81, met | tt | schematic | CI |
-| standby_leakage | leakage.array_ua | 5 uA | 0.9945, met | ff | schematic | CI |
-| sense_differential | sense.diff_mv | 60 mV | ss -786.9 to +805.7 (5 of 30 at 60 mV or more); sf -695.9 to +382.1 (21 samples measured), not met | ss, sf | schematic | CI |
+| read_power | power.read_uw | 300 uW | 173.11, met | tt | schematic | CI |
+| standby_leakage | leakage.array_ua | 5 uA | 1.0003, met | ff | schematic | CI |
+| sense_differential | sense.diff_mv | 60 mV | ss -793.9 to +519.5 (2 of 30 at 60 mV or more); sf -709.5 to +0.3 (none), not met | ss, sf | schematic | CI |
 | refset_release | por.release_v | 0.9 to 1.55 V | 1.061 to 1.4295, met | every corner | schematic | CI |
 | reference_preset | por.preset_failures | 0 cells | 0, met | every corner | schematic | CI |
 | sequencer_reset | sequencer_reset.unknown_outputs | 0 bits | 0, met | none | RTL in Icarus | CI |
 | sequencer_routed and slacks | sequencer_flow | 0 markers, slack 0 ns or more | 0 markers; setup slow 0.3606, hold slow 0.6537, setup fast 3.1023, hold fast 0.2081 ns, met | flow corners | stock flow | CI |
 | sequencer_bench, model_window, model_agreement, stretch_50mhz | | | not built | | | signoff/pending |
 | window_error_budget (project, R1 and R3) | cell.window_mv | 220 mV | tt 200, ss 100, sf 70, ff 130, fs 150, not met | every corner | schematic | `signoff sim ... cell --corner C` (doc/cell.md) |
-| trim_window_budget (project, R3) | march.trim_window_codes | 6 codes | tt 8, ff 3, fs 3, ss 0, sf 0, not met | every corner | schematic | CI |
+| trim_window_budget (project, R3) | march.trim_window_codes | 6 codes | tt 8, ff 3, fs 2, ss 0, sf 0, not met | every corner | schematic | CI |
 | read_loop_phase_margin (project, F1) | fvf_loop.phase_margin_deg | 45 deg | 66.1 (ss) to 104.9 (sf), met | every corner | schematic | CI |
-| sense_typical (project) | sense.diff_mv | 200 mV | 600.32, met | tt | schematic | CI |
+| sense_typical (project) | sense.diff_mv | 200 mV | 600.35, met | tt | schematic | CI |
 | sense_balance_typical (project, F3) | sense.balance_pct | 20 % | 9.92, met | tt | schematic | CI |
 | sense_line_split_typical (project, P1) | sense.line_split_mv | 5 mV | 4.51, met | tt | schematic | CI |
 | sense_charge_share_typical (project, F1) | sense.charge_share_pct | 80 % | 100.83, met | tt | schematic | CI |
-| ref_tracking_slow (project, F4) | sense.ref_lag_mv | 10 mV | 133.41, not met | ss | schematic | CI |
+| ref_tracking_slow (project, F4) | sense.ref_lag_mv | 10 mV | 133.6, not met | ss | schematic | CI |
 | row_driver_overshoot, step_low, step_high, rise_slow (project, F5, F6, O4) | wldrv | see below | overshoot and steps not met, rise met | every corner | schematic | `make wldrv_bench`; `signoff sim ... wldrv --corner ss` |
 
 ### Sense bench, nominal
@@ -98,15 +98,15 @@ The macro has 3,430 kit devices (`make devices`): 1,024 cells, 176 in the refere
 
 | bench run | CPU time | run |
 |---|---|---|
-| march (and adjacent), 64 accesses | 15.3 to 17.6 min with six runs at once, after a trim search of 1.5 to 3.3 min | CI, ngspice time in each run's log |
-| access, 8 accesses | 2.0 to 2.3 min | CI |
-| power, 8 accesses | 2.3 min | CI |
-| leakage | 0.6 min | CI |
-| sense, one sample | 2.2 min with its trim search | CI |
+| march (and adjacent), 64 accesses | 14.9 to 17.4 min with six runs at once, after a trim search of 1.1 to 3.1 min | CI, ngspice time in each run's log |
+| access, 8 accesses | 2.3 min after its trim search | CI |
+| power, 8 accesses | 2.5 min after its trim search | CI |
+| leakage | 0.5 min | CI |
+| sense, one sample | 3.6 min with its trim search (the trim deck now carries the checkerboard; 2.2 min in the run of commit 9edb2f0) | CI |
 | cell, one corner | 7 s | `signoff sim ... cell --corner tt` |
 | fvf_loop, one corner | 4 s | `signoff sim ... fvf_loop --corner tt` |
 | wldrv, one corner | 16 s | `make wldrv_bench` |
-| whole `.ci/run` | 56 min on 8 cores | CI |
+| whole `.ci/run` | 61 min on 8 cores, against 60 allowed and 30 aimed at | CI |
 
 The sign-off starts the marches first: six hold the memory slots (3.0 GB each) while two workers wait for one, so the sense samples start only once the first wave ends. What is not met or not built is in `signoff/pending`, which CI prints.
 
