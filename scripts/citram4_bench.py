@@ -18,7 +18,6 @@ PERIOD_NS = 40.0
 PIN_DELAY_NS = 0.3          # sequencer flop and kit buffer, from the cosim demo
 EDGE_NS = 0.1
 DESIGN_BL_CODE = 3
-STDCELLS = "$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
 # PHASE TABLE
@@ -159,14 +158,19 @@ def trim_program(vdd, program=TRIM_PROGRAM, preset_ns=5.0, codes=range(8), flipp
     return "\n".join(lines) + "\n"
 
 
+def run_bench_deck(deck, header, netlist, workdir, name=None, macro=False):
+    """Runs benches/DECK.sp in workdir with the header, cells and folder that its includes name."""
+    variables = {"SIGNOFF_HEADER": str(Path(header).resolve()), "SIGNOFF_NETLIST": str(Path(netlist).resolve()),
+                 "SIGNOFF_DIR": str(Path(workdir).resolve())}
+    return run_deck(ROOT / "benches" / f"{deck}.sp", workdir, name or deck, macro=macro, variables=variables)
+
+
 def run_trim_deck(header, netlist, vdd, workdir, **program):
     """Runs benches/trim.sp in workdir and returns its failure counts by code."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "trim_program.sp").write_text(trim_program(vdd, **program))
-    variables = {"SIGNOFF_HEADER": str(Path(header).resolve()), "SIGNOFF_NETLIST": str(Path(netlist).resolve()),
-                 "SIGNOFF_DIR": str(workdir)}
-    figures = parse_figures(run_deck(ROOT / "benches" / "trim.sp", workdir, "trim", variables=variables))
+    figures = parse_figures(run_bench_deck("trim", header, netlist, workdir))
     return {int(key[len("trim_failures_code"):]): value for key, value in figures.items()
             if key.startswith("trim_failures_code")}
 
@@ -222,9 +226,7 @@ def run_macro_deck(deck, workdir, name, header, netlist, code, stop_ns=None):
     (workdir / "program.sp").write_text(program_params(code, accesses, stop_ns, workdir / COSIM_LIBRARY))
     data = workdir / f"{deck}.data"
     data.unlink(missing_ok=True)
-    variables = {"SIGNOFF_HEADER": str(Path(header).resolve()), "SIGNOFF_NETLIST": str(Path(netlist).resolve()),
-                 "SIGNOFF_DIR": str(workdir)}
-    run_deck(ROOT / "benches" / f"{deck}.sp", workdir, name, macro=True, variables=variables)
+    run_bench_deck(deck, header, netlist, workdir, name, macro=True)
     waves = measure.read_waves(data)
     waves.require_until(stop_ns * 1e-9)
     return waves
@@ -381,9 +383,7 @@ def run_sense_deck(header, netlist, vdd, workdir, code):
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / "sense_program.sp").write_text(sense_program(vdd, code))
-    variables = {"SIGNOFF_HEADER": str(Path(header).resolve()), "SIGNOFF_NETLIST": str(Path(netlist).resolve()),
-                 "SIGNOFF_DIR": str(workdir)}
-    return parse_figures(run_deck(ROOT / "benches" / "sense.sp", workdir, "sense", variables=variables))
+    return parse_figures(run_bench_deck("sense", header, netlist, workdir))
 
 
 MISMATCH_SWITCH = re.compile(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+\s*$", re.MULTILINE | re.IGNORECASE)
@@ -450,11 +450,6 @@ def command_leakage(args):
     print(f"array_ua = {leakage_figures(waves, vdd)['array_ua']:.4f}")
 
 
-# ngspice picks SPARSE 1.3 unless told; KLU factors the macro's matrix about three times faster.
-# Device bypass keeps the last evaluation of a device whose terminal voltages moved
-# less than the tolerances: most of the array is idle at any time.
-SOLVER_OPTIONS = ".option klu bypass=1"
-
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
 set norefvalue
@@ -463,7 +458,7 @@ set ngbehavior=hsa
 """
 
 
-# A whole-macro deck holds about 3.3 GB in ngspice (some 4,300 kit devices), so
+# A whole-macro deck holds about 3.0 GB in ngspice (3,430 kit devices), so
 # more of them at once than the memory allows are killed by the kernel. A macro
 # run first takes one of a fixed number of slots, set by the machine's memory.
 # The lock files live in the checkout's build folder, which every run of it shares.
@@ -487,14 +482,6 @@ def take_slot():
             except BlockingIOError:
                 handle.close()
         time.sleep(5)
-
-
-def run_ngspice(deck_text, workdir, name, macro=False):
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    deck = workdir / f"{name}.sp"
-    deck.write_text(deck_text)
-    return run_deck(deck, workdir, name, macro)
 
 
 def run_deck(deck, workdir, name, macro=False, variables=None):

@@ -188,7 +188,9 @@ class NgspiceFailures(unittest.TestCase):
     def test_bad_deck_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             with self.assertRaises(bench.BenchError):
-                bench.run_ngspice("* broken\nx1 a 0 nosuch\nr1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n", folder, "broken")
+                deck = Path(folder) / "broken.sp"
+                deck.write_text("* broken\nx1 a 0 nosuch\nr1 a 0 1k\n.control\ntran 1n 10n\n.endc\n.end\n")
+                bench.run_deck(deck, folder, "broken")
 
 
 if __name__ == "__main__":
