@@ -1,6 +1,7 @@
 blk_wldrv_light: word-line driver into a single cell, V_WL per code, rise time and overshoot
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/wldrv.spice
+.include build/xschem/wlladder.spice
 .include build/xschem/cell4t.spice
 .param vdd=1.8
 .temp 25
@@ -23,8 +24,32 @@ vt0 t0 0 {vdd*(1-tb0)}
 vt1 t1 0 {vdd*(1-tb1)}
 vt2 t2 0 {vdd*(1-tb2)}
 
-* DEVICE UNDER TEST
-xdut sa sb en t0 t1 t2 wl0 vdd vss wldrv
+* DEVICE UNDER TEST AND ITS PHASE'S LADDER
+xdut sa sb en vm wl0 vdd vss wldrv
+xladder vm t0 t1 t2 vdd vss wlladder
+
+* OTHER DRIVERS OF THE PHASE, DESELECTED ON THE SAME VM
+* A deselected driver holds its line at VSS and its ST at VDD, so its MND and MNDT are off
+* but their sources still load VM. Each is stood for by copies of those two devices.
+.subckt wlidle VM VDD VSS
+xmnd VSS VSS VM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xmndt VDD VSS VM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+xidle1 vm vdd vss wlidle
+xidle2 vm vdd vss wlidle
+xidle3 vm vdd vss wlidle
+xidle4 vm vdd vss wlidle
+xidle5 vm vdd vss wlidle
+xidle6 vm vdd vss wlidle
+xidle7 vm vdd vss wlidle
+xidle8 vm vdd vss wlidle
+xidle9 vm vdd vss wlidle
+xidle10 vm vdd vss wlidle
+xidle11 vm vdd vss wlidle
+xidle12 vm vdd vss wlidle
+xidle13 vm vdd vss wlidle
+xidle14 vm vdd vss wlidle
+xidle15 vm vdd vss wlidle
 
 * WORD LINE: 16 SLICES OF WIRE AND CELLS
 * Upper metal 0.5 um wide, about 1 ohm and 1 fF per slice.
@@ -85,7 +110,7 @@ i16 0 wl16 pwl(0 0 17n 0 17.2n {ileak})
 
 .control
 set num_threads=1
-save v(en) v(wl0) v(wl16) i(vdd) v(vdd)
+save v(en) v(wl0) v(wl16) v(vm) i(vdd) v(vdd)
 
 let vwls = vector(8)
 let t95s = vector(8)

@@ -26,7 +26,8 @@ xsbn VDD VDD VDD tw0 tw1 tw2 sbn VDD VSS refdrv
 xrb sbn sbp VDD VSS VDDA VSS rdbias
 
 * OPEN LOOP COPY
-xwl1 VDD VDD VDD twb0 twb1 twb2 wl1 VDD VSS wldrv
+xwl1 VDD VDD VDD vm1 wl1 VDD VSS wldrv
+xlad1 vm1 twb0 twb1 twb2 VDD VSS wlladder
 xdut1 bl1 blb1 dl1 dr1 xl1 dr1 sbp sbn VDD VDD VSS VDDA VSS blbias
 lbreak dl1 xl1 1G
 cinj xl1 inj 1
@@ -66,7 +67,8 @@ cbb1b blb1_8 VSS 2.4f
 * CLOSED LOOP COPY FOR THE STEP
 * Row 0 of BL stores 0; its word line rises at 2 ns, so the cell current steps in.
 vstep en2 VSS pwl(0 0 2n 0 2.1n {vdd})
-xwl2 VDD VDD en2 twb0 twb1 twb2 wl2 VDD VSS wldrv
+xwl2 VDD VDD en2 vm2 wl2 VDD VSS wldrv
+xlad2 vm2 twb0 twb1 twb2 VDD VSS wlladder
 xdut2 bl2 blb2 xl2 xr2 xl2 xr2 sbp sbn VDD VDD VSS VDDA VSS blbias
 xcsa2 xl2 xr2 cso2 csob2 VDD VSS VDD VDDA VSS csa
 xc2_0 bl2_0 blb2_0 wl2 VSS VDDA VSS cell4t

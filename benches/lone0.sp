@@ -1,6 +1,7 @@
 lone0: one 0 in a column of 1s and the reverse, write into another row at ff 85 C
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include build/xschem/wldrv.spice
+.include build/xschem/wlladder.spice
 .include build/xschem/wdrv.spice
 .include build/xschem/vblgen.spice
 .include build/xschem/cell4t.spice
@@ -35,8 +36,10 @@ vwt2 wt2 0 {vdd}
 * BLOCKS
 xgen t0 t1 t2 wen vbias vdd vss vblgen
 xdrv din wen vbias bl blb vdd vdda vss wdrv
-xrwd vdd vdd rw wt0 wt1 wt2 wlrw5 vdd vss wldrv
-xwd vdd vdd w wt0 wt1 wt2 wlw5 vdd vss wldrv
+xrwd vdd vdd rw vmrw wlrw5 vdd vss wldrv
+xwd vdd vdd w vmw wlw5 vdd vss wldrv
+xlrw vmrw wt0 wt1 wt2 vdd vss wlladder
+xlw vmw wt0 wt1 wt2 vdd vss wlladder
 
 * COLUMN
 xc0 bl blb vss vss vdda vss cell4t

@@ -1,6 +1,7 @@
 rowdec_check: address 5 raises WL_RW5 to V_WL, the other lines stay low
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/wldrv.spice
+.include build/xschem/wlladder.spice
 .include build/xschem/rdinv.spice
 .include build/xschem/rdand2.spice
 .include build/xschem/rdand2x.spice

@@ -2,6 +2,8 @@ citram4 sense: CSA differential of a 0 and a 1, each over its harder column back
 * Two copies of one row, each with column 0's slice, its row drivers, VDD detector and read
 * bias, and the other 15 columns of the row on its word lines, REF and REFSET. Copy 0 reads
 * a 0 with every other cell of the column and row storing 0, copy 1 reads a 1 over 1s.
+* Each row driver has its phase's trimmed ladder, and the WL_RW and WL_W ladders also carry
+* the 15 deselected rows of their phase.
 * The run folder holds sense_program.sp, written by scripts/citram4_bench.py: the V_WL
 * code and the starting data.
 
@@ -47,9 +49,12 @@ vtwb1 twb1 VSS {(1-tw1)*vdd}
 vtwb2 twb2 VSS {(1-tw2)*vdd}
 
 * COPY 0, READS A 0
-xwlrw0 VDD VDD wl_rw_en twb0 twb1 twb2 wlrw0 VDD VSS wldrv
-xwlw0 VDD VDD wl_w_en twb0 twb1 twb2 wlw0 VDD VSS wldrv
-xwlref0 VDD VDD ref_en twb0 twb1 twb2 ref0 VDD VSS wldrv
+xwlrw0 VDD VDD wl_rw_en vmrw0 wlrw0 VDD VSS wldrv
+xwlw0 VDD VDD wl_w_en vmw0 wlw0 VDD VSS wldrv
+xwlref0 VDD VDD ref_en vmref0 ref0 VDD VSS wldrv
+xlrw0 vmrw0 twb0 twb1 twb2 VDD VSS wlladder
+xlw0 vmw0 twb0 twb1 twb2 VDD VSS wlladder
+xlref0 vmref0 twb0 twb1 twb2 VDD VSS wlladder
 xvddet0 VDD VSS ref_preset refset0 ready0 vddet
 xreadbias0 sense_en sae write_en tw0 tw1 tw2 loff0 bst0 pre0 preb0 saed0 sbp0 sbn0 VDD VDDA VSS readbias
 xslice0 bl0 blb0 wlrw0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
@@ -60,9 +65,12 @@ cdout0 dout0 VSS 20f
 xbdout0 dout0 VSS VSS VDD VDD dout_next0 sky130_fd_sc_hd__buf_2
 
 * COPY 1, READS A 1
-xwlrw1 VDD VDD wl_rw_en twb0 twb1 twb2 wlrw1 VDD VSS wldrv
-xwlw1 VDD VDD wl_w_en twb0 twb1 twb2 wlw1 VDD VSS wldrv
-xwlref1 VDD VDD ref_en twb0 twb1 twb2 ref1 VDD VSS wldrv
+xwlrw1 VDD VDD wl_rw_en vmrw1 wlrw1 VDD VSS wldrv
+xwlw1 VDD VDD wl_w_en vmw1 wlw1 VDD VSS wldrv
+xwlref1 VDD VDD ref_en vmref1 ref1 VDD VSS wldrv
+xlrw1 vmrw1 twb0 twb1 twb2 VDD VSS wlladder
+xlw1 vmw1 twb0 twb1 twb2 VDD VSS wlladder
+xlref1 vmref1 twb0 twb1 twb2 VDD VSS wlladder
 xvddet1 VDD VSS ref_preset refset1 ready1 vddet
 xreadbias1 sense_en sae write_en tw0 tw1 tw2 loff1 bst1 pre1 preb1 saed1 sbp1 sbn1 VDD VDDA VSS readbias
 xslice1 bl1 blb1 wlrw1 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
@@ -71,6 +79,75 @@ xslice1 bl1 blb1 wlrw1 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS V
 xload1 wlrw1 wlw1 ref1 refset1 VDDA VSS rowload
 cdout1 dout1 VSS 20f
 xbdout1 dout1 VSS VSS VDD VDD dout_next1 sky130_fd_sc_hd__buf_2
+
+* DESELECTED ROWS ON THE SHARED LADDERS
+* A deselected driver holds its line at VSS and its ST at VDD, so its MND and MNDT are off
+* but their sources still load VM. Each of the other 15 rows of a phase is stood for by
+* copies of those two devices.
+.subckt wlidle VM VDD VSS
+xmnd VSS VSS VM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+xmndt VDD VSS VM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
+.ends
+xidle_vmrw0_1 vmrw0 VDD VSS wlidle
+xidle_vmrw0_2 vmrw0 VDD VSS wlidle
+xidle_vmrw0_3 vmrw0 VDD VSS wlidle
+xidle_vmrw0_4 vmrw0 VDD VSS wlidle
+xidle_vmrw0_5 vmrw0 VDD VSS wlidle
+xidle_vmrw0_6 vmrw0 VDD VSS wlidle
+xidle_vmrw0_7 vmrw0 VDD VSS wlidle
+xidle_vmrw0_8 vmrw0 VDD VSS wlidle
+xidle_vmrw0_9 vmrw0 VDD VSS wlidle
+xidle_vmrw0_10 vmrw0 VDD VSS wlidle
+xidle_vmrw0_11 vmrw0 VDD VSS wlidle
+xidle_vmrw0_12 vmrw0 VDD VSS wlidle
+xidle_vmrw0_13 vmrw0 VDD VSS wlidle
+xidle_vmrw0_14 vmrw0 VDD VSS wlidle
+xidle_vmrw0_15 vmrw0 VDD VSS wlidle
+xidle_vmw0_1 vmw0 VDD VSS wlidle
+xidle_vmw0_2 vmw0 VDD VSS wlidle
+xidle_vmw0_3 vmw0 VDD VSS wlidle
+xidle_vmw0_4 vmw0 VDD VSS wlidle
+xidle_vmw0_5 vmw0 VDD VSS wlidle
+xidle_vmw0_6 vmw0 VDD VSS wlidle
+xidle_vmw0_7 vmw0 VDD VSS wlidle
+xidle_vmw0_8 vmw0 VDD VSS wlidle
+xidle_vmw0_9 vmw0 VDD VSS wlidle
+xidle_vmw0_10 vmw0 VDD VSS wlidle
+xidle_vmw0_11 vmw0 VDD VSS wlidle
+xidle_vmw0_12 vmw0 VDD VSS wlidle
+xidle_vmw0_13 vmw0 VDD VSS wlidle
+xidle_vmw0_14 vmw0 VDD VSS wlidle
+xidle_vmw0_15 vmw0 VDD VSS wlidle
+xidle_vmrw1_1 vmrw1 VDD VSS wlidle
+xidle_vmrw1_2 vmrw1 VDD VSS wlidle
+xidle_vmrw1_3 vmrw1 VDD VSS wlidle
+xidle_vmrw1_4 vmrw1 VDD VSS wlidle
+xidle_vmrw1_5 vmrw1 VDD VSS wlidle
+xidle_vmrw1_6 vmrw1 VDD VSS wlidle
+xidle_vmrw1_7 vmrw1 VDD VSS wlidle
+xidle_vmrw1_8 vmrw1 VDD VSS wlidle
+xidle_vmrw1_9 vmrw1 VDD VSS wlidle
+xidle_vmrw1_10 vmrw1 VDD VSS wlidle
+xidle_vmrw1_11 vmrw1 VDD VSS wlidle
+xidle_vmrw1_12 vmrw1 VDD VSS wlidle
+xidle_vmrw1_13 vmrw1 VDD VSS wlidle
+xidle_vmrw1_14 vmrw1 VDD VSS wlidle
+xidle_vmrw1_15 vmrw1 VDD VSS wlidle
+xidle_vmw1_1 vmw1 VDD VSS wlidle
+xidle_vmw1_2 vmw1 VDD VSS wlidle
+xidle_vmw1_3 vmw1 VDD VSS wlidle
+xidle_vmw1_4 vmw1 VDD VSS wlidle
+xidle_vmw1_5 vmw1 VDD VSS wlidle
+xidle_vmw1_6 vmw1 VDD VSS wlidle
+xidle_vmw1_7 vmw1 VDD VSS wlidle
+xidle_vmw1_8 vmw1 VDD VSS wlidle
+xidle_vmw1_9 vmw1 VDD VSS wlidle
+xidle_vmw1_10 vmw1 VDD VSS wlidle
+xidle_vmw1_11 vmw1 VDD VSS wlidle
+xidle_vmw1_12 vmw1 VDD VSS wlidle
+xidle_vmw1_13 vmw1 VDD VSS wlidle
+xidle_vmw1_14 vmw1 VDD VSS wlidle
+xidle_vmw1_15 vmw1 VDD VSS wlidle
 
 .control
 set num_threads=1

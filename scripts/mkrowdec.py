@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out spice/rowdec.sp: predecoders, ready gating, trim decode and the 33 word-line drivers."""
+"""Types out spice/rowdec.sp: predecoders, ready gating, trim decode, the three trimmed ladders and the 33 word-line drivers."""
 import sys
 from pathlib import Path
 
@@ -23,6 +23,7 @@ def rowdec():
               "TRIMWL0", "TRIMWL1", "TRIMWL2"]
              + [f"WLRW{row}" for row in range(16)] + [f"WLW{row}" for row in range(16)]
              + ["REF", "VDD", "VSS"])
+    trim = "TRIMWLB0 TRIMWLB1 TRIMWLB2"
     lines = ["* ROW DECODER", f".subckt rowdec {' '.join(ports)}",
              "XPRE0 ADDR0 ADDR1 PA0 PA1 PA2 PA3 VDD VSS rd_predec",
              "XPRE1 ADDR2 ADDR3 PB0 PB1 PB2 PB3 VDD VSS rd_predec",
@@ -33,20 +34,25 @@ def rowdec():
              "XGW WL_W_EN READY WEN VDD VSS rdand2x",
              "XGREF REF_EN READY REFEN VDD VSS rdand2",
              "",
-             "* TRIM DECODE, ONCE FOR ALL 32 ROW DRIVERS",
+             "* TRIM DECODE, ONCE FOR THE THREE LADDERS",
              "XTD0 TRIMWL0 TRIMWLB0 VDD VSS rdinv",
              "XTD1 TRIMWL1 TRIMWLB1 VDD VSS rdinv",
              "XTD2 TRIMWL2 TRIMWLB2 VDD VSS rdinv",
              "",
+             "* TRIMMED LADDERS",
+             "* Only one line of a phase is up at a time, so the 16 drivers of a phase share one ladder.",
+             f"XLRW VMRW {trim} VDD VSS wlladder",
+             f"XLW VMW {trim} VDD VSS wlladder",
+             f"XLREF VMREF {trim} VDD VSS wlladder",
+             "",
              "* WORD-LINE DRIVERS"]
-    trim = "TRIMWLB0 TRIMWLB1 TRIMWLB2"
     for row in range(16):
         select = f"PA{row % 4} PB{row // 4}"
-        lines.append(f"XRW{row} {select} RWEN {trim} WLRW{row} VDD VSS wldrv")
+        lines.append(f"XRW{row} {select} RWEN VMRW WLRW{row} VDD VSS wldrv")
     for row in range(16):
         select = f"PA{row % 4} PB{row // 4}"
-        lines.append(f"XW{row} {select} WEN {trim} WLW{row} VDD VSS wldrv")
-    lines.append(f"XREF VDD VDD REFEN {trim} REF VDD VSS wldrv")
+        lines.append(f"XW{row} {select} WEN VMW WLW{row} VDD VSS wldrv")
+    lines.append("XREF VDD VDD REFEN VMREF REF VDD VSS wldrv")
     lines.append(".ends")
     return lines
 
@@ -54,7 +60,7 @@ def rowdec():
 def main(argv):
     if len(argv) != 2:
         sys.exit("usage: mkrowdec.py OUT.sp")
-    text = ["* typed out by scripts/mkrowdec.py; needs wldrv, rdinv, rdand2 and rdand2x from build/xschem", ""]
+    text = ["* typed out by scripts/mkrowdec.py; needs wldrv, wlladder, rdinv, rdand2 and rdand2x from build/xschem", ""]
     text += predecoder() + [""] + rowdec()
     Path(argv[1]).write_text("\n".join(text) + "\n")
 

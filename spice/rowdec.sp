@@ -1,4 +1,4 @@
-* typed out by scripts/mkrowdec.py; needs wldrv, rdinv, rdand2 and rdand2x from build/xschem
+* typed out by scripts/mkrowdec.py; needs wldrv, wlladder, rdinv, rdand2 and rdand2x from build/xschem
 
 * 2-TO-4 PREDECODER
 .subckt rd_predec A0 A1 P0 P1 P2 P3 VDD VSS
@@ -21,43 +21,49 @@ XGRW WL_RW_EN READY RWEN VDD VSS rdand2x
 XGW WL_W_EN READY WEN VDD VSS rdand2x
 XGREF REF_EN READY REFEN VDD VSS rdand2
 
-* TRIM DECODE, ONCE FOR ALL 32 ROW DRIVERS
+* TRIM DECODE, ONCE FOR THE THREE LADDERS
 XTD0 TRIMWL0 TRIMWLB0 VDD VSS rdinv
 XTD1 TRIMWL1 TRIMWLB1 VDD VSS rdinv
 XTD2 TRIMWL2 TRIMWLB2 VDD VSS rdinv
 
+* TRIMMED LADDERS
+* Only one line of a phase is up at a time, so the 16 drivers of a phase share one ladder.
+XLRW VMRW TRIMWLB0 TRIMWLB1 TRIMWLB2 VDD VSS wlladder
+XLW VMW TRIMWLB0 TRIMWLB1 TRIMWLB2 VDD VSS wlladder
+XLREF VMREF TRIMWLB0 TRIMWLB1 TRIMWLB2 VDD VSS wlladder
+
 * WORD-LINE DRIVERS
-XRW0 PA0 PB0 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW0 VDD VSS wldrv
-XRW1 PA1 PB0 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW1 VDD VSS wldrv
-XRW2 PA2 PB0 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW2 VDD VSS wldrv
-XRW3 PA3 PB0 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW3 VDD VSS wldrv
-XRW4 PA0 PB1 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW4 VDD VSS wldrv
-XRW5 PA1 PB1 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW5 VDD VSS wldrv
-XRW6 PA2 PB1 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW6 VDD VSS wldrv
-XRW7 PA3 PB1 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW7 VDD VSS wldrv
-XRW8 PA0 PB2 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW8 VDD VSS wldrv
-XRW9 PA1 PB2 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW9 VDD VSS wldrv
-XRW10 PA2 PB2 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW10 VDD VSS wldrv
-XRW11 PA3 PB2 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW11 VDD VSS wldrv
-XRW12 PA0 PB3 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW12 VDD VSS wldrv
-XRW13 PA1 PB3 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW13 VDD VSS wldrv
-XRW14 PA2 PB3 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW14 VDD VSS wldrv
-XRW15 PA3 PB3 RWEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLRW15 VDD VSS wldrv
-XW0 PA0 PB0 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW0 VDD VSS wldrv
-XW1 PA1 PB0 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW1 VDD VSS wldrv
-XW2 PA2 PB0 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW2 VDD VSS wldrv
-XW3 PA3 PB0 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW3 VDD VSS wldrv
-XW4 PA0 PB1 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW4 VDD VSS wldrv
-XW5 PA1 PB1 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW5 VDD VSS wldrv
-XW6 PA2 PB1 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW6 VDD VSS wldrv
-XW7 PA3 PB1 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW7 VDD VSS wldrv
-XW8 PA0 PB2 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW8 VDD VSS wldrv
-XW9 PA1 PB2 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW9 VDD VSS wldrv
-XW10 PA2 PB2 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW10 VDD VSS wldrv
-XW11 PA3 PB2 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW11 VDD VSS wldrv
-XW12 PA0 PB3 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW12 VDD VSS wldrv
-XW13 PA1 PB3 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW13 VDD VSS wldrv
-XW14 PA2 PB3 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW14 VDD VSS wldrv
-XW15 PA3 PB3 WEN TRIMWLB0 TRIMWLB1 TRIMWLB2 WLW15 VDD VSS wldrv
-XREF VDD VDD REFEN TRIMWLB0 TRIMWLB1 TRIMWLB2 REF VDD VSS wldrv
+XRW0 PA0 PB0 RWEN VMRW WLRW0 VDD VSS wldrv
+XRW1 PA1 PB0 RWEN VMRW WLRW1 VDD VSS wldrv
+XRW2 PA2 PB0 RWEN VMRW WLRW2 VDD VSS wldrv
+XRW3 PA3 PB0 RWEN VMRW WLRW3 VDD VSS wldrv
+XRW4 PA0 PB1 RWEN VMRW WLRW4 VDD VSS wldrv
+XRW5 PA1 PB1 RWEN VMRW WLRW5 VDD VSS wldrv
+XRW6 PA2 PB1 RWEN VMRW WLRW6 VDD VSS wldrv
+XRW7 PA3 PB1 RWEN VMRW WLRW7 VDD VSS wldrv
+XRW8 PA0 PB2 RWEN VMRW WLRW8 VDD VSS wldrv
+XRW9 PA1 PB2 RWEN VMRW WLRW9 VDD VSS wldrv
+XRW10 PA2 PB2 RWEN VMRW WLRW10 VDD VSS wldrv
+XRW11 PA3 PB2 RWEN VMRW WLRW11 VDD VSS wldrv
+XRW12 PA0 PB3 RWEN VMRW WLRW12 VDD VSS wldrv
+XRW13 PA1 PB3 RWEN VMRW WLRW13 VDD VSS wldrv
+XRW14 PA2 PB3 RWEN VMRW WLRW14 VDD VSS wldrv
+XRW15 PA3 PB3 RWEN VMRW WLRW15 VDD VSS wldrv
+XW0 PA0 PB0 WEN VMW WLW0 VDD VSS wldrv
+XW1 PA1 PB0 WEN VMW WLW1 VDD VSS wldrv
+XW2 PA2 PB0 WEN VMW WLW2 VDD VSS wldrv
+XW3 PA3 PB0 WEN VMW WLW3 VDD VSS wldrv
+XW4 PA0 PB1 WEN VMW WLW4 VDD VSS wldrv
+XW5 PA1 PB1 WEN VMW WLW5 VDD VSS wldrv
+XW6 PA2 PB1 WEN VMW WLW6 VDD VSS wldrv
+XW7 PA3 PB1 WEN VMW WLW7 VDD VSS wldrv
+XW8 PA0 PB2 WEN VMW WLW8 VDD VSS wldrv
+XW9 PA1 PB2 WEN VMW WLW9 VDD VSS wldrv
+XW10 PA2 PB2 WEN VMW WLW10 VDD VSS wldrv
+XW11 PA3 PB2 WEN VMW WLW11 VDD VSS wldrv
+XW12 PA0 PB3 WEN VMW WLW12 VDD VSS wldrv
+XW13 PA1 PB3 WEN VMW WLW13 VDD VSS wldrv
+XW14 PA2 PB3 WEN VMW WLW14 VDD VSS wldrv
+XW15 PA3 PB3 WEN VMW WLW15 VDD VSS wldrv
+XREF VDD VDD REFEN VMREF REF VDD VSS wldrv
 .ends

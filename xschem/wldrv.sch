@@ -7,9 +7,7 @@ E {}
 C {devices/ipin.sym} -120 190 0 0 {name=p1 lab=SA}
 C {devices/ipin.sym} -120 310 0 0 {name=p2 lab=SB}
 C {devices/ipin.sym} -120 0 0 0 {name=p3 lab=EN}
-C {devices/ipin.sym} 1240 520 0 0 {name=p4 lab=TRIMB0}
-C {devices/ipin.sym} 1240 720 0 0 {name=p5 lab=TRIMB1}
-C {devices/ipin.sym} 1240 920 0 0 {name=p6 lab=TRIMB2}
+C {devices/iopin.sym} 1400 420 0 1 {name=p4 lab=VM}
 C {devices/opin.sym} 1400 120 0 0 {name=p7 lab=WL}
 C {devices/iopin.sym} -120 -180 0 1 {name=p8 lab=VDD}
 C {devices/iopin.sym} -120 380 0 1 {name=p9 lab=VSS}
@@ -106,32 +104,6 @@ N 1720 360 1720 420 {lab=VM}
 N 1400 420 1560 420 {lab=VM}
 N 1560 420 1720 420 {lab=VM}
 N 1720 420 2420 420 {lab=VM}
-N 1400 490 1400 420 {lab=VM}
-N 1400 550 1400 620 {lab=R1}
-N 1720 490 1720 420 {lab=VM}
-N 1720 550 1720 620 {lab=R1}
-N 1400 620 1560 620 {lab=R1}
-N 1560 620 1720 620 {lab=R1}
-N 1400 520 1490 520 {lab=VSS}
-N 1720 520 1810 520 {lab=VSS}
-N 1680 520 1640 520 {lab=VDD}
-N 1400 690 1400 620 {lab=R1}
-N 1400 750 1400 820 {lab=R2}
-N 1720 690 1720 620 {lab=R1}
-N 1720 750 1720 820 {lab=R2}
-N 1400 820 1560 820 {lab=R2}
-N 1560 820 1720 820 {lab=R2}
-N 1400 720 1490 720 {lab=VSS}
-N 1720 720 1810 720 {lab=VSS}
-N 1680 720 1640 720 {lab=VDD}
-N 1400 890 1400 820 {lab=R2}
-N 1400 950 1400 1020 {lab=VSS}
-N 1720 890 1720 820 {lab=R2}
-N 1720 950 1720 1020 {lab=VSS}
-N 1400 920 1400 950 {lab=VSS}
-N 1720 920 1810 920 {lab=VSS}
-N 1680 920 1640 920 {lab=VDD}
-N 1400 1020 1720 1020 {lab=VSS}
 N 1920 -330 1920 -380 {lab=VDD}
 N 1920 -300 1920 -330 {lab=VDD}
 N 1920 -270 1920 -200 {lab=BX}
@@ -177,9 +149,6 @@ N 2420 240 2600 240 {lab=ST}
 N 2600 240 2690 240 {lab=ST}
 N 2690 240 2760 240 {lab=ST}
 N 2820 240 2900 240 {lab=STB}
-N 1240 520 1360 520 {lab=TRIMB0}
-N 1240 720 1360 720 {lab=TRIMB1}
-N 1240 920 1360 920 {lab=TRIMB2}
 C {devices/lab_pin.sym} 1880 -380 0 0 {name=l1 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MPE L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -80 0 0 {name=MPA L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
@@ -235,32 +204,6 @@ T {diode at minimum length,
 because its gate area is the
 largest load on the line} 1710 358 0 1 0.15 0.15 {}
 C {devices/lab_wire.sym} 1560 420 0 0 {name=lw_VM_1560_420 lab=VM}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 520 0 0 {name=MNT0 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 520 2 1 {name=MNR0 L=0.5 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_wire.sym} 1560 620 0 0 {name=lw_R1_1560_620 lab=R1}
-C {devices/lab_pin.sym} 1490 520 0 1 {name=l8 lab=VSS}
-C {devices/lab_pin.sym} 1810 520 0 1 {name=l9 lab=VSS}
-C {devices/lab_pin.sym} 1640 520 0 0 {name=l10 lab=VDD}
-T {bypass of segment 0, wide
-against the segment
-resistance} 1410 548 0 0 0.15 0.15 {}
-T {trim segment of one step,
-shorted below code 1} 1730 548 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 720 0 0 {name=MNT1 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 720 2 1 {name=MNR1 L=1 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_wire.sym} 1560 820 0 0 {name=lw_R2_1560_820 lab=R2}
-C {devices/lab_pin.sym} 1490 720 0 1 {name=l11 lab=VSS}
-C {devices/lab_pin.sym} 1810 720 0 1 {name=l12 lab=VSS}
-C {devices/lab_pin.sym} 1640 720 0 0 {name=l13 lab=VDD}
-T {bypass of segment 1} 1410 748 0 0 0.15 0.15 {}
-T {trim segment of two steps} 1730 748 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 920 0 0 {name=MNT2 L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 920 2 1 {name=MNR2 L=2 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1810 920 0 1 {name=l14 lab=VSS}
-C {devices/lab_pin.sym} 1640 920 0 0 {name=l15 lab=VDD}
-T {bypass of segment 2} 1410 948 0 0 0.15 0.15 {}
-T {trim segment of four steps} 1730 948 0 0 0.15 0.15 {}
-C {devices/lab_pin.sym} 1400 1020 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPBO L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MNBS L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2180 -100 0 0 {name=MPBP L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
@@ -309,8 +252,9 @@ T {ROW NAND} -120 -260 0 0 0.35 0.35 {layer=4}
 T {BUFFERS} 620 -260 0 0 0.35 0.35 {layer=4}
 T {LINE PULL-DOWN} 1060 -260 0 0 0.35 0.35 {layer=4}
 T {DIVIDER} 1620 -260 0 0 0.35 0.35 {layer=4}
-T {The trim bits come in inverted from
-the row decoder's one shared decoder.} 1100 440 0 0 0.2 0.2 {}
+T {VM goes to the trimmed ladder (wlladder) that every driver of the
+phase shares. A deselected driver leaves its MND and MNDT off
+there, but their sources still load VM.} 1300 460 0 0 0.2 0.2 {}
 T {BOOST STOPPED BY THE DIVIDER CURRENT} 1840 -540 0 0 0.35 0.35 {layer=4}
 T {MNDT mirrors the divider diode, so the latch trips as the diode starts to take
 the current near V_WL, at any code and corner.} 1840 -495 0 0 0.2 0.2 {}

@@ -51,21 +51,34 @@ class RowDecoder(unittest.TestCase):
         ref = [line.split() for line in committed_lines() if line.startswith("XREF ")]
         self.assertEqual(ref[0][1:4], ["VDD", "VDD", "REFEN"])
 
-    def test_trim_decoded_once_for_every_driver(self):
+    def test_trim_decoded_once_for_every_ladder(self):
         lines = committed_lines()
         decoders = [line.split() for line in lines if line.startswith("XTD")]
         self.assertEqual([fields[1:3] for fields in decoders],
                          [[f"TRIMWL{bit}", f"TRIMWLB{bit}"] for bit in range(3)])
+        ladders = [line.split() for line in lines if line.split() and line.split()[-1] == "wlladder"]
+        self.assertEqual(len(ladders), 3)
+        for fields in ladders:
+            self.assertEqual(fields[2:5], ["TRIMWLB0", "TRIMWLB1", "TRIMWLB2"])
+
+    def test_one_ladder_a_phase(self):
+        lines = committed_lines()
+        ladders = {line.split()[0]: line.split()[1] for line in lines
+                   if line.split() and line.split()[-1] == "wlladder"}
+        self.assertEqual(ladders, {"XLRW": "VMRW", "XLW": "VMW", "XLREF": "VMREF"})
+        shared = {}
         for line in lines:
             fields = line.split()
             if fields and fields[-1] == "wldrv":
-                self.assertEqual(fields[4:7], ["TRIMWLB0", "TRIMWLB1", "TRIMWLB2"])
+                phase = re.match(r"X(RW|W|REF)\d*$", fields[0]).group(1)
+                shared.setdefault(phase, set()).add(fields[4])
+        self.assertEqual(shared, {"RW": {"VMRW"}, "W": {"VMW"}, "REF": {"VMREF"}})
 
     def test_gates_are_leaf_schematics(self):
         lines = committed_lines()
         self.assertFalse(any("sky130_fd_pr__" in line for line in lines))
         used = {line.split()[-1] for line in lines if line.split() and line.split()[0].upper().startswith("X")}
-        self.assertEqual(used, {"rdinv", "rdand2", "rdand2x", "rd_predec", "wldrv"})
+        self.assertEqual(used, {"rdinv", "rdand2", "rdand2x", "rd_predec", "wldrv", "wlladder"})
 
     def test_generator_refuses_a_missing_output(self):
         result = subprocess.run([sys.executable, SCRIPT], capture_output=True)
