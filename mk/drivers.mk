@@ -2,11 +2,11 @@
 # Plain runs rewrite the deck's .lib corner, .param vdd and .temp lines and log the CPU time.
 DRIVER_CORNERS := tt ss sf ff fs
 DRIVER_BENCHES := blk_wldrv blk_wldrv_light blk_wdrv
-DRIVER_NETLISTS := $(addprefix build/xschem/,wldrv.spice wlladder.spice vblgen.spice wdrv.spice cell4t.spice refcell.spice)
+DRIVER_NETLISTS := $(addprefix build/xschem/,wldrv.spice wlladder.spice rdinv.spice rdand2.spice rdand2x.spice vblgen.spice wdrv.spice cell4t.spice refcell.spice) spice/rowdec.sp
 corner_vdd = $(if $(filter ss sf,$1),1.62,$(if $(filter ff fs,$1),1.98,1.8))
 corner_temp = $(if $(filter ss sf,$1),-40,$(if $(filter ff fs,$1),85,25))
 
-.PHONY: drivers wldrv_bench wdrv_bench lone0 rowdec_check drivers-selftest
+.PHONY: drivers wldrv_bench wdrv_bench lone0 rowdec_check rowdec_race drivers-selftest
 drivers: wldrv_bench wdrv_bench
 wldrv_bench: $(DRIVER_CORNERS:%=build/benches/blk_wldrv_%.log) $(DRIVER_CORNERS:%=build/benches/blk_wldrv_light_%.log)
 wdrv_bench: $(DRIVER_CORNERS:%=build/benches/blk_wdrv_%.log)
@@ -22,7 +22,10 @@ build/benches/$1_$2.log: build/benches/$1_$2.sp $$(DRIVER_NETLISTS)
 	@! grep -qiE '^error|no such vector|invalid' $$@ || { grep -iE '^error|no such vector|invalid' $$@; exit 1; }
 	@grep -E '^[a-z0-9_]+ = ' $$@
 endef
-$(foreach bench,$(DRIVER_BENCHES),$(foreach corner,$(DRIVER_CORNERS),$(eval $(call driver_run,$(bench),$(corner)))))
+$(foreach bench,$(DRIVER_BENCHES) rowdec_race,$(foreach corner,$(DRIVER_CORNERS),$(eval $(call driver_run,$(bench),$(corner)))))
+
+# ADDRESS AGAINST ENABLE RACE
+rowdec_race: $(DRIVER_CORNERS:%=build/benches/rowdec_race_%.log)
 
 # LONE-0 DISTURB CROSSINGS
 lone0: build/lone0.txt

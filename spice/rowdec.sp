@@ -17,8 +17,14 @@ XPRE1 ADDR2 ADDR3 PB0 PB1 PB2 PB3 VDD VSS rd_predec
 
 * READY GATING
 * Every phase enable is ANDed with ready, so an unknown input during the supply ramp raises no line.
-XGRW WL_RW_EN READY RWEN VDD VSS rdand2x
-XGW WL_W_EN READY WEN VDD VSS rdand2x
+* The enable and the address change on the same clock edge. Two inverters put the enable
+* a gate behind the inverted address bits, so the old row never sees its enable.
+XDRW0 WL_RW_EN RWD0 VDD VSS rdinv
+XDRW1 RWD0 RWD1 VDD VSS rdinv
+XDW0 WL_W_EN WD0 VDD VSS rdinv
+XDW1 WD0 WD1 VDD VSS rdinv
+XGRW RWD1 READY RWEN VDD VSS rdand2x
+XGW WD1 READY WEN VDD VSS rdand2x
 XGREF REF_EN READY REFEN VDD VSS rdand2
 
 * TRIM DECODE, ONCE FOR THE THREE LADDERS

@@ -44,8 +44,16 @@ class RowDecoder(unittest.TestCase):
 
     def test_enables_are_gated_by_ready(self):
         gates = {line.split()[0]: line.split() for line in committed_lines() if line.startswith("XG")}
-        for name, enable in (("XGRW", "WL_RW_EN"), ("XGW", "WL_W_EN"), ("XGREF", "REF_EN")):
+        for name, enable in (("XGRW", "RWD1"), ("XGW", "WD1"), ("XGREF", "REF_EN")):
             self.assertEqual(gates[name][1:3], [enable, "READY"])
+
+    def test_row_enables_trail_the_address_by_two_inverters(self):
+        cells = {line.split()[0]: line.split() for line in committed_lines() if line.startswith("XD")}
+        for first, second, enable in (("XDRW0", "XDRW1", "WL_RW_EN"), ("XDW0", "XDW1", "WL_W_EN")):
+            self.assertEqual(cells[first][1], enable)
+            self.assertEqual(cells[first][-1], "rdinv")
+            self.assertEqual(cells[second][1], cells[first][2])
+            self.assertEqual(cells[second][-1], "rdinv")
 
     def test_reference_driver_selected_by_ref_enable_alone(self):
         ref = [line.split() for line in committed_lines() if line.startswith("XREF ")]
