@@ -115,18 +115,18 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - F4
      - REF is under-driven.
      - serious
-     - The reference row's load fell with the single pass device. A driver four times the row driver (refdrv) tracked REF within 30 mV, but its boost pushed REF to 1.1 V in the macro and flipped the reference cells, so REF keeps the row driver and refdrv drives only the replica sink line.
-     - Sense bench prints ref_lag_mv (row ref_tracking_slow at ss). Open.
+     - The reference row's load fell with the single pass device. A driver four times the row driver (refdrv) tracked REF within 30 mV, but its boost pushed REF to 1.1 V in the macro and flipped the reference cells. Drivers two to four times the row driver with their ladder load scaled alike tracked within 35 to 55 mV at ss but settled 12 to 45 mV low. REF keeps a row driver with a ladder of its own, and refdrv drives only the replica sink line.
+     - Sense bench prints ref_lag_mv (row ref_tracking_slow at ss): 105.7 mV at ss, 16.7 mV at tt. Open.
    * - F5
      - The V_WL ladder is off centre and does not track.
      - serious
-     - A shared ladder with replica followers was designed and removed the overshoot, but its step and drift were worse than the first driver's (doc/failures.md). The first ladder stays; the trim is decoded once for all rows.
-     - Row-driver bench, rows row_driver_step_low and row_driver_step_high, and the drift from ``make wldrv_bench``. Open.
+     - A shared ladder with replica followers removed the overshoot, but its step and drift were worse than the first driver's. The first driver's ladder is now one leaf (wlladder) shared by the 16 rows of a phase, and the trim is decoded once. Its codes still sit 90 to 220 mV above the cell's window centre at tt, ff and fs, and a wider divider diode moved every corner alike (doc/failures.md).
+     - Row-driver bench, rows row_driver_step_low and row_driver_step_high, and the drift from ``make wldrv_bench``. Open; the offset at tt is what makes trim_adjacent fail there.
    * - F6
      - The boost overshoots into the disturb margin.
      - serious
-     - None yet; see F5.
-     - Row-driver bench, row row_driver_overshoot. Open.
+     - The shared ladder's VM lags the line and trips the boost's stop earlier, which halved the overshoot. A weaker boost and a timed second divider were tried before and cost t95 at ss (doc/failures.md).
+     - Row-driver bench, row row_driver_overshoot: 35 to 58 mV against 20. Open.
    * - F7
      - The V_BL generator misses its range and the discharge pulse is missing.
      - serious
@@ -145,7 +145,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - F10
      - The sign-off takes 92 minutes.
      - serious
-     - 3,436 kit devices against 4,089, a trim search at 100 ps, plain macro decks.
+     - 3,066 kit devices against 4,089 (shared ladders, a 16-device VSA), a trim search at 100 ps, plain macro decks, seven macro runs at once where the memory allows.
      - README, CPU table and the clean-clone run's time. The device budget of 3,000 is open.
    * - F11
      - The mismatch run was judged at tt.
@@ -180,5 +180,10 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - P5
      - The device budget had no room for what the rules demand.
      - serious
-     - The reference row lost its kick dummy and half of each reference cell (176 devices for the row), and the trim decode is shared. The row decoder (1,010) and the read paths (903) are still over their shares.
-     - ``make devices``: 3,436 kit devices against 3,000. Open.
+     - The reference row lost its kick dummy and half of each reference cell (176 devices for the row), the trim decode is shared, one ladder serves each phase, and the VSA is 16 devices. The row decoder (832) and the read paths (711) are still over their shares.
+     - ``make devices``: 3,066 kit devices against 3,000. Open.
+   * - Address rule
+     - The address and the phase enable change on the same clock edge, so the old row can see the new enable.
+     - serious
+     - Both row enables pass two inverters ahead of the ready gate, a gate behind the inverted address bits.
+     - ``make rowdec_race``: back-to-back reads of every row, the worst other line 0.02 mV at tt and 0.01 mV at ss (45 mV at ss before). Done.

@@ -458,11 +458,11 @@ set ngbehavior=hsa
 """
 
 
-# A whole-macro deck holds about 3.0 GB in ngspice (3,430 kit devices), so
+# A whole-macro deck holds about 2.7 GB in ngspice (3,066 kit devices), so
 # more of them at once than the memory allows are killed by the kernel. A macro
 # run first takes one of a fixed number of slots, set by the machine's memory.
 # The lock files live in the checkout's build folder, which every run of it shares.
-MACRO_GB = 3.4
+MACRO_GB = 2.9
 SLOT_FOLDER = ROOT / "build" / "macro-slots"
 
 

@@ -11,8 +11,8 @@ Every block is on transistors, the sequencer runs co-simulated, and nothing is d
 - **Bit-line feed.** Each line is held by a flipped follower. A PMOS sensing device has its source on the line and a standing sink on its drain, and that node drives the gate of a PMOS feed from VDDA. The feed works in triode 40 to 70 mV below VDDA and carries the cell current, because nothing else takes it while sensing. A replica of the sensing device at twice its current density sets the sensing level, the same for both lines. The sink gates sit on a replica line at the read code, driven for the whole of sense_en, so the standing current follows the die. Standby holders keep the lines at VDDA between reads and through the word-line and REF rise.
 - **CSA.** Copies of the two feed currents drive CSO and CSOB. Each node gets its own line's copy and loses the other's through an NMOS mirror, so only the difference is integrated. Both nodes start from NMOS followers at about VDD - Vtn, where the copies and mirrors are saturated.
 - **Read timing.** One block for the macro (rdctl) derives everything from sense_en and sae through inverter delays: a start pulse that pulls the feed gates down (0.8 ns at tt), the holder release (1.2 ns), the CSA release (2.3 ns) and the strobe, about 1.4 ns after sae, so the integration spans both word-line edges. The CSA is never released from REF.
-- **VSA.** A latch on CSO and CSOB with a PMOS and an NMOS cross-coupled pair resolves the differential at any common mode. A NAND hold latch, opened only while the strobe is high, drives dout.
-- **Row driver.** A static NAND drives a PMOS pull-up against an NMOS diode and three binary NMOS trim segments, with a boost for the rise into 16 cells. An 80 um NMOS holds a deselected line. The trim is decoded once in the row decoder for all 33 drivers.
+- **VSA.** A latch on CSO and CSOB with a PMOS and an NMOS cross-coupled pair resolves the differential at any common mode. Its footer and header are two inverters from the strobe, which also hold both nodes between strobes. Two NMOS stacks, gated by the strobe and by CSO or CSOB, set a weak keeper that holds dout. It is 16 devices.
+- **Row driver.** A static NAND drives a PMOS pull-up against an NMOS diode over a ladder of three binary NMOS trim segments, with a boost for the rise into 16 cells. An 80 um NMOS holds a deselected line. Only one line of a phase is up at a time, so the 16 WL_RW drivers share one ladder and the 16 WL_W drivers another; REF has its own. The trim is decoded once. Both row enables pass two inverters before the ready gate, so they arrive a gate after the address that changes on the same clock edge.
 - **Write driver.** Each line to be lowered gets a PMOS follower, whose gate bias comes from the V_BL generator's replica. The initial discharge therefore ends on the line's own voltage.
 - **VDD detector.** An NMOS divider and detector hold REFSET at VDD until the supply passes about 1.2 V. A 48 um pull-down then holds REFSET low, and ref_preset raises it again.
 
@@ -32,7 +32,7 @@ Every block is on transistors, the sequencer runs co-simulated, and nothing is d
  200 MHz clk -> citram4_seq (SystemVerilog) -> addr, din, phase enables
 ```
 
-Leaf schematics of the read path, the line drivers and the row decoder's gates are drawn by hand in xschem (plots in doc/schematics/). The cell, reference cell, write path, detector and write gate are still typed out from device tables by scripts/mksch.py.
+Leaf schematics of the read path, the line drivers, the ladder and the row decoder's gates are drawn by hand in xschem (plots in doc/schematics/). The cell, reference cell, write path, detector and write gate are still typed out from device tables by scripts/mksch.py.
 
 ## Results
 
@@ -76,17 +76,19 @@ Both copies of one row with the other 15 columns on its lines, each read over it
 
 ### Row driver and REF
 
-`make wldrv_bench` (plain ngspice, 16 cells storing 0 on the line, about 16 s a corner). Drift is each code at 25 C against the corner's temperature.
+`make wldrv_bench` (plain ngspice, 16 cells storing 0 on the line and the other 15 drivers of the phase deselected on the shared ladder, about 20 s a corner). Drift is each code at 25 C against the corner's temperature.
 
 | corner | codes 0 to 7 (V) | step min / max (mV) | centre (V) | overshoot (mV) | t95 (ns) | drift (mV) |
 |---|---|---|---|---|---|---|
-| tt | 0.729 to 0.972 | 33.4 / 36.1 | 0.848 | 95.8 | 0.87 | 0 |
-| ss | 0.765 to 0.869 | 13.9 / 15.6 | 0.816 | 117.7 | 1.24 | 34.9 |
-| sf | 0.682 to 0.768 | 11.9 / 12.6 | 0.724 | 108.3 | 0.73 | 31.8 |
-| ff | 0.696 to 1.117 | 56.2 / 63.0 | 0.908 | 79.5 | 1.05 | 78.7 |
-| fs | 0.781 to 1.216 | 55.7 / 74.7 | 1.008 | 70.2 | 0.89 | 68.8 |
+| tt | 0.729 to 0.970 | 33.4 / 35.8 | 0.848 | 35.2 | 1.32 | 0 |
+| ss | 0.765 to 0.870 | 14.1 / 15.7 | 0.816 | 57.1 | 1.27 | 33.4 |
+| sf | 0.682 to 0.768 | 11.9 / 12.6 | 0.724 | 57.7 | 0.73 | 31.8 |
+| ff | 0.696 to 1.112 | 54.4 / 62.9 | 0.909 | 38.1 | 3.85 | 76.4 |
+| fs | 0.781 to 1.206 | 52.1 / 68.4 | 1.007 | 34.9 | 4.21 | 64.5 |
 
-REF is within 59.7 mV of WL_RW at tt and 133.4 mV at ss at the far end of the row 1.5 ns after enable (sense bench above). A REF driver four times the row driver (refdrv) brought that to about 30 mV, but its boost pushed REF to 1.1 V in the macro and flipped the reference cells, so REF keeps the row driver and refdrv drives only the replica sink line (doc/failures.md).
+The rise is budgeted at ss, where it meets 1.5 ns. At ff and fs the top codes settle slowly through the shared ladder (1.4 to 1.9 ns at codes 3 and 4). The cell's window centre at tt is about 0.74 V (doc/cell.md), so codes 3 and 4 sit about 90 and 125 mV above it.
+
+REF is within 16.7 mV of WL_RW at tt and 105.7 mV at ss at the far end of the row 1.5 ns after enable (`signoff sim signoff/citram4.toml sense --corner C --samples 0`). REF has a row driver and a ladder of its own. Drivers two to four times larger, with their ladder load scaled alike, came within 35 to 55 mV at ss but settled 12 to 45 mV below WL_RW, and the four-times driver once pushed REF to 1.1 V in the macro and flipped the reference cells, so none is used (doc/failures.md).
 
 ### Read loop
 
@@ -127,7 +129,7 @@ make test     # the project's own tests; .ci/run calls this
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: hand-drawn schematics of the read path, line drivers and decoder gates (blbias, csa, vsa, rdbias, rdctl, wldrv, refdrv, rdinv, rdand2, rdand2x), and `NAME.dev` device tables with the `NAME.sch` that `scripts/mksch.py` types out from them for the rest |
+| xschem/ | leaf cells: hand-drawn schematics of the read path, line drivers and decoder gates (blbias, csa, vsa, rdbias, rdctl, wldrv, wlladder, refdrv, rdinv, rdand2, rdand2x), and `NAME.dev` device tables with the `NAME.sch` that `scripts/mksch.py` types out from them for the rest |
 | spice/ | levels above the leaves: `slice.sp` and `citram4.sp` typed out by `scripts/mknet.py`, `rowdec.sp` by `scripts/mkrowdec.py`, and the hand-written `readbias.sp` |
 | rtl/ | `citram4_seq.sv` and its d_cosim wrapper |
 | benches/ | plain ngspice decks: the whole-macro benches (march, access, power, leakage), the cell, power-on, read-loop and row-driver benches, the block benches, the cosim demo, and the march program |

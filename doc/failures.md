@@ -38,8 +38,13 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **Operating points with metastable cells.** The loop bench's operating point left its unset cells between their states, and they drew tens of uA from the lines. Every latch in the bench now has a `.nodeset` and a `.ic`. A static read also flips a cell at V_WL, so the bench draws its read current through a copy of the cell's read path.
 - **Reads of 0 lost at ss and sf.** At ss the cell current is about 0.2 uA, 1 fC over T2, while the reference kick at the fall of REF (its RN node recharged from BLB) is several fC and arrives in the integration window. The trim search at ss finds no passing code: every read of a 0 comes out 1 (plain ngspice on the trim deck at ss, code 3). This is open, with the ss and sf rows.
 - **Divide by a zero cell charge.** In 9 of the 30 sf mismatch samples of the clean-clone run of commit 9edb2f0 the read cell flipped, carried no charge, and the charge-share line divided by zero, which voided the sample's differential too. The share is now printed only when the cell carried charge.
-- **Adjacent code at tt.** The same run read 2 bits wrong at code 4, next to the production code 3: a 0 in column 0, nearest the row driver, of rows 8 and 12. A plain-ngspice rerun of that march to its tenth read got every word right and showed the cell holding 0 throughout, so the read of a 0 there is marginal rather than a flipped cell. The trim search passes all eight codes at tt, so it does not see this. Its row background was all 0s, which is the heaviest word-line load but not the march's; it now carries the checkerboard in its row and column; with the checkerboard in the row alone it still passed codes 3 to 7 at tt (plain ngspice on the trim deck). This is open.
+- **Adjacent code at tt.** The march at code 4, next to the production code 3, reads a few bits wrong at tt, and different ones from run to run: a 0 in column 0 of rows 8 and 12 (clean-clone run of commit 9edb2f0), four 1s in columns 8 to 14 of row 12 in the inverse pass (clean-clone run of commit b9acd1c), and two 0s in column 13 of rows 1 and 3 with the shared ladders (`signoff sim signoff/citram4.toml adjacent --corner tt`). Probing the b9acd1c case in plain ngspice showed the mechanism. A 1 is written in the WL_RW phase of a write and then sees the same access's WL_W pulse, which passes V_WL into DNB through MNB. Above about 0.79 V, the trip point of inverter A fed from VDDA at tt, DNB no longer follows the word line. It stops one threshold below DN, DN sags to about 1.46 V, and the cell sits at its trip point and drifts. At code 4 (0.865 V) four cells of the far half fell over about 1.8 ns into the pulse, when the 0s of the odd columns flipped, while column 0 drifted on and held. The trim deck's cell sits at the same point at codes 4 and 7, but its drift does not finish within the 10 ns pulse, so the search passes all eight codes at tt. The cell bench puts the disturb limit at 0.84 V at tt, between codes 3 and 4, so codes 4 to 7 pass the search by chance. The cure is a ladder whose codes 3 and 4 straddle the tt window centre (0.74 V, about three codes below today's), which is the open ladder item. Placing the trim deck's slice at the far end of the row instead of next to the drivers changed nothing (plain ngspice on the trim deck, codes 3, 4, 5 and 7). This is open.
 - **Loop gain.** The follower's loop gain is only 5 to 14 dB (fvf_loop), because the feed works in triode and the sensing device is short. The lines meet the 5 mV split at tt (4.5 mV) but not at ss and sf. This is open.
+
+- **VSA stack lost to the output pull-up at fs.** The first 16-device VSA had 0.84 um strobe gates, 0.42 um data devices and a 0.64 um output PMOS. At fs, 1.98 V, 85 C, the stack could not pull DOUT below the keeper's trip point, DOUT hung near 1.1 V and 9 of 18 decisions were wrong (`make vsa_bench`). The strobe gates are now 1.26 um, the data devices 0.56 um and the output PMOS 0.5 um, and the keeper NMOS has L = 1, which raises its trip point.
+- **Gate load on the integrating nodes slowed the VSA at ss.** With 0.84 um data devices the latch took 1.03 ns to resolve 30 mV at a 0.6 V common mode at ss. At 0.56 um it takes 0.89 ns, and the load on CSO falls from 3.8 to 3.3 fF (3.6 fF with the 28-device VSA).
+- **VSA rails as global nets.** The 28-device VSA parked its header and footer through xschem's vdd and gnd symbols, which write `.GLOBAL VDD VSS`. A bench that powered it from a supply of another name left its rails floating. The VSA now uses only pins and labels.
+- **Kick of the hold stage.** The 16-device VSA's set stacks see opposite levels on Q and DOUT, so switching them on at the strobe puts 3 to 6 mV onto CSO and CSOB in the direction of a change of state (the 28-device VSA's was symmetric). Every decision of `make vsa_bench` at every corner was still right at 25 to 30 mV, and mismatch has not been run on it.
 
 ## Row driver, V_BL and write driver
 
@@ -53,6 +58,10 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **Shared ladder with a replica follower.** A row driver built from one shared trimmed ladder per phase and an 11-device driver per row was designed from device data (NMOS and PMOS diode voltages at every corner and three temperatures, and the zero-temperature-coefficient point of nfet_01v8 at four lengths). It removed the boost overshoot (0 to 1 mV against 96 to 118 mV) and would cut the decoder to about 490 devices. Its codes missed every target: a step made of a PMOS-defined current times an NMOS segment resistance varied 2.5 to 5 times between ss and sf at 1.62 V, -40 C and ff and fs at 1.98 V, 85 C, and the NMOS diode is flat with temperature only at its zero-coefficient point, 0.91 to 0.99 V, above every window centre. A step that holds its size needs a ratio-based reference with a separate offset for the drift, which means a closed loop or a self-biased block with its own start-up bench. The driver was not adopted, and the first driver stays.
 - **Weaker boost.** Halving the boost follower (MNBS 3 to 1.5 um) cut the worst overshoot from 96 to 43 mV at tt and from 108 to 75 mV at sf, but only from 118 to 92 mV at ss, where the PMOS half of the boost does the work, and t95 at ss grew from 1.24 to 1.52 ns, over the 1.5 ns allowed (row-driver bench at tt, ss and sf, plain ngspice). It was reverted.
 - **Trim decode in every driver.** Each of the 32 row drivers carried its own three trim inverters. The row decoder now decodes the trim once and hands the inverted bits to every row driver, which saves 192 devices.
+- **Shared ladder slows the rise at ff and fs.** With one trimmed ladder for the 16 WL_RW drivers and one for the 16 WL_W drivers, the sources of the 15 deselected rows' MND and MNDT load the shared VM, so VM lags the line and the stop latch trips early. That halved the overshoot (35 to 58 mV against 70 to 118) and kept t95 at ss at 1.26 ns, but the top code now takes 3.9 ns at ff and 4.2 ns at fs (1.0 and 0.9 before; 1.4 to 1.9 ns at codes 3 and 4), `make wldrv_bench`. A 3 um MNDT (overshoot back to 85 to 116 mV, still 2.1 ns at fs) and twice the divider current (centre up 25 mV, smaller ss and sf steps) were tried and not kept. The ladders save 180 devices. This is open.
+- **Diode width against the ladder centre.** The ladder sits 90 to 110 mV above the cell's window centre at tt and 150 to 220 mV above it at ff and fs, but within 20 mV of it at ss and sf. Widening the divider diode and its stop copy from 6 to 12 and 24 um lowered every code by 25 to 50 mV a doubling at every corner, ss and sf included, and raised the overshoot to 143 and 234 mV; a stop copy wider than the diode made the ss rise fail (plain ngspice on the row-driver bench, first driver). The offset grows with VDD and temperature, because the PMOS pull-up's current does, so it needs a pull-up current that does not follow VDD. Not adopted.
+- **REF driver scaled to its load.** Copies of the row driver and its ladder scaled 2, 3 and 4 times, with the deselected-row load on their VM scaled alike, were put on REF in an exploration deck of REF and WL_RW with all 16 columns (plain ngspice, not kept). REF came within 55, 35 and 38 mV of WL_RW at ss 1.5 ns after enable, against 128 mV with the row driver, but it then settled 12 to 45 mV below WL_RW, and at fs the lag grew to 71 to 97 mV. Not adopted; REF keeps a row driver with its own ladder.
+- **Previous row raised at ss.** The sequencer registers the address and raises wl_rw_en on one clock edge, and the ready gate put the enable one gate ahead of the inverted address bits, against the plan's rule. The race bench (`make rowdec_race`, back-to-back reads of every row) showed the previous row rising 27 to 45 mV at ss at every access where only addr0 changed, and 0.65 mV at tt. Two inverters now put both row enables behind the address, and no other line rises more than 0.02 mV at tt and ss.
 - **Write driver settling.** The lowered line settles within 20 mV of V_BL in 5 to 6 ns on a heavy line, against 2 ns. VBL_BIAS carries the gates of 16 drivers and itself settles about 3 ns after write_en. Widening the follower did not help. This is open.
 
 ## VDD detector
