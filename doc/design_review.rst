@@ -145,7 +145,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - F10
      - The sign-off takes 92 minutes.
      - serious
-     - 3,066 kit devices against 4,089 (shared ladders, a 16-device VSA), a trim search at 100 ps, plain macro decks, seven macro runs at once where the memory allows.
+     - 3,258 kit devices against 4,089 (one ladder a phase), a trim search at 100 ps, plain macro decks, seven macro runs at once where the memory allows.
      - README, CPU table and the clean-clone run's time. The device budget of 3,000 is open.
    * - F11
      - The mismatch run was judged at tt.
@@ -180,8 +180,8 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - P5
      - The device budget had no room for what the rules demand.
      - serious
-     - The reference row lost its kick dummy and half of each reference cell (176 devices for the row), the trim decode is shared, one ladder serves each phase, and the VSA is 16 devices. The row decoder (832) and the read paths (711) are still over their shares.
-     - ``make devices``: 3,066 kit devices against 3,000. Open.
+     - The reference row lost its kick dummy and half of each reference cell (176 devices for the row), the trim decode is shared, and one ladder serves each phase. A 16-device VSA failed in the macro at ff and fs. The row decoder (832) and the read paths (903) are still over their shares.
+     - ``make devices``: 3,258 kit devices against 3,000. Open.
    * - Address rule
      - The address and the phase enable change on the same clock edge, so the old row can see the new enable.
      - serious

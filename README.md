@@ -11,7 +11,7 @@ Every block is on transistors, the sequencer runs co-simulated, and nothing is d
 - **Bit-line feed.** Each line is held by a flipped follower. A PMOS sensing device has its source on the line and a standing sink on its drain, and that node drives the gate of a PMOS feed from VDDA. The feed works in triode 40 to 70 mV below VDDA and carries the cell current, because nothing else takes it while sensing. A replica of the sensing device at twice its current density sets the sensing level, the same for both lines. The sink gates sit on a replica line at the read code, driven for the whole of sense_en, so the standing current follows the die. Standby holders keep the lines at VDDA between reads and through the word-line and REF rise.
 - **CSA.** Copies of the two feed currents drive CSO and CSOB. Each node gets its own line's copy and loses the other's through an NMOS mirror, so only the difference is integrated. Both nodes start from NMOS followers at about VDD - Vtn, where the copies and mirrors are saturated.
 - **Read timing.** One block for the macro (rdctl) derives everything from sense_en and sae through inverter delays: a start pulse that pulls the feed gates down (0.8 ns at tt), the holder release (1.2 ns), the CSA release (2.3 ns) and the strobe, about 1.4 ns after sae, so the integration spans both word-line edges. The CSA is never released from REF.
-- **VSA.** A latch on CSO and CSOB with a PMOS and an NMOS cross-coupled pair resolves the differential at any common mode. Its footer and header are two inverters from the strobe, which also hold both nodes between strobes. Two NMOS stacks, gated by the strobe and by CSO or CSOB, set a weak keeper that holds dout. It is 16 devices.
+- **VSA.** A latch on CSO and CSOB with a PMOS and an NMOS cross-coupled pair resolves the differential at any common mode. A NAND hold latch, opened only while the strobe is high, drives dout. A 16-device VSA passed its block bench but read every 1 as 0 in the march at ff and fs, so the 28-device one stays (doc/failures.md).
 - **Row driver.** A static NAND drives a PMOS pull-up against an NMOS diode over a ladder of three binary NMOS trim segments, with a boost for the rise into 16 cells. An 80 um NMOS holds a deselected line. Only one line of a phase is up at a time, so the 16 WL_RW drivers share one ladder and the 16 WL_W drivers another; REF has its own. The trim is decoded once. Both row enables pass two inverters before the ready gate, so they arrive a gate after the address that changes on the same clock edge.
 - **Write driver.** Each line to be lowered gets a PMOS follower, whose gate bias comes from the V_BL generator's replica. The initial discharge therefore ends on the line's own voltage.
 - **VDD detector.** An NMOS divider and detector hold REFSET at VDD until the supply passes about 1.2 V. A 48 um pull-down then holds REFSET low, and ref_preset raises it again.

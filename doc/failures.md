@@ -44,7 +44,8 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **VSA stack lost to the output pull-up at fs.** The first 16-device VSA had 0.84 um strobe gates, 0.42 um data devices and a 0.64 um output PMOS. At fs, 1.98 V, 85 C, the stack could not pull DOUT below the keeper's trip point, DOUT hung near 1.1 V and 9 of 18 decisions were wrong (`make vsa_bench`). The strobe gates are now 1.26 um, the data devices 0.56 um and the output PMOS 0.5 um, and the keeper NMOS has L = 1, which raises its trip point.
 - **Gate load on the integrating nodes slowed the VSA at ss.** With 0.84 um data devices the latch took 1.03 ns to resolve 30 mV at a 0.6 V common mode at ss. At 0.56 um it takes 0.89 ns, and the load on CSO falls from 3.8 to 3.3 fF (3.6 fF with the 28-device VSA).
 - **VSA rails as global nets.** The 28-device VSA parked its header and footer through xschem's vdd and gnd symbols, which write `.GLOBAL VDD VSS`. A bench that powered it from a supply of another name left its rails floating. The VSA now uses only pins and labels.
-- **Kick of the hold stage.** The 16-device VSA's set stacks see opposite levels on Q and DOUT, so switching them on at the strobe puts 3 to 6 mV onto CSO and CSOB in the direction of a change of state (the 28-device VSA's was symmetric). Every decision of `make vsa_bench` at every corner was still right at 25 to 30 mV, and mismatch has not been run on it.
+- **Kick of the hold stage.** The 16-device VSA's set stacks see opposite levels on Q and DOUT, so switching them on at the strobe puts 3 to 6 mV onto CSO and CSOB in the direction of a change of state (the 28-device VSA's was symmetric). Every decision of `make vsa_bench` at every corner was still right at 25 to 30 mV.
+- **16-device VSA wrong in the macro at ff and fs.** With it the march read every 1 as 0 at ff and fs (256 wrong bits each, clean-clone `.ci/run` of commit 7eecb41), where the 28-device VSA read 8 and 0 wrong (clean-clone run of commit 7030bc1, with the first ladder). A probed rerun of the march at ff to its third read (plain ngspice) showed that at the strobe of a 1 CSO sat at 0.32 V and CSOB at 0.77 V, and the latch still resolved CSO high: CSO rose from 0.31 to 1.05 V in the one 0.18 ns time step across the strobe edge. The likely cause is the footer node, which sits at VDD between strobes, so the pair NMOS whose gate is the higher node conducts into the lower node while the footer falls. A time-step effect was not ruled out. The block bench decides only +-30 mV, so it did not see this. The 28-device VSA is back. A block-bench case with a wide differential at a low common mode is still to be added.
 
 ## Row driver, V_BL and write driver
 
