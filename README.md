@@ -36,35 +36,39 @@ Leaf schematics of the read path, the line drivers, the ladder and the row decod
 
 ## Results
 
-Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit 7030bc1: tests 10 passed, 0 failed, SIGNOFF OPEN (every missed row on the pending list), 61 minutes. Later commits changed only documents and the pending list. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
+Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit fffde24: tests 10 passed, 0 failed, SIGNOFF OPEN (every missed row on the pending list), 65 minutes. Later commits changed only documents and the pending list. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
 | function_typical | march.errors | 0 bits | 0 at code 3, met | tt | schematic | CI |
-| function | march.errors | 0 bits | tt 0, fs 0 (code 0), ff 8 (code 1), ss 256, sf 256 (fallback code 3), not met | every corner | schematic | CI |
-| trim_adjacent | adjacent.errors | 0 bits | tt 4 (code 4), ff 256 (code 2), fs 179 (code 1), ss 256, sf 256, not met | every corner | schematic | CI |
+| function | march.errors | 0 bits | tt 0, fs 0 (code 1), ff 16 (code 1), ss 256, sf 256 (fallback code 3), not met | every corner | schematic | CI |
+| trim_adjacent | adjacent.errors | 0 bits | tt 7 (code 4), ff 224, fs 207 (code 2), ss 256, sf 256, not met | every corner | schematic | CI |
 | access_time | access.read_ns | 15 ns | no time: reads of 0 fail at ss, not met | ss | schematic | CI |
-| read_power | power.read_uw | 300 uW | 173.11, met | tt | schematic | CI |
-| standby_leakage | leakage.array_ua | 5 uA | 1.0003, met | ff | schematic | CI |
-| sense_differential | sense.diff_mv | 60 mV | ss -793.9 to +519.5 (2 of 30 at 60 mV or more); sf -709.5 to +0.3 (none), not met | ss, sf | schematic | CI |
+| read_power | power.read_uw | 300 uW | 174.52, met | tt | schematic | CI |
+| standby_leakage | leakage.array_ua | 5 uA | 1.0111, met | ff | schematic | CI |
+| sense_differential | sense.diff_mv | 60 mV | ss -790.3 to +527.1 (2 of 30 at 60 mV or more); sf -741.4 to +317.9 (2 of 30), not met | ss, sf | schematic | CI |
 | refset_release | por.release_v | 0.9 to 1.55 V | 1.061 to 1.4295, met | every corner | schematic | CI |
 | reference_preset | por.preset_failures | 0 cells | 0, met | every corner | schematic | CI |
 | sequencer_reset | sequencer_reset.unknown_outputs | 0 bits | 0, met | none | RTL in Icarus | CI |
 | sequencer_routed and slacks | sequencer_flow | 0 markers, slack 0 ns or more | 0 markers; setup slow 0.3606, hold slow 0.6537, setup fast 3.1023, hold fast 0.2081 ns, met | flow corners | stock flow | CI |
 | sequencer_bench, model_window, model_agreement, stretch_50mhz | | | not built | | | signoff/pending |
-| window_error_budget (project, R1 and R3) | cell.window_mv | 220 mV | tt 200, ss 100, sf 70, ff 130, fs 150, not met | every corner | schematic | `signoff sim ... cell --corner C` (doc/cell.md) |
-| trim_window_budget (project, R3) | march.trim_window_codes | 6 codes | tt 8, ff 3, fs 2, ss 0, sf 0, not met | every corner | schematic | CI |
+| window_error_budget (project, R1 and R3) | cell.window_mv | 220 mV | tt 200, ss 100, sf 70, ff 130, fs 150, not met | every corner | schematic | CI (doc/cell.md) |
+| trim_window_budget (project, R3) | march.trim_window_codes | 6 codes | tt 8, ff 3, fs 3, ss 0, sf 0, not met | every corner | schematic | CI |
 | read_loop_phase_margin (project, F1) | fvf_loop.phase_margin_deg | 45 deg | 66.1 (ss) to 104.9 (sf), met | every corner | schematic | CI |
-| sense_typical (project) | sense.diff_mv | 200 mV | 600.35, met | tt | schematic | CI |
-| sense_balance_typical (project, F3) | sense.balance_pct | 20 % | 9.92, met | tt | schematic | CI |
-| sense_line_split_typical (project, P1) | sense.line_split_mv | 5 mV | 4.51, met | tt | schematic | CI |
-| sense_charge_share_typical (project, F1) | sense.charge_share_pct | 80 % | 100.83, met | tt | schematic | CI |
-| ref_tracking_slow (project, F4) | sense.ref_lag_mv | 10 mV | 133.6, not met | ss | schematic | CI |
-| row_driver_overshoot, step_low, step_high, rise_slow (project, F5, F6, O4) | wldrv | see below | overshoot and steps not met, rise met | every corner | schematic | `make wldrv_bench`; `signoff sim ... wldrv --corner ss` |
+| sense_typical (project) | sense.diff_mv | 200 mV | 596.86, met | tt | schematic | CI |
+| sense_balance_typical (project, F3) | sense.balance_pct | 20 % | 11.78, met | tt | schematic | CI |
+| sense_line_split_typical (project, P1) | sense.line_split_mv | 5 mV | 4.45, met | tt | schematic | CI |
+| sense_charge_share_typical (project, F1) | sense.charge_share_pct | 80 % | 100.78, met | tt | schematic | CI |
+| ref_tracking_slow (project, F4) | sense.ref_lag_mv | 10 mV | 105.79, not met | ss | schematic | CI |
+| row_driver_overshoot (project, F6) | wldrv.overshoot_worst_mv | 20 mV | 34.9 (fs) to 57.7 (sf), not met | every corner | schematic | CI |
+| row_driver_step_low, step_high (project, F5) | wldrv step | 25 to 35 mV | 11.9 (sf) to 68.4 (fs), not met at ss, sf, ff, fs | every corner | schematic | CI |
+| row_driver_rise_slow (project, O4) | wldrv.t95_worst_ns | 1.5 ns | 1.2645, met | ss | schematic | CI |
+
+The trim search's 8 codes at tt overstate the window. Codes 4 to 7 sit above the cell's disturb limit there and pass the one-slice search by chance, and the march at code 4 reads a few 1s wrong from run to run (0 in the clean-clone run of commit 7eecb41 with a 16-device VSA, 7 in CI), see doc/failures.md.
 
 ### Sense bench, nominal
 
-Both copies of one row with the other 15 columns on its lines, each read over its harder background, no mismatch, at the code of the bench's own trim search (`signoff sim signoff/citram4.toml sense --corner C --samples 0`, schematic). Line level is the mean of BL and BLB below VDDA at the strobe; split is BL against BLB there. At ss and sf no code passes, so the bench uses the fallback code 3.
+Both copies of one row with the other 15 columns on its lines, each read over its harder background, no mismatch, at the code of the bench's own trim search (`signoff sim signoff/citram4.toml sense --corner C --samples 0`, schematic, with the first ladder per driver). With the shared ladders the same bench gives 673.2 / 612.7 mV at tt (split 4.5 mV, level 56.6 mV, share 100.8%, REF lag 16.7 mV) and -442.1 / 647.8 mV at ss (REF lag 105.7 mV); the other corners were not rerun. Line level is the mean of BL and BLB below VDDA at the strobe; split is BL against BLB there. At ss and sf no code passes, so the bench uses the fallback code 3.
 
 | corner | code | data 0 (mV) | data 1 (mV) | line level (mV) | split (mV) | charge share (%) | REF lag (mV) | CPU |
 |---|---|---|---|---|---|---|---|---|
@@ -96,21 +100,23 @@ REF is within 16.7 mV of WL_RW at tt and 105.7 mV at ss at the far end of the ro
 
 ### CPU and size
 
-The macro has 3,430 kit devices (`make devices`): 1,024 cells, 176 in the reference row, 903 in the read paths with their shared bias and timing, 1,004 in the row decoder and its 33 drivers, 323 in the write path, detector and gating. The first cut had 4,089; the budget is 3,000.
+The macro has 3,258 kit devices (`make devices`): 1,024 cells, 176 in the reference row, 903 in the read paths with their shared bias and timing, 832 in the row decoder with its 33 drivers and three ladders, 323 in the write path, detector and gating. The first cut had 4,089; the budget is 3,000.
 
 | bench run | CPU time | run |
 |---|---|---|
-| march (and adjacent), 64 accesses | 14.9 to 17.4 min with six runs at once, after a trim search of 1.1 to 3.1 min | CI, ngspice time in each run's log |
-| access, 8 accesses | 2.3 min after its trim search | CI |
-| power, 8 accesses | 2.5 min after its trim search | CI |
-| leakage | 0.5 min | CI |
-| sense, one sample | 3.6 min with its trim search (the trim deck now carries the checkerboard; 2.2 min in the run of commit 9edb2f0) | CI |
+| march (and adjacent), 64 accesses | 14.0 to 17.9 min with seven runs at once, after a trim search of 1.9 to 4.1 min | CI, ngspice time in each run's log |
+| access, 8 accesses | 2.2 to 2.4 min after its trim search | CI |
+| power, 8 accesses | 2.6 min after its trim search | CI |
+| leakage | 0.6 min | CI |
+| sense, one sample | 4.3 min: trim search 3.7 min (it now carries the deselected rows on each ladder), reads 0.5 min | CI, mean of 62 runs |
 | cell, one corner | 7 s | `signoff sim ... cell --corner tt` |
 | fvf_loop, one corner | 4 s | `signoff sim ... fvf_loop --corner tt` |
-| wldrv, one corner | 16 s | `make wldrv_bench` |
-| whole `.ci/run` | 61 min on 8 cores, against 60 allowed and 30 aimed at | CI |
+| wldrv, one corner | 15 to 21 s | `make wldrv_bench` |
+| vsa, one corner | 23 to 27 s | `make vsa_bench` |
+| rowdec_race, one corner | 2.4 to 3.1 min | `make rowdec_race` |
+| whole `.ci/run` | 65 min on 8 cores, against 60 allowed and 30 aimed at | CI |
 
-The sign-off starts the marches first: six hold the memory slots (3.0 GB each) while two workers wait for one, so the sense samples start only once the first wave ends. What is not met or not built is in `signoff/pending`, which CI prints.
+Seven macro runs now share the memory (2.7 GB each), but each of them runs slower with seven at once, and the sense samples grew, so the sign-off did not get shorter. What is not met or not built is in `signoff/pending`, which CI prints.
 
 ## Running it
 

@@ -38,14 +38,14 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **Operating points with metastable cells.** The loop bench's operating point left its unset cells between their states, and they drew tens of uA from the lines. Every latch in the bench now has a `.nodeset` and a `.ic`. A static read also flips a cell at V_WL, so the bench draws its read current through a copy of the cell's read path.
 - **Reads of 0 lost at ss and sf.** At ss the cell current is about 0.2 uA, 1 fC over T2, while the reference kick at the fall of REF (its RN node recharged from BLB) is several fC and arrives in the integration window. The trim search at ss finds no passing code: every read of a 0 comes out 1 (plain ngspice on the trim deck at ss, code 3). This is open, with the ss and sf rows.
 - **Divide by a zero cell charge.** In 9 of the 30 sf mismatch samples of the clean-clone run of commit 9edb2f0 the read cell flipped, carried no charge, and the charge-share line divided by zero, which voided the sample's differential too. The share is now printed only when the cell carried charge.
-- **Adjacent code at tt.** The march at code 4, next to the production code 3, reads a few bits wrong at tt, and different ones from run to run: a 0 in column 0 of rows 8 and 12 (clean-clone run of commit 9edb2f0), four 1s in columns 8 to 14 of row 12 in the inverse pass (clean-clone run of commit b9acd1c), and two 0s in column 13 of rows 1 and 3 with the shared ladders (`signoff sim signoff/citram4.toml adjacent --corner tt`). Probing the b9acd1c case in plain ngspice showed the mechanism. A 1 is written in the WL_RW phase of a write and then sees the same access's WL_W pulse, which passes V_WL into DNB through MNB. Above about 0.79 V, the trip point of inverter A fed from VDDA at tt, DNB no longer follows the word line. It stops one threshold below DN, DN sags to about 1.46 V, and the cell sits at its trip point and drifts. At code 4 (0.865 V) four cells of the far half fell over about 1.8 ns into the pulse, when the 0s of the odd columns flipped, while column 0 drifted on and held. The trim deck's cell sits at the same point at codes 4 and 7, but its drift does not finish within the 10 ns pulse, so the search passes all eight codes at tt. The cell bench puts the disturb limit at 0.84 V at tt, between codes 3 and 4, so codes 4 to 7 pass the search by chance. The cure is a ladder whose codes 3 and 4 straddle the tt window centre (0.74 V, about three codes below today's), which is the open ladder item. Placing the trim deck's slice at the far end of the row instead of next to the drivers changed nothing (plain ngspice on the trim deck, codes 3, 4, 5 and 7). This is open.
+- **Adjacent code at tt.** The march at code 4, next to the production code 3, reads a few bits wrong at tt, and different ones from run to run: a 0 in column 0 of rows 8 and 12 (clean-clone run of commit 9edb2f0), four 1s in columns 8 to 14 of row 12 in the inverse pass (clean-clone run of commit b9acd1c), two 0s in column 13 of rows 1 and 3 with the shared ladders (`signoff sim signoff/citram4.toml adjacent --corner tt`), none with the shared ladders and a 16-device VSA (clean-clone run of commit 7eecb41), and seven 1s in rows 9 and 0 of the inverse pass (clean-clone run of commit fffde24). Probing the b9acd1c case in plain ngspice showed the mechanism. A 1 is written in the WL_RW phase of a write and then sees the same access's WL_W pulse, which passes V_WL into DNB through MNB. Above about 0.79 V, the trip point of inverter A fed from VDDA at tt, DNB no longer follows the word line. It stops one threshold below DN, DN sags to about 1.46 V, and the cell sits at its trip point and drifts. At code 4 (0.865 V) four cells of the far half fell over about 1.8 ns into the pulse, when the 0s of the odd columns flipped, while column 0 drifted on and held. The trim deck's cell sits at the same point at codes 4 and 7, but its drift does not finish within the 10 ns pulse, so the search passes all eight codes at tt. The cell bench puts the disturb limit at 0.84 V at tt, between codes 3 and 4, so codes 4 to 7 pass the search by chance. The cure is a ladder whose codes 3 and 4 straddle the tt window centre (0.74 V, about three codes below today's), which is the open ladder item. Placing the trim deck's slice at the far end of the row instead of next to the drivers changed nothing (plain ngspice on the trim deck, codes 3, 4, 5 and 7). This is open.
 - **Loop gain.** The follower's loop gain is only 5 to 14 dB (fvf_loop), because the feed works in triode and the sensing device is short. The lines meet the 5 mV split at tt (4.5 mV) but not at ss and sf. This is open.
 
 - **VSA stack lost to the output pull-up at fs.** The first 16-device VSA had 0.84 um strobe gates, 0.42 um data devices and a 0.64 um output PMOS. At fs, 1.98 V, 85 C, the stack could not pull DOUT below the keeper's trip point, DOUT hung near 1.1 V and 9 of 18 decisions were wrong (`make vsa_bench`). The strobe gates are now 1.26 um, the data devices 0.56 um and the output PMOS 0.5 um, and the keeper NMOS has L = 1, which raises its trip point.
 - **Gate load on the integrating nodes slowed the VSA at ss.** With 0.84 um data devices the latch took 1.03 ns to resolve 30 mV at a 0.6 V common mode at ss. At 0.56 um it takes 0.89 ns, and the load on CSO falls from 3.8 to 3.3 fF (3.6 fF with the 28-device VSA).
 - **VSA rails as global nets.** The 28-device VSA parked its header and footer through xschem's vdd and gnd symbols, which write `.GLOBAL VDD VSS`. A bench that powered it from a supply of another name left its rails floating. The VSA now uses only pins and labels.
 - **Kick of the hold stage.** The 16-device VSA's set stacks see opposite levels on Q and DOUT, so switching them on at the strobe puts 3 to 6 mV onto CSO and CSOB in the direction of a change of state (the 28-device VSA's was symmetric). Every decision of `make vsa_bench` at every corner was still right at 25 to 30 mV.
-- **16-device VSA wrong in the macro at ff and fs.** With it the march read every 1 as 0 at ff and fs (256 wrong bits each, clean-clone `.ci/run` of commit 7eecb41), where the 28-device VSA read 8 and 0 wrong (clean-clone run of commit 7030bc1, with the first ladder). A probed rerun of the march at ff to its third read (plain ngspice) showed that at the strobe of a 1 CSO sat at 0.32 V and CSOB at 0.77 V, and the latch still resolved CSO high: CSO rose from 0.31 to 1.05 V in the one 0.18 ns time step across the strobe edge. The likely cause is the footer node, which sits at VDD between strobes, so the pair NMOS whose gate is the higher node conducts into the lower node while the footer falls. A time-step effect was not ruled out. The block bench decides only +-30 mV, so it did not see this. The 28-device VSA is back. A block-bench case with a wide differential at a low common mode is still to be added.
+- **16-device VSA wrong in the macro at ff and fs.** With it the march read every 1 as 0 at ff and fs (256 wrong bits each, clean-clone `.ci/run` of commit 7eecb41), where the 28-device VSA read 16 and 0 wrong with the same ladders (clean-clone run of commit fffde24). A probed rerun of the march at ff to its third read (plain ngspice) showed that at the strobe of a 1 CSO sat at 0.32 V and CSOB at 0.77 V, and the latch still resolved CSO high: CSO rose from 0.31 to 1.05 V in the one 0.18 ns time step across the strobe edge. The likely cause is the footer node, which sits at VDD between strobes, so the pair NMOS whose gate is the higher node conducts into the lower node while the footer falls. A time-step effect was not ruled out. The block bench decides only +-30 mV, so it did not see this. The 28-device VSA is back. A block-bench case with a wide differential at a low common mode is still to be added.
 
 ## Row driver, V_BL and write driver
 
