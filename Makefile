@@ -2,7 +2,7 @@ PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 export PDK_ROOT
 
-LEAVES := cell4t refcell blbias csa vsa wdrv vblgen wldrv wlladder refdrv vddet and2 rdbias rdctl rdinv rdand2 rdand2x
+LEAVES := cell4t refcell blbias csa vsa wdrv vblgen wldrv wlladder wlbias refdrv vddet and2 rdbias rdctl rdinv rdand2 rdand2x
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 
 .PHONY: all netlists clean

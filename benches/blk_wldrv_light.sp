@@ -2,6 +2,8 @@ blk_wldrv_light: word-line driver into a single cell, V_WL per code, rise time a
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/wldrv.spice
 .include build/xschem/wlladder.spice
+.include build/xschem/wlbias.spice
+.include benches/wlidle.sp
 .include build/xschem/cell4t.spice
 .param vdd=1.8
 .temp 25
@@ -24,32 +26,14 @@ vt0 t0 0 {vdd*(1-tb0)}
 vt1 t1 0 {vdd*(1-tb1)}
 vt2 t2 0 {vdd*(1-tb2)}
 
-* DEVICE UNDER TEST AND ITS PHASE'S LADDER
-xdut sa sb en vm wl0 vdd vss wldrv
-xladder vm t0 t1 t2 vdd vss wlladder
+* DEVICE UNDER TEST, ITS PHASE'S LADDER AND THE BIAS OF THE LADDER'S SOURCE
+* The bias starts in the operating point, so the transients start from it (no uic).
+xdut sa sb en vm vp wl0 vdd vss wldrv
+xladder vm vp pb t0 t1 t2 vdd vss wlladder
+xbias pb vdd vss wlbias
 
-* OTHER DRIVERS OF THE PHASE, DESELECTED ON THE SAME VM
-* A deselected driver holds its line at VSS and its ST at VDD, so its MND and MNDT are off
-* but their sources still load VM. Each is stood for by copies of those two devices.
-.subckt wlidle VM VDD VSS
-xmnd VSS VSS VM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-xmndt VDD VSS VM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-.ends
-xidle1 vm vdd vss wlidle
-xidle2 vm vdd vss wlidle
-xidle3 vm vdd vss wlidle
-xidle4 vm vdd vss wlidle
-xidle5 vm vdd vss wlidle
-xidle6 vm vdd vss wlidle
-xidle7 vm vdd vss wlidle
-xidle8 vm vdd vss wlidle
-xidle9 vm vdd vss wlidle
-xidle10 vm vdd vss wlidle
-xidle11 vm vdd vss wlidle
-xidle12 vm vdd vss wlidle
-xidle13 vm vdd vss wlidle
-xidle14 vm vdd vss wlidle
-xidle15 vm vdd vss wlidle
+* OTHER DRIVERS OF THE PHASE, DESELECTED ON THE SAME VM AND VP (benches/wlidle.sp)
+xidle vm vp vdd vss wlidle15
 
 * WORD LINE: 16 SLICES OF WIRE AND CELLS
 * Upper metal 0.5 um wide, about 1 ohm and 1 fF per slice.
@@ -124,7 +108,7 @@ while code < 8
   alterparam tb2 = $&bit2
   alterparam ileak = 0
   reset
-  tran 10p 12n uic
+  tran 10p 12n
   meas tran vwl avg v(wl16) from=9n to=10.5n
   meas tran vmax max v(wl16) from=1n to=10.5n
   meas tran idiv avg i(vdd) from=9n to=10.5n
@@ -158,7 +142,7 @@ echo "t95_worst_ns = $&worst_ns"
 * Deselected line with 16 x 10 uA.
 alterparam ileak = 10u
 reset
-tran 10p 20n uic
+tran 10p 20n
 meas tran vdrop max v(wl16) from=18n to=20n
 meas tran vstandby avg v(wl16) from=0.2n to=0.9n
 let drop_mv = (vdrop - vstandby)*1000

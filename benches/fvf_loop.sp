@@ -22,12 +22,13 @@ vtb1 twb1 VSS {(1-t1)*vdd}
 vtb2 twb2 VSS {(1-t2)*vdd}
 
 * SHARED BIAS AT THE CODE
-xsbn VDD VDD VDD tw0 tw1 tw2 sbn VDD VSS refdrv
+xwlbias pb VDD VSS wlbias
+xsbn VDD VDD VDD tw0 tw1 tw2 sbn pb VDD VSS refdrv
 xrb sbn sbp VDD VSS VDDA VSS rdbias
 
 * OPEN LOOP COPY
-xwl1 VDD VDD VDD vm1 wl1 VDD VSS wldrv
-xlad1 vm1 twb0 twb1 twb2 VDD VSS wlladder
+xwl1 VDD VDD VDD vm1 vp1 wl1 VDD VSS wldrv
+xlad1 vm1 vp1 pb twb0 twb1 twb2 VDD VSS wlladder
 xdut1 bl1 blb1 dl1 dr1 xl1 dr1 sbp sbn VDD VDD VSS VDDA VSS blbias
 lbreak dl1 xl1 1G
 cinj xl1 inj 1
@@ -67,8 +68,8 @@ cbb1b blb1_8 VSS 2.4f
 * CLOSED LOOP COPY FOR THE STEP
 * Row 0 of BL stores 0; its word line rises at 2 ns, so the cell current steps in.
 vstep en2 VSS pwl(0 0 2n 0 2.1n {vdd})
-xwl2 VDD VDD en2 vm2 wl2 VDD VSS wldrv
-xlad2 vm2 twb0 twb1 twb2 VDD VSS wlladder
+xwl2 VDD VDD en2 vm2 vp2 wl2 VDD VSS wldrv
+xlad2 vm2 vp2 pb twb0 twb1 twb2 VDD VSS wlladder
 xdut2 bl2 blb2 xl2 xr2 xl2 xr2 sbp sbn VDD VDD VSS VDDA VSS blbias
 xcsa2 xl2 xr2 cso2 csob2 VDD VSS VDD VDDA VSS csa
 xc2_0 bl2_0 blb2_0 wl2 VSS VDDA VSS cell4t
@@ -118,6 +119,12 @@ cbb2b blb2_8 VSS 2.4f
 .ic v(xb2_11.dn)={vdd} v(xb2_11.dnb)=0 v(xb2_12.dn)={vdd} v(xb2_12.dnb)=0 v(xb2_13.dn)={vdd} v(xb2_13.dnb)=0 v(xb2_14.dn)={vdd} v(xb2_14.dnb)=0
 .nodeset v(xb2_15.dn)={vdd} v(xb2_15.dnb)=0 v(xr2.rn)={vdd} v(xr2.rnb)=0
 .ic v(xb2_15.dn)={vdd} v(xb2_15.dnb)=0 v(xr2.rn)={vdd} v(xr2.rnb)=0
+
+* The row drivers' bias (wlbias) is a self-biased loop: with the default 100 iterations the
+* operating point fell back to gmin stepping, which dropped the nodesets and left every
+* cell metastable, so the direct solve gets more iterations and the bias a starting guess.
+.option itl1=1000
+.nodeset v(pb)={vdd-1.15} v(xwlbias.ng)=0.5 v(xwlbias.vr)=1.2 v(xwlbias.su)=0
 
 .control
 set num_threads=1

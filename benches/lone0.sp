@@ -2,6 +2,7 @@ lone0: one 0 in a column of 1s and the reverse, write into another row at ff 85 
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice ff
 .include build/xschem/wldrv.spice
 .include build/xschem/wlladder.spice
+.include build/xschem/wlbias.spice
 .include build/xschem/wdrv.spice
 .include build/xschem/vblgen.spice
 .include build/xschem/cell4t.spice
@@ -36,10 +37,11 @@ vwt2 wt2 0 {vdd}
 * BLOCKS
 xgen t0 t1 t2 wen vbias vdd vss vblgen
 xdrv din wen vbias bl blb vdd vdda vss wdrv
-xrwd vdd vdd rw vmrw wlrw5 vdd vss wldrv
-xwd vdd vdd w vmw wlw5 vdd vss wldrv
-xlrw vmrw wt0 wt1 wt2 vdd vss wlladder
-xlw vmw wt0 wt1 wt2 vdd vss wlladder
+xbias pb vdd vss wlbias
+xrwd vdd vdd rw vmrw vprw wlrw5 vdd vss wldrv
+xwd vdd vdd w vmw vpw wlw5 vdd vss wldrv
+xlrw vmrw vprw pb wt0 wt1 wt2 vdd vss wlladder
+xlw vmw vpw pb wt0 wt1 wt2 vdd vss wlladder
 
 * COLUMN
 xc0 bl blb vss vss vdda vss cell4t
@@ -102,7 +104,7 @@ foreach supply 162 198
         alterparam tb2 = 1
       end
       reset
-      tran 20p 34n uic
+      tran 20p 34n
       meas tran dn0 find v(xc0.dn) at=33n
       meas tran dnb0 find v(xc0.dnb) at=33n
       meas tran dn5 find v(xc5.dn) at=33n

@@ -2,6 +2,7 @@ rowdec_check: address 5 raises WL_RW5 to V_WL, the other lines stay low
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/wldrv.spice
 .include build/xschem/wlladder.spice
+.include build/xschem/wlbias.spice
 .include build/xschem/rdinv.spice
 .include build/xschem/rdand2.spice
 .include build/xschem/rdand2x.spice
@@ -26,7 +27,8 @@ vt2 t2 0 0
 xdec addr0 addr1 addr2 addr3 rw w ref_en ready t0 t1 t2
 + wlrw0 wlrw1 wlrw2 wlrw3 wlrw4 wlrw5 wlrw6 wlrw7 wlrw8 wlrw9 wlrw10 wlrw11 wlrw12 wlrw13 wlrw14 wlrw15
 + wlw0 wlw1 wlw2 wlw3 wlw4 wlw5 wlw6 wlw7 wlw8 wlw9 wlw10 wlw11 wlw12 wlw13 wlw14 wlw15
-+ ref vdd vss rowdec
++ ref pb vdd vss rowdec
+xbias pb vdd vss wlbias
 * 33 fF line load measured with 16 cells on the line.
 cl5 wlrw5 0 33f
 cl4 wlrw4 0 33f

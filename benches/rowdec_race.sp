@@ -2,6 +2,7 @@ rowdec_race: the address and wl_rw_en change on the same clock edge, no other li
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include build/xschem/wldrv.spice
 .include build/xschem/wlladder.spice
+.include build/xschem/wlbias.spice
 .include build/xschem/rdinv.spice
 .include build/xschem/rdand2.spice
 .include build/xschem/rdand2x.spice
@@ -36,7 +37,8 @@ vt2 t2 0 {vdd}
 xdec addr0 addr1 addr2 addr3 rw w ref_en ready t0 t1 t2
 + wlrw0 wlrw1 wlrw2 wlrw3 wlrw4 wlrw5 wlrw6 wlrw7 wlrw8 wlrw9 wlrw10 wlrw11 wlrw12 wlrw13 wlrw14 wlrw15
 + wlw0 wlw1 wlw2 wlw3 wlw4 wlw5 wlw6 wlw7 wlw8 wlw9 wlw10 wlw11 wlw12 wlw13 wlw14 wlw15
-+ ref vdd vss rowdec
++ ref pb vdd vss rowdec
+xbias pb vdd vss wlbias
 c0 wlrw0 0 33f
 c1 wlrw1 0 33f
 c2 wlrw2 0 33f

@@ -14,6 +14,7 @@ citram4 sense: CSA differential of a 0 and a 1, each over its harder column back
 .include ../spice/slice.sp
 .include ../spice/readbias.sp
 .include ../spice/rowload.sp
+.include wlidle.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param tb0=1 tb1=1 tb2=0
 .include $SIGNOFF_DIR/sense_program.sp
@@ -48,15 +49,18 @@ vtwb0 twb0 VSS {(1-tw0)*vdd}
 vtwb1 twb1 VSS {(1-tw1)*vdd}
 vtwb2 twb2 VSS {(1-tw2)*vdd}
 
+* ROW-DRIVER CURRENT BIAS, SHARED BY BOTH COPIES AS BY THE MACRO'S DRIVERS
+xwlbias pb VDD VSS wlbias
+
 * COPY 0, READS A 0
-xwlrw0 VDD VDD wl_rw_en vmrw0 wlrw0 VDD VSS wldrv
-xwlw0 VDD VDD wl_w_en vmw0 wlw0 VDD VSS wldrv
-xwlref0 VDD VDD ref_en vmref0 ref0 VDD VSS wldrv
-xlrw0 vmrw0 twb0 twb1 twb2 VDD VSS wlladder
-xlw0 vmw0 twb0 twb1 twb2 VDD VSS wlladder
-xlref0 vmref0 twb0 twb1 twb2 VDD VSS wlladder
+xwlrw0 VDD VDD wl_rw_en vmrw0 vprw0 wlrw0 VDD VSS wldrv
+xwlw0 VDD VDD wl_w_en vmw0 vpw0 wlw0 VDD VSS wldrv
+xwlref0 VDD VDD ref_en vmref0 vpref0 ref0 VDD VSS wldrv
+xlrw0 vmrw0 vprw0 pb twb0 twb1 twb2 VDD VSS wlladder
+xlw0 vmw0 vpw0 pb twb0 twb1 twb2 VDD VSS wlladder
+xlref0 vmref0 vpref0 pb twb0 twb1 twb2 VDD VSS wlladder
 xvddet0 VDD VSS ref_preset refset0 ready0 vddet
-xreadbias0 sense_en sae write_en tw0 tw1 tw2 loff0 bst0 pre0 preb0 saed0 sbp0 sbn0 VDD VDDA VSS readbias
+xreadbias0 sense_en sae write_en tw0 tw1 tw2 loff0 bst0 pre0 preb0 saed0 sbp0 sbn0 pb VDD VDDA VSS readbias
 xslice0 bl0 blb0 wlrw0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + wlw0 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + ref0 refset0 sense_en loff0 bst0 pre0 preb0 saed0 sbp0 sbn0 dout0 VDD VDDA VSS slice
@@ -65,14 +69,14 @@ cdout0 dout0 VSS 20f
 xbdout0 dout0 VSS VSS VDD VDD dout_next0 sky130_fd_sc_hd__buf_2
 
 * COPY 1, READS A 1
-xwlrw1 VDD VDD wl_rw_en vmrw1 wlrw1 VDD VSS wldrv
-xwlw1 VDD VDD wl_w_en vmw1 wlw1 VDD VSS wldrv
-xwlref1 VDD VDD ref_en vmref1 ref1 VDD VSS wldrv
-xlrw1 vmrw1 twb0 twb1 twb2 VDD VSS wlladder
-xlw1 vmw1 twb0 twb1 twb2 VDD VSS wlladder
-xlref1 vmref1 twb0 twb1 twb2 VDD VSS wlladder
+xwlrw1 VDD VDD wl_rw_en vmrw1 vprw1 wlrw1 VDD VSS wldrv
+xwlw1 VDD VDD wl_w_en vmw1 vpw1 wlw1 VDD VSS wldrv
+xwlref1 VDD VDD ref_en vmref1 vpref1 ref1 VDD VSS wldrv
+xlrw1 vmrw1 vprw1 pb twb0 twb1 twb2 VDD VSS wlladder
+xlw1 vmw1 vpw1 pb twb0 twb1 twb2 VDD VSS wlladder
+xlref1 vmref1 vpref1 pb twb0 twb1 twb2 VDD VSS wlladder
 xvddet1 VDD VSS ref_preset refset1 ready1 vddet
-xreadbias1 sense_en sae write_en tw0 tw1 tw2 loff1 bst1 pre1 preb1 saed1 sbp1 sbn1 VDD VDDA VSS readbias
+xreadbias1 sense_en sae write_en tw0 tw1 tw2 loff1 bst1 pre1 preb1 saed1 sbp1 sbn1 pb VDD VDDA VSS readbias
 xslice1 bl1 blb1 wlrw1 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + wlw1 VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
 + ref1 refset1 sense_en loff1 bst1 pre1 preb1 saed1 sbp1 sbn1 dout1 VDD VDDA VSS slice
@@ -80,74 +84,11 @@ xload1 wlrw1 wlw1 ref1 refset1 VDDA VSS rowload
 cdout1 dout1 VSS 20f
 xbdout1 dout1 VSS VSS VDD VDD dout_next1 sky130_fd_sc_hd__buf_2
 
-* DESELECTED ROWS ON THE SHARED LADDERS
-* A deselected driver holds its line at VSS and its ST at VDD, so its MND and MNDT are off
-* but their sources still load VM. Each of the other 15 rows of a phase is stood for by
-* copies of those two devices.
-.subckt wlidle VM VDD VSS
-xmnd VSS VSS VM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-xmndt VDD VSS VM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-.ends
-xidle_vmrw0_1 vmrw0 VDD VSS wlidle
-xidle_vmrw0_2 vmrw0 VDD VSS wlidle
-xidle_vmrw0_3 vmrw0 VDD VSS wlidle
-xidle_vmrw0_4 vmrw0 VDD VSS wlidle
-xidle_vmrw0_5 vmrw0 VDD VSS wlidle
-xidle_vmrw0_6 vmrw0 VDD VSS wlidle
-xidle_vmrw0_7 vmrw0 VDD VSS wlidle
-xidle_vmrw0_8 vmrw0 VDD VSS wlidle
-xidle_vmrw0_9 vmrw0 VDD VSS wlidle
-xidle_vmrw0_10 vmrw0 VDD VSS wlidle
-xidle_vmrw0_11 vmrw0 VDD VSS wlidle
-xidle_vmrw0_12 vmrw0 VDD VSS wlidle
-xidle_vmrw0_13 vmrw0 VDD VSS wlidle
-xidle_vmrw0_14 vmrw0 VDD VSS wlidle
-xidle_vmrw0_15 vmrw0 VDD VSS wlidle
-xidle_vmw0_1 vmw0 VDD VSS wlidle
-xidle_vmw0_2 vmw0 VDD VSS wlidle
-xidle_vmw0_3 vmw0 VDD VSS wlidle
-xidle_vmw0_4 vmw0 VDD VSS wlidle
-xidle_vmw0_5 vmw0 VDD VSS wlidle
-xidle_vmw0_6 vmw0 VDD VSS wlidle
-xidle_vmw0_7 vmw0 VDD VSS wlidle
-xidle_vmw0_8 vmw0 VDD VSS wlidle
-xidle_vmw0_9 vmw0 VDD VSS wlidle
-xidle_vmw0_10 vmw0 VDD VSS wlidle
-xidle_vmw0_11 vmw0 VDD VSS wlidle
-xidle_vmw0_12 vmw0 VDD VSS wlidle
-xidle_vmw0_13 vmw0 VDD VSS wlidle
-xidle_vmw0_14 vmw0 VDD VSS wlidle
-xidle_vmw0_15 vmw0 VDD VSS wlidle
-xidle_vmrw1_1 vmrw1 VDD VSS wlidle
-xidle_vmrw1_2 vmrw1 VDD VSS wlidle
-xidle_vmrw1_3 vmrw1 VDD VSS wlidle
-xidle_vmrw1_4 vmrw1 VDD VSS wlidle
-xidle_vmrw1_5 vmrw1 VDD VSS wlidle
-xidle_vmrw1_6 vmrw1 VDD VSS wlidle
-xidle_vmrw1_7 vmrw1 VDD VSS wlidle
-xidle_vmrw1_8 vmrw1 VDD VSS wlidle
-xidle_vmrw1_9 vmrw1 VDD VSS wlidle
-xidle_vmrw1_10 vmrw1 VDD VSS wlidle
-xidle_vmrw1_11 vmrw1 VDD VSS wlidle
-xidle_vmrw1_12 vmrw1 VDD VSS wlidle
-xidle_vmrw1_13 vmrw1 VDD VSS wlidle
-xidle_vmrw1_14 vmrw1 VDD VSS wlidle
-xidle_vmrw1_15 vmrw1 VDD VSS wlidle
-xidle_vmw1_1 vmw1 VDD VSS wlidle
-xidle_vmw1_2 vmw1 VDD VSS wlidle
-xidle_vmw1_3 vmw1 VDD VSS wlidle
-xidle_vmw1_4 vmw1 VDD VSS wlidle
-xidle_vmw1_5 vmw1 VDD VSS wlidle
-xidle_vmw1_6 vmw1 VDD VSS wlidle
-xidle_vmw1_7 vmw1 VDD VSS wlidle
-xidle_vmw1_8 vmw1 VDD VSS wlidle
-xidle_vmw1_9 vmw1 VDD VSS wlidle
-xidle_vmw1_10 vmw1 VDD VSS wlidle
-xidle_vmw1_11 vmw1 VDD VSS wlidle
-xidle_vmw1_12 vmw1 VDD VSS wlidle
-xidle_vmw1_13 vmw1 VDD VSS wlidle
-xidle_vmw1_14 vmw1 VDD VSS wlidle
-xidle_vmw1_15 vmw1 VDD VSS wlidle
+* DESELECTED ROWS ON THE SHARED LADDERS AND RAILS (benches/wlidle.sp)
+xidle_vmrw0 vmrw0 vprw0 VDD VSS wlidle15
+xidle_vmw0 vmw0 vpw0 VDD VSS wlidle15
+xidle_vmrw1 vmrw1 vprw1 VDD VSS wlidle15
+xidle_vmw1 vmw1 vpw1 VDD VSS wlidle15
 
 .control
 set num_threads=1

@@ -18,6 +18,7 @@ citram4 trim search: one slice and its full row at every V_WL code, 25 C
 .include ../spice/slice.sp
 .include ../spice/readbias.sp
 .include ../spice/rowload.sp
+.include wlidle.sp
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .param tw0=0 tw1=0 tw2=0 tb0=1 tb1=1 tb2=0
 .include $SIGNOFF_DIR/trim_program.sp
@@ -52,14 +53,15 @@ vtb1 tb1 VSS {tb1*vdd}
 vtb2 tb2 VSS {tb2*vdd}
 
 * ROW 0 OF COLUMN 0; THE OTHER ROWS ARE HELD LOW
-xwlrw VDD VDD wl_rw_en vmrw wlrw VDD VSS wldrv
-xwlw VDD VDD wl_w_en vmw wlw VDD VSS wldrv
-xwlref VDD VDD ref_en vmref ref VDD VSS wldrv
-xlrw vmrw twb0 twb1 twb2 VDD VSS wlladder
-xlw vmw twb0 twb1 twb2 VDD VSS wlladder
-xlref vmref twb0 twb1 twb2 VDD VSS wlladder
+xwlrw VDD VDD wl_rw_en vmrw vprw wlrw VDD VSS wldrv
+xwlw VDD VDD wl_w_en vmw vpw wlw VDD VSS wldrv
+xwlref VDD VDD ref_en vmref vpref ref VDD VSS wldrv
+xlrw vmrw vprw pb twb0 twb1 twb2 VDD VSS wlladder
+xlw vmw vpw pb twb0 twb1 twb2 VDD VSS wlladder
+xlref vmref vpref pb twb0 twb1 twb2 VDD VSS wlladder
+xwlbias pb VDD VSS wlbias
 xvddet VDD VSS ref_preset refset ready vddet
-xreadbias sense_en sae write_en tw0 tw1 tw2 loff bst pre preb saed sbp sbn VDD VDDA VSS readbias
+xreadbias sense_en sae write_en tw0 tw1 tw2 loff bst pre preb saed sbp sbn pb VDD VDDA VSS readbias
 xvblgen tb0 tb1 tb2 write_en vbl_bias VDD VSS vblgen
 xwdrv din write_en vbl_bias bl blb VDD VDDA VSS wdrv
 xslice bl blb wlrw VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS VSS
@@ -69,44 +71,9 @@ xload wlrw wlw ref refset VDDA VSS rowload
 cdout dout VSS 20f
 xbdout dout VSS VSS VDD VDD dout_next sky130_fd_sc_hd__buf_2
 
-* DESELECTED ROWS ON THE SHARED LADDERS
-* A deselected driver holds its line at VSS and its ST at VDD, so its MND and MNDT are off
-* but their sources still load VM. Each of the other 15 rows of a phase is stood for by
-* copies of those two devices.
-.subckt wlidle VM VDD VSS
-xmnd VSS VSS VM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-xmndt VDD VSS VM VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1
-.ends
-xidle_vmrw_1 vmrw VDD VSS wlidle
-xidle_vmrw_2 vmrw VDD VSS wlidle
-xidle_vmrw_3 vmrw VDD VSS wlidle
-xidle_vmrw_4 vmrw VDD VSS wlidle
-xidle_vmrw_5 vmrw VDD VSS wlidle
-xidle_vmrw_6 vmrw VDD VSS wlidle
-xidle_vmrw_7 vmrw VDD VSS wlidle
-xidle_vmrw_8 vmrw VDD VSS wlidle
-xidle_vmrw_9 vmrw VDD VSS wlidle
-xidle_vmrw_10 vmrw VDD VSS wlidle
-xidle_vmrw_11 vmrw VDD VSS wlidle
-xidle_vmrw_12 vmrw VDD VSS wlidle
-xidle_vmrw_13 vmrw VDD VSS wlidle
-xidle_vmrw_14 vmrw VDD VSS wlidle
-xidle_vmrw_15 vmrw VDD VSS wlidle
-xidle_vmw_1 vmw VDD VSS wlidle
-xidle_vmw_2 vmw VDD VSS wlidle
-xidle_vmw_3 vmw VDD VSS wlidle
-xidle_vmw_4 vmw VDD VSS wlidle
-xidle_vmw_5 vmw VDD VSS wlidle
-xidle_vmw_6 vmw VDD VSS wlidle
-xidle_vmw_7 vmw VDD VSS wlidle
-xidle_vmw_8 vmw VDD VSS wlidle
-xidle_vmw_9 vmw VDD VSS wlidle
-xidle_vmw_10 vmw VDD VSS wlidle
-xidle_vmw_11 vmw VDD VSS wlidle
-xidle_vmw_12 vmw VDD VSS wlidle
-xidle_vmw_13 vmw VDD VSS wlidle
-xidle_vmw_14 vmw VDD VSS wlidle
-xidle_vmw_15 vmw VDD VSS wlidle
+* DESELECTED ROWS ON THE SHARED LADDERS AND RAILS (benches/wlidle.sp)
+xidle_vmrw vmrw vprw VDD VSS wlidle15
+xidle_vmw vmw vpw VDD VSS wlidle15
 
 .control
 set num_threads=1

@@ -36,7 +36,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - The bit-line step at sense_en injects a data-dependent charge (all-1 column hangs 17 nodes on BLB).
      - serious
      - The standby holders keep the lines at VDDA through the word-line and REF rise and release about 1 ns into sensing. The followers then settle the lines at the sensing level, and the CSA precharge releases a further 1 ns later, so the step's charge goes through the sensing devices and never reaches the integrating nodes.
-     - Sense bench over solid backgrounds prints line_split_mv and line_level_mv (row sense_line_split_typical). Met at tt, open at ss and sf.
+     - Sense bench over solid backgrounds prints line_split_mv and line_level_mv (row sense_line_split_typical). Open: 7.4 mV at tt since V_WL was lowered below the write-1 disturb, 11.5 to 21.1 mV at the other corners (`signoff sim signoff/citram4.toml sense --corner C --samples 0`).
    * - L2
      - A disturbed reference cell stays wrong until the next power-up.
      - serious
@@ -116,17 +116,17 @@ The plan was reviewed before design work by readers who saw only the requirement
      - REF is under-driven.
      - serious
      - The reference row's load fell with the single pass device. A driver four times the row driver (refdrv) tracked REF within 30 mV, but its boost pushed REF to 1.1 V in the macro and flipped the reference cells. Drivers two to four times the row driver with their ladder load scaled alike tracked within 35 to 55 mV at ss but settled 12 to 45 mV low. REF keeps a row driver with a ladder of its own, and refdrv drives only the replica sink line.
-     - Sense bench prints ref_lag_mv (row ref_tracking_slow at ss): 105.7 mV at ss, 16.7 mV at tt. Open.
+     - Sense bench prints ref_lag_mv (row ref_tracking_slow at ss): 94.0 mV at ss, 35.5 mV at tt (`signoff sim signoff/citram4.toml sense --corner ss` and `tt`, `--samples 0`). Open.
    * - F5
      - The V_WL ladder is off centre and does not track.
      - serious
-     - A shared ladder with replica followers removed the overshoot, but its step and drift were worse than the first driver's. The first driver's ladder is now one leaf (wlladder) shared by the 16 rows of a phase, and the trim is decoded once. Its codes still sit 90 to 220 mV above the cell's window centre at tt, ff and fs, and a wider divider diode moved every corner alike (doc/failures.md).
-     - Row-driver bench, rows row_driver_step_low and row_driver_step_high, and the drift from ``make wldrv_bench``. Open; the offset at tt is what makes trim_adjacent fail there.
+     - A shared ladder with replica followers removed the overshoot, but its step and drift were worse than the first driver's. The first driver's ladder is one leaf (wlladder) shared by the 16 rows of a phase, and the trim is decoded once. The divider current no longer comes from a PMOS pull-up on VDD, which moved it 3.4 times over the corners, but from a current source in the ladder set by a self-biased bias (wlbias): 34 to 37 uA at every corner, 9 to 17 % from 1.62 to 1.98 V. Codes 3 and 4 now sit at 0.723 and 0.738 V at tt, below the write-1 disturb there; at sf they reach the window centre (0.724 and 0.735 V against 0.735), at ss and fs they sit 40 to 60 mV below it and at ff about 100 mV below it (cell centres from doc/cell.md), and the steps are 11 to 20 mV (doc/failures.md).
+     - Row-driver bench (rows row_driver_step_low and row_driver_step_high, drift from ``make wldrv_bench``), bias bench (rows bias_startup and bias_supply, fault wlbias_resistor_gate). Open for step, drift and the centre at ss, ff and fs.
    * - F6
      - The boost overshoots into the disturb margin.
      - serious
      - The shared ladder's VM lags the line and trips the boost's stop earlier, which halved the overshoot. A weaker boost and a timed second divider were tried before and cost t95 at ss (doc/failures.md).
-     - Row-driver bench, row row_driver_overshoot: 35 to 58 mV against 20. Open.
+     - Row-driver bench, row row_driver_overshoot: 5 to 89 mV against 20, largest at the low codes at ff and fs (`make wldrv_bench`). Open.
    * - F7
      - The V_BL generator misses its range and the discharge pulse is missing.
      - serious
@@ -145,7 +145,7 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - F10
      - The sign-off takes 92 minutes.
      - serious
-     - 3,258 kit devices against 4,089 (one ladder a phase), a trim search at 100 ps, plain macro decks, seven macro runs at once where the memory allows.
+     - 3,274 kit devices against 4,089 (one ladder a phase, a bias block of 12), a trim search at 100 ps, plain macro decks, seven macro runs at once where the memory allows.
      - README, CPU table and the clean-clone run's time. The device budget of 3,000 is open.
    * - F11
      - The mismatch run was judged at tt.
@@ -161,12 +161,12 @@ The plan was reviewed before design work by readers who saw only the requirement
      - A saturated feed cannot hold a line within 5 mV of VDDA.
      - serious
      - The feed works in triode about 40 to 70 mV below VDDA, regulated by the follower loop; both lines sit at the same sensing level, set by the replica of the sensing device at twice its current density.
-     - Sense bench, line_split_mv 4.5 mV and line_level_mv 57 mV at tt. Met at tt.
+     - Sense bench, line_split_mv 7.4 mV and line_level_mv 48 mV at tt (`signoff sim signoff/citram4.toml sense --corner tt --samples 0`); 4.5 mV with the ladder 60 mV higher. Open (doc/failures.md, line split at the lower V_WL).
    * - P2
      - A bias that follows the column's reference has nothing to follow in T2.
      - serious
      - The standing sinks sit on a replica line driven at the read code for the whole of sense_en, shared by all columns.
-     - Sense bench at every corner, data 0. Met at tt, ff and fs.
+     - Sense bench at every corner, data 0. Right sign at tt, ff and fs; wrong at ss and sf (same runs as P1).
    * - P3
      - A standing feed integrated by the CSA pins its nodes and costs power.
      - serious
@@ -187,3 +187,8 @@ The plan was reviewed before design work by readers who saw only the requirement
      - serious
      - Both row enables pass two inverters ahead of the ready gate, a gate behind the inverted address bits.
      - ``make rowdec_race``: back-to-back reads of every row, the worst other line 0.02 mV at tt and 0.01 mV at ss (45 mV at ss before). Done.
+   * - Row-driver bias
+     - A self-biased current reference can rest at zero current, follow VDD through a device biased from VDD, or be kicked by the rails it feeds.
+     - serious
+     - Start-up inverter on the two-diode node VR with a kick device on PB; the bias resistor's gate on VR, not VDD; 1 pF on PB against the rails' steps; the latch load's wells on VDD so that deselected drivers cannot feed the rail.
+     - ``blk_wlbias`` (rows bias_startup and bias_supply at every corner, also a 100 ns ramp), fault wlbias_resistor_gate, ``rowdec_check`` at fs against the row-driver bench (0.713 against 0.714 V).

@@ -2,7 +2,7 @@
 # Plain runs rewrite the deck's .lib corner, .param vdd and .temp lines and log the CPU time.
 DRIVER_CORNERS := tt ss sf ff fs
 DRIVER_BENCHES := blk_wldrv blk_wldrv_light blk_wdrv
-DRIVER_NETLISTS := $(addprefix build/xschem/,wldrv.spice wlladder.spice rdinv.spice rdand2.spice rdand2x.spice vblgen.spice wdrv.spice cell4t.spice refcell.spice) spice/rowdec.sp
+DRIVER_NETLISTS := $(addprefix build/xschem/,wldrv.spice wlladder.spice wlbias.spice rdinv.spice rdand2.spice rdand2x.spice vblgen.spice wdrv.spice cell4t.spice refcell.spice) spice/rowdec.sp
 corner_vdd = $(if $(filter ss sf,$1),1.62,$(if $(filter ff fs,$1),1.98,1.8))
 corner_temp = $(if $(filter ss sf,$1),-40,$(if $(filter ff fs,$1),85,25))
 
@@ -36,7 +36,7 @@ build/lone0.txt: benches/lone0.sp $(DRIVER_NETLISTS)
 	grep -E '^[a-z0-9_]+ = ' build/lone0.log >$@
 	@cat $@
 
-rowdec_check: build/xschem/wldrv.spice build/xschem/wlladder.spice spice/rowdec.sp
+rowdec_check: build/xschem/wldrv.spice build/xschem/wlladder.spice build/xschem/wlbias.spice spice/rowdec.sp
 	@mkdir -p build
 	/usr/bin/time -f 'cpu_s = %U' ngspice -b benches/rowdec_check.sp >build/rowdec_check.log 2>&1
 	@! grep -qiE '^error|no such vector|invalid' build/rowdec_check.log || { grep -iE '^error|no such vector|invalid' build/rowdec_check.log; exit 1; }

@@ -56,17 +56,18 @@ def top_netlist():
              + bus("TRIMWL", 3) + bus("TRIMBL", 3) + ["READY"])
     lines = [HEADER, f".subckt citram4 {' '.join(ports)}"]
 
-    lines.append("* ROW DECODER, V_BL GENERATOR, VDD DETECTOR")
+    lines.append("* ROW-DRIVER CURRENT BIAS, ROW DECODER, V_BL GENERATOR, VDD DETECTOR")
+    lines.append("xwlbias pb VDD VSS wlbias")
     lines.append("xrowdec " + " ".join(bus("ADDR", 4) + ["WL_RW_EN", "WL_W_EN", "REF_EN", "READY"]
                                        + bus("TRIMWL", 3) + bus("wlrw_", ROWS) + bus("wlw_", ROWS)
-                                       + ["ref_", "VDD", "VSS"]) + " rowdec")
+                                       + ["ref_", "pb", "VDD", "VSS"]) + " rowdec")
     lines.append("xvblgen " + " ".join(bus("TRIMBL", 3) + ["write_en_g", "vbl_bias", "VDD", "VSS"]) + " vblgen")
     lines.append("xvddet VDD VSS REF_PRESET refset_ READY vddet")
     lines.append("xwgate WRITE_EN READY write_en_g VDD VSS and2")
     lines.append("xsgate SENSE_EN READY sense_en_g VDD VSS and2")
     lines.append("* SHARED READ BIAS AND TIMING")
     lines.append("xreadbias sense_en_g SAE write_en_g " + " ".join(bus("TRIMWL", 3))
-                 + " loff bst pre preb saed sbp sbn VDD VDDA VSS readbias")
+                 + " loff bst pre preb saed sbp sbn pb VDD VDDA VSS readbias")
 
     lines.append("* ROW LINES ACROSS THE SLICES")
     row_lines = [(f"wlrw_{row}", f"wlrw{row}_") for row in range(ROWS)]

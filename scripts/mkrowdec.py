@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out spice/rowdec.sp: predecoders, ready gating, trim decode, the three trimmed ladders and the 33 word-line drivers."""
+"""Types out spice/rowdec.sp: predecoders, ready gating, trim decode, the three trimmed ladders with their rail sources and the 33 word-line drivers."""
 import sys
 from pathlib import Path
 
@@ -22,7 +22,7 @@ def rowdec():
     ports = (["ADDR0", "ADDR1", "ADDR2", "ADDR3", "WL_RW_EN", "WL_W_EN", "REF_EN", "READY",
               "TRIMWL0", "TRIMWL1", "TRIMWL2"]
              + [f"WLRW{row}" for row in range(16)] + [f"WLW{row}" for row in range(16)]
-             + ["REF", "VDD", "VSS"])
+             + ["REF", "PB", "VDD", "VSS"])
     trim = "TRIMWLB0 TRIMWLB1 TRIMWLB2"
     lines = ["* ROW DECODER", f".subckt rowdec {' '.join(ports)}",
              "XPRE0 ADDR0 ADDR1 PA0 PA1 PA2 PA3 VDD VSS rd_predec",
@@ -46,19 +46,20 @@ def rowdec():
              "XTD2 TRIMWL2 TRIMWLB2 VDD VSS rdinv",
              "",
              "* TRIMMED LADDERS",
-             "* Only one line of a phase is up at a time, so the 16 drivers of a phase share one ladder.",
-             f"XLRW VMRW {trim} VDD VSS wlladder",
-             f"XLW VMW {trim} VDD VSS wlladder",
-             f"XLREF VMREF {trim} VDD VSS wlladder",
+             "* Only one line of a phase is up at a time, so the 16 drivers of a phase share one ladder,",
+             "* and one rail (VP) from the ladder's current source, whose gate PB comes from wlbias.",
+             f"XLRW VMRW VPRW PB {trim} VDD VSS wlladder",
+             f"XLW VMW VPW PB {trim} VDD VSS wlladder",
+             f"XLREF VMREF VPREF PB {trim} VDD VSS wlladder",
              "",
              "* WORD-LINE DRIVERS"]
     for row in range(16):
         select = f"PA{row % 4} PB{row // 4}"
-        lines.append(f"XRW{row} {select} RWEN VMRW WLRW{row} VDD VSS wldrv")
+        lines.append(f"XRW{row} {select} RWEN VMRW VPRW WLRW{row} VDD VSS wldrv")
     for row in range(16):
         select = f"PA{row % 4} PB{row // 4}"
-        lines.append(f"XW{row} {select} WEN VMW WLW{row} VDD VSS wldrv")
-    lines.append("XREF VDD VDD REFEN VMREF REF VDD VSS wldrv")
+        lines.append(f"XW{row} {select} WEN VMW VPW WLW{row} VDD VSS wldrv")
+    lines.append("XREF VDD VDD REFEN VMREF VPREF REF VDD VSS wldrv")
     lines.append(".ends")
     return lines
 

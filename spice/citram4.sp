@@ -1,14 +1,15 @@
 * typed out by scripts/mknet.py; edit the script, not this file
 
 .subckt citram4 VDD VDDA VSS ADDR0 ADDR1 ADDR2 ADDR3 DIN0 DIN1 DIN2 DIN3 DIN4 DIN5 DIN6 DIN7 DIN8 DIN9 DIN10 DIN11 DIN12 DIN13 DIN14 DIN15 DOUT0 DOUT1 DOUT2 DOUT3 DOUT4 DOUT5 DOUT6 DOUT7 DOUT8 DOUT9 DOUT10 DOUT11 DOUT12 DOUT13 DOUT14 DOUT15 WL_RW_EN WL_W_EN REF_EN SENSE_EN SAE WRITE_EN REF_PRESET TRIMWL0 TRIMWL1 TRIMWL2 TRIMBL0 TRIMBL1 TRIMBL2 READY
-* ROW DECODER, V_BL GENERATOR, VDD DETECTOR
-xrowdec ADDR0 ADDR1 ADDR2 ADDR3 WL_RW_EN WL_W_EN REF_EN READY TRIMWL0 TRIMWL1 TRIMWL2 wlrw_0 wlrw_1 wlrw_2 wlrw_3 wlrw_4 wlrw_5 wlrw_6 wlrw_7 wlrw_8 wlrw_9 wlrw_10 wlrw_11 wlrw_12 wlrw_13 wlrw_14 wlrw_15 wlw_0 wlw_1 wlw_2 wlw_3 wlw_4 wlw_5 wlw_6 wlw_7 wlw_8 wlw_9 wlw_10 wlw_11 wlw_12 wlw_13 wlw_14 wlw_15 ref_ VDD VSS rowdec
+* ROW-DRIVER CURRENT BIAS, ROW DECODER, V_BL GENERATOR, VDD DETECTOR
+xwlbias pb VDD VSS wlbias
+xrowdec ADDR0 ADDR1 ADDR2 ADDR3 WL_RW_EN WL_W_EN REF_EN READY TRIMWL0 TRIMWL1 TRIMWL2 wlrw_0 wlrw_1 wlrw_2 wlrw_3 wlrw_4 wlrw_5 wlrw_6 wlrw_7 wlrw_8 wlrw_9 wlrw_10 wlrw_11 wlrw_12 wlrw_13 wlrw_14 wlrw_15 wlw_0 wlw_1 wlw_2 wlw_3 wlw_4 wlw_5 wlw_6 wlw_7 wlw_8 wlw_9 wlw_10 wlw_11 wlw_12 wlw_13 wlw_14 wlw_15 ref_ pb VDD VSS rowdec
 xvblgen TRIMBL0 TRIMBL1 TRIMBL2 write_en_g vbl_bias VDD VSS vblgen
 xvddet VDD VSS REF_PRESET refset_ READY vddet
 xwgate WRITE_EN READY write_en_g VDD VSS and2
 xsgate SENSE_EN READY sense_en_g VDD VSS and2
 * SHARED READ BIAS AND TIMING
-xreadbias sense_en_g SAE write_en_g TRIMWL0 TRIMWL1 TRIMWL2 loff bst pre preb saed sbp sbn VDD VDDA VSS readbias
+xreadbias sense_en_g SAE write_en_g TRIMWL0 TRIMWL1 TRIMWL2 loff bst pre preb saed sbp sbn pb VDD VDDA VSS readbias
 * ROW LINES ACROSS THE SLICES
 rwlrw0_0 wlrw_0 wlrw0_0 0.38
 cwlrw0_0 wlrw0_0 VSS 0.4f

@@ -11,7 +11,7 @@ XP3 A0 A1 P3 VDD VSS rdand2
 .ends
 
 * ROW DECODER
-.subckt rowdec ADDR0 ADDR1 ADDR2 ADDR3 WL_RW_EN WL_W_EN REF_EN READY TRIMWL0 TRIMWL1 TRIMWL2 WLRW0 WLRW1 WLRW2 WLRW3 WLRW4 WLRW5 WLRW6 WLRW7 WLRW8 WLRW9 WLRW10 WLRW11 WLRW12 WLRW13 WLRW14 WLRW15 WLW0 WLW1 WLW2 WLW3 WLW4 WLW5 WLW6 WLW7 WLW8 WLW9 WLW10 WLW11 WLW12 WLW13 WLW14 WLW15 REF VDD VSS
+.subckt rowdec ADDR0 ADDR1 ADDR2 ADDR3 WL_RW_EN WL_W_EN REF_EN READY TRIMWL0 TRIMWL1 TRIMWL2 WLRW0 WLRW1 WLRW2 WLRW3 WLRW4 WLRW5 WLRW6 WLRW7 WLRW8 WLRW9 WLRW10 WLRW11 WLRW12 WLRW13 WLRW14 WLRW15 WLW0 WLW1 WLW2 WLW3 WLW4 WLW5 WLW6 WLW7 WLW8 WLW9 WLW10 WLW11 WLW12 WLW13 WLW14 WLW15 REF PB VDD VSS
 XPRE0 ADDR0 ADDR1 PA0 PA1 PA2 PA3 VDD VSS rd_predec
 XPRE1 ADDR2 ADDR3 PB0 PB1 PB2 PB3 VDD VSS rd_predec
 
@@ -33,43 +33,44 @@ XTD1 TRIMWL1 TRIMWLB1 VDD VSS rdinv
 XTD2 TRIMWL2 TRIMWLB2 VDD VSS rdinv
 
 * TRIMMED LADDERS
-* Only one line of a phase is up at a time, so the 16 drivers of a phase share one ladder.
-XLRW VMRW TRIMWLB0 TRIMWLB1 TRIMWLB2 VDD VSS wlladder
-XLW VMW TRIMWLB0 TRIMWLB1 TRIMWLB2 VDD VSS wlladder
-XLREF VMREF TRIMWLB0 TRIMWLB1 TRIMWLB2 VDD VSS wlladder
+* Only one line of a phase is up at a time, so the 16 drivers of a phase share one ladder,
+* and one rail (VP) from the ladder's current source, whose gate PB comes from wlbias.
+XLRW VMRW VPRW PB TRIMWLB0 TRIMWLB1 TRIMWLB2 VDD VSS wlladder
+XLW VMW VPW PB TRIMWLB0 TRIMWLB1 TRIMWLB2 VDD VSS wlladder
+XLREF VMREF VPREF PB TRIMWLB0 TRIMWLB1 TRIMWLB2 VDD VSS wlladder
 
 * WORD-LINE DRIVERS
-XRW0 PA0 PB0 RWEN VMRW WLRW0 VDD VSS wldrv
-XRW1 PA1 PB0 RWEN VMRW WLRW1 VDD VSS wldrv
-XRW2 PA2 PB0 RWEN VMRW WLRW2 VDD VSS wldrv
-XRW3 PA3 PB0 RWEN VMRW WLRW3 VDD VSS wldrv
-XRW4 PA0 PB1 RWEN VMRW WLRW4 VDD VSS wldrv
-XRW5 PA1 PB1 RWEN VMRW WLRW5 VDD VSS wldrv
-XRW6 PA2 PB1 RWEN VMRW WLRW6 VDD VSS wldrv
-XRW7 PA3 PB1 RWEN VMRW WLRW7 VDD VSS wldrv
-XRW8 PA0 PB2 RWEN VMRW WLRW8 VDD VSS wldrv
-XRW9 PA1 PB2 RWEN VMRW WLRW9 VDD VSS wldrv
-XRW10 PA2 PB2 RWEN VMRW WLRW10 VDD VSS wldrv
-XRW11 PA3 PB2 RWEN VMRW WLRW11 VDD VSS wldrv
-XRW12 PA0 PB3 RWEN VMRW WLRW12 VDD VSS wldrv
-XRW13 PA1 PB3 RWEN VMRW WLRW13 VDD VSS wldrv
-XRW14 PA2 PB3 RWEN VMRW WLRW14 VDD VSS wldrv
-XRW15 PA3 PB3 RWEN VMRW WLRW15 VDD VSS wldrv
-XW0 PA0 PB0 WEN VMW WLW0 VDD VSS wldrv
-XW1 PA1 PB0 WEN VMW WLW1 VDD VSS wldrv
-XW2 PA2 PB0 WEN VMW WLW2 VDD VSS wldrv
-XW3 PA3 PB0 WEN VMW WLW3 VDD VSS wldrv
-XW4 PA0 PB1 WEN VMW WLW4 VDD VSS wldrv
-XW5 PA1 PB1 WEN VMW WLW5 VDD VSS wldrv
-XW6 PA2 PB1 WEN VMW WLW6 VDD VSS wldrv
-XW7 PA3 PB1 WEN VMW WLW7 VDD VSS wldrv
-XW8 PA0 PB2 WEN VMW WLW8 VDD VSS wldrv
-XW9 PA1 PB2 WEN VMW WLW9 VDD VSS wldrv
-XW10 PA2 PB2 WEN VMW WLW10 VDD VSS wldrv
-XW11 PA3 PB2 WEN VMW WLW11 VDD VSS wldrv
-XW12 PA0 PB3 WEN VMW WLW12 VDD VSS wldrv
-XW13 PA1 PB3 WEN VMW WLW13 VDD VSS wldrv
-XW14 PA2 PB3 WEN VMW WLW14 VDD VSS wldrv
-XW15 PA3 PB3 WEN VMW WLW15 VDD VSS wldrv
-XREF VDD VDD REFEN VMREF REF VDD VSS wldrv
+XRW0 PA0 PB0 RWEN VMRW VPRW WLRW0 VDD VSS wldrv
+XRW1 PA1 PB0 RWEN VMRW VPRW WLRW1 VDD VSS wldrv
+XRW2 PA2 PB0 RWEN VMRW VPRW WLRW2 VDD VSS wldrv
+XRW3 PA3 PB0 RWEN VMRW VPRW WLRW3 VDD VSS wldrv
+XRW4 PA0 PB1 RWEN VMRW VPRW WLRW4 VDD VSS wldrv
+XRW5 PA1 PB1 RWEN VMRW VPRW WLRW5 VDD VSS wldrv
+XRW6 PA2 PB1 RWEN VMRW VPRW WLRW6 VDD VSS wldrv
+XRW7 PA3 PB1 RWEN VMRW VPRW WLRW7 VDD VSS wldrv
+XRW8 PA0 PB2 RWEN VMRW VPRW WLRW8 VDD VSS wldrv
+XRW9 PA1 PB2 RWEN VMRW VPRW WLRW9 VDD VSS wldrv
+XRW10 PA2 PB2 RWEN VMRW VPRW WLRW10 VDD VSS wldrv
+XRW11 PA3 PB2 RWEN VMRW VPRW WLRW11 VDD VSS wldrv
+XRW12 PA0 PB3 RWEN VMRW VPRW WLRW12 VDD VSS wldrv
+XRW13 PA1 PB3 RWEN VMRW VPRW WLRW13 VDD VSS wldrv
+XRW14 PA2 PB3 RWEN VMRW VPRW WLRW14 VDD VSS wldrv
+XRW15 PA3 PB3 RWEN VMRW VPRW WLRW15 VDD VSS wldrv
+XW0 PA0 PB0 WEN VMW VPW WLW0 VDD VSS wldrv
+XW1 PA1 PB0 WEN VMW VPW WLW1 VDD VSS wldrv
+XW2 PA2 PB0 WEN VMW VPW WLW2 VDD VSS wldrv
+XW3 PA3 PB0 WEN VMW VPW WLW3 VDD VSS wldrv
+XW4 PA0 PB1 WEN VMW VPW WLW4 VDD VSS wldrv
+XW5 PA1 PB1 WEN VMW VPW WLW5 VDD VSS wldrv
+XW6 PA2 PB1 WEN VMW VPW WLW6 VDD VSS wldrv
+XW7 PA3 PB1 WEN VMW VPW WLW7 VDD VSS wldrv
+XW8 PA0 PB2 WEN VMW VPW WLW8 VDD VSS wldrv
+XW9 PA1 PB2 WEN VMW VPW WLW9 VDD VSS wldrv
+XW10 PA2 PB2 WEN VMW VPW WLW10 VDD VSS wldrv
+XW11 PA3 PB2 WEN VMW VPW WLW11 VDD VSS wldrv
+XW12 PA0 PB3 WEN VMW VPW WLW12 VDD VSS wldrv
+XW13 PA1 PB3 WEN VMW VPW WLW13 VDD VSS wldrv
+XW14 PA2 PB3 WEN VMW VPW WLW14 VDD VSS wldrv
+XW15 PA3 PB3 WEN VMW VPW WLW15 VDD VSS wldrv
+XREF VDD VDD REFEN VMREF VPREF REF VDD VSS wldrv
 .ends

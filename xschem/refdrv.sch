@@ -11,6 +11,7 @@ C {devices/ipin.sym} 980 560 0 0 {name=p4 lab=TRIM0}
 C {devices/ipin.sym} 980 840 0 0 {name=p5 lab=TRIM1}
 C {devices/ipin.sym} 980 1120 0 0 {name=p6 lab=TRIM2}
 C {devices/opin.sym} 1400 120 0 0 {name=p7 lab=WL}
+C {devices/ipin.sym} 1400 -160 0 0 {name=p10 lab=PB}
 C {devices/iopin.sym} -120 -180 0 1 {name=p8 lab=VDD}
 C {devices/iopin.sym} -120 380 0 1 {name=p9 lab=VSS}
 N -120 -180 20 -180 {lab=VDD}
@@ -18,7 +19,6 @@ N 20 -180 240 -180 {lab=VDD}
 N 240 -180 460 -180 {lab=VDD}
 N 460 -180 720 -180 {lab=VDD}
 N 720 -180 960 -180 {lab=VDD}
-N 960 -180 1720 -180 {lab=VDD}
 N 1880 -380 1920 -380 {lab=VDD}
 N 1920 -380 2420 -380 {lab=VDD}
 N 2420 -380 2600 -380 {lab=VDD}
@@ -92,8 +92,9 @@ N 1400 0 1720 0 {lab=WL}
 N 1720 0 1920 0 {lab=WL}
 N 1920 0 2200 0 {lab=WL}
 N 1400 0 1400 120 {lab=WL}
-N 1720 -100 1720 -180 {lab=VDD}
-N 1720 -70 1720 -100 {lab=VDD}
+N 1720 -100 1760 -100 {lab=VPR}
+C {devices/lab_pin.sym} 1760 -100 0 1 {name=l40 lab=VPR}
+N 1720 -70 1720 -100 {lab=VPR}
 N 1720 -40 1720 0 {lab=WL}
 N 1680 -70 1650 -70 {lab=PDG}
 N 1720 0 1720 260 {lab=WL}
@@ -179,8 +180,10 @@ N 2200 -100 2290 -100 {lab=VDD}
 N 1880 -300 1850 -300 {lab=PDG}
 N 1880 -100 1850 -100 {lab=ST}
 N 2160 -100 2110 -100 {lab=STB}
-N 2420 -10 2420 -380 {lab=VDD}
-N 2420 20 2420 -10 {lab=VDD}
+N 2420 -10 2460 -10 {lab=VPR}
+C {devices/lab_pin.sym} 2460 -10 0 1 {name=l46 lab=VPR}
+N 2420 20 2480 20 {lab=VDD}
+C {devices/lab_pin.sym} 2480 20 0 1 {name=l50 lab=VDD}
 N 2420 50 2420 90 {lab=SY}
 N 2420 90 2420 130 {lab=SY}
 N 2420 160 2510 160 {lab=VDD}
@@ -254,19 +257,18 @@ T {holds REF low between reads.
 REF carries no cell current
 there, so the row driver's
 width is kept} 1190 98 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -70 0 0 {name=MPDIV L=0.5 W=3.36 nf=1 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -70 0 0 {name=MPDIV L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1650 -70 0 0 {name=l6 lab=PDG}
-T {long pull-up sets the
-divider current near 50 uA
-at tt} 1730 -42 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 330 0 1 {name=MND L=0.15 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {switch from the rail VPR,
+four times the row driver's} 1730 -42 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 330 0 1 {name=MND L=0.15 W=48 nf=2 ad=13.92 as=6.96 pd=97.16 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1630 330 0 0 {name=l7 lab=VSS}
 T {diode at minimum length,
 because its gate area is the
 largest load on the line} 1710 358 0 1 0.15 0.15 {}
 C {devices/lab_wire.sym} 1560 420 0 0 {name=lw_VM_1560_420 lab=VM}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 560 0 0 {name=MNT0 L=0.15 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 560 2 1 {name=MNR0 L=0.5 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 560 0 0 {name=MNT0 L=0.15 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 560 2 1 {name=MNR0 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 1560 700 0 0 {name=lw_R1_1560_700 lab=R1}
 C {devices/lab_pin.sym} 1490 560 0 1 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} 1810 560 0 1 {name=l9 lab=VSS}
@@ -276,16 +278,16 @@ against the segment
 resistance} 1410 588 0 0 0.15 0.15 {}
 T {trim segment of one step,
 shorted below code 1} 1730 588 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 840 0 0 {name=MNT1 L=0.15 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 840 2 1 {name=MNR1 L=1 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 840 0 0 {name=MNT1 L=0.15 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 840 2 1 {name=MNR1 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 1560 980 0 0 {name=lw_R2_1560_980 lab=R2}
 C {devices/lab_pin.sym} 1490 840 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 1810 840 0 1 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 1640 840 0 0 {name=l13 lab=VDD}
 T {bypass of segment 1} 1410 868 0 0 0.15 0.15 {}
 T {trim segment of two steps} 1730 868 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1120 0 0 {name=MNT2 L=0.15 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1120 2 1 {name=MNR2 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1120 0 0 {name=MNT2 L=0.15 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1120 2 1 {name=MNR2 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1810 1120 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 1640 1120 0 0 {name=l15 lab=VDD}
 T {bypass of segment 2} 1410 1148 0 0 0.15 0.15 {}
@@ -332,7 +334,7 @@ reaches the upper codes at
 cannot} 2210 -72 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 20 0 0 {name=MPLE L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 160 0 0 {name=MPLD L=1 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=MNDT L=0.15 W=24 nf=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=MNDT L=0.15 W=48 nf=2 ad=13.92 as=6.96 pd=97.16 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2580 120 0 0 {name=MPSR L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 2420 90 0 0 {name=lw_SY_2420_90 lab=SY}
 C {devices/lab_pin.sym} 2510 160 0 1 {name=l22 lab=VDD}
@@ -347,8 +349,9 @@ T {latch inverter, minimum} 2830 338 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 2690 240 0 0 {name=lw_ST_2690_240 lab=ST}
 C {devices/gnd.sym} 2820 400 0 0 {name=ls_VSS_2820_400 lab=VSS}
 C {devices/lab_pin.sym} 2900 240 0 1 {name=l27 lab=STB}
-T {powers the latch load while
-selected} 2430 48 0 0 0.15 0.15 {}
+T {powers the latch load from
+the rail while selected; n-well
+on VDD like MPLD's} 2430 48 0 0 0.15 0.15 {}
 T {latch load, about a third of
 the divider current} 2430 188 0 0 0.15 0.15 {}
 T {copy of the divider diode,
@@ -359,6 +362,20 @@ deselected} 2610 148 0 0 0.15 0.15 {}
 T {ROW NAND} -120 -260 0 0 0.35 0.35 {layer=4}
 T {BUFFERS} 620 -260 0 0 0.35 0.35 {layer=4}
 T {LINE PULL-DOWN} 1060 -260 0 0 0.35 0.35 {layer=4}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MPCS L=0.5 W=62.16 nf=1 ad=18.0264 as=18.0264 pd=124.9 ps=124.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+N 1520 -230 1520 -260 {lab=VDD}
+C {devices/lab_pin.sym} 1520 -260 0 1 {name=l41 lab=VDD}
+N 1520 -200 1560 -200 {lab=VDD}
+C {devices/lab_pin.sym} 1560 -200 0 1 {name=l42 lab=VDD}
+N 1480 -200 1440 -200 {lab=PB}
+C {devices/lab_pin.sym} 1440 -200 0 0 {name=l43 lab=PB}
+N 1400 -160 1440 -160 {lab=PB}
+C {devices/lab_pin.sym} 1440 -160 0 1 {name=l44 lab=PB}
+N 1520 -170 1520 -140 {lab=VPR}
+C {devices/lab_pin.sym} 1520 -140 0 1 {name=l45 lab=VPR}
+T {rail source, four times a
+ladder's (wlladder MPCS),
+set by the bias (wlbias)} 1570 -240 0 0 0.15 0.15 {}
 T {DIVIDER} 1620 -260 0 0 0.35 0.35 {layer=4}
 T {TRIM INVERTERS} 900 440 0 0 0.35 0.35 {layer=4}
 T {BOOST STOPPED BY THE DIVIDER CURRENT} 1840 -540 0 0 0.35 0.35 {layer=4}

@@ -8,6 +8,7 @@ C {devices/ipin.sym} -120 190 0 0 {name=p1 lab=SA}
 C {devices/ipin.sym} -120 310 0 0 {name=p2 lab=SB}
 C {devices/ipin.sym} -120 0 0 0 {name=p3 lab=EN}
 C {devices/iopin.sym} 1400 420 0 1 {name=p4 lab=VM}
+C {devices/iopin.sym} 1400 -120 0 1 {name=p10 lab=VP}
 C {devices/opin.sym} 1400 120 0 0 {name=p7 lab=WL}
 C {devices/iopin.sym} -120 -180 0 1 {name=p8 lab=VDD}
 C {devices/iopin.sym} -120 380 0 1 {name=p9 lab=VSS}
@@ -16,7 +17,6 @@ N 20 -180 240 -180 {lab=VDD}
 N 240 -180 460 -180 {lab=VDD}
 N 460 -180 720 -180 {lab=VDD}
 N 720 -180 960 -180 {lab=VDD}
-N 960 -180 1720 -180 {lab=VDD}
 N 1880 -380 1920 -380 {lab=VDD}
 N 1920 -380 2420 -380 {lab=VDD}
 N 2420 -380 2600 -380 {lab=VDD}
@@ -90,8 +90,11 @@ N 1400 0 1720 0 {lab=WL}
 N 1720 0 1920 0 {lab=WL}
 N 1920 0 2200 0 {lab=WL}
 N 1400 0 1400 120 {lab=WL}
-N 1720 -100 1720 -180 {lab=VDD}
-N 1720 -70 1720 -100 {lab=VDD}
+N 1720 -100 1760 -100 {lab=VP}
+C {devices/lab_pin.sym} 1760 -100 0 1 {name=l28 lab=VP}
+N 1400 -120 1440 -120 {lab=VP}
+C {devices/lab_pin.sym} 1440 -120 0 1 {name=l29 lab=VP}
+N 1720 -70 1720 -100 {lab=VP}
 N 1720 -40 1720 0 {lab=WL}
 N 1680 -70 1650 -70 {lab=PDG}
 N 1720 0 1720 260 {lab=WL}
@@ -118,8 +121,10 @@ N 2200 -100 2290 -100 {lab=VDD}
 N 1880 -300 1850 -300 {lab=PDG}
 N 1880 -100 1850 -100 {lab=ST}
 N 2160 -100 2110 -100 {lab=STB}
-N 2420 -10 2420 -380 {lab=VDD}
-N 2420 20 2420 -10 {lab=VDD}
+N 2420 -10 2460 -10 {lab=VP}
+C {devices/lab_pin.sym} 2460 -10 0 1 {name=l30 lab=VP}
+N 2420 20 2480 20 {lab=VDD}
+C {devices/lab_pin.sym} 2480 20 0 1 {name=l50 lab=VDD}
 N 2420 50 2420 90 {lab=SY}
 N 2420 90 2420 130 {lab=SY}
 N 2420 160 2510 160 {lab=VDD}
@@ -193,16 +198,21 @@ C {devices/lab_wire.sym} 1060 0 0 0 {name=lw_PDG_1060_0 lab=PDG}
 T {under 10 ohm at ff 85 C so 16
 cell currents of 10 uA lift
 the line less than 3 mV} 1190 98 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -70 0 0 {name=MPDIV L=0.5 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -70 0 0 {name=MPDIV L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1650 -70 0 0 {name=l6 lab=PDG}
-T {long pull-up sets the
-divider current near 12 uA
-at tt} 1730 -42 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 330 0 1 {name=MND L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+T {switch from the phase's rail
+VP, whose source in the ladder
+sets the divider current; 1 um
+keeps the rail 0.3 V above
+the line at ss} 1730 -42 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 330 0 1 {name=MND L=0.15 W=12 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1630 330 0 0 {name=l7 lab=VSS}
 T {diode at minimum length,
 because its gate area is the
-largest load on the line} 1710 358 0 1 0.15 0.15 {}
+largest load on the line; two
+fingers around one source, so
+the 15 deselected copies load
+VM with half the junction} 1710 358 0 1 0.15 0.15 {}
 C {devices/lab_wire.sym} 1560 420 0 0 {name=lw_VM_1560_420 lab=VM}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPBO L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MNBS L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
@@ -224,7 +234,7 @@ reaches the upper codes at
 cannot} 2210 -72 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 20 0 0 {name=MPLE L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2400 160 0 0 {name=MPLD L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=MNDT L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=MNDT L=0.15 W=12 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2580 120 0 0 {name=MPSR L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 2420 90 0 0 {name=lw_SY_2420_90 lab=SY}
 C {devices/lab_pin.sym} 2510 160 0 1 {name=l22 lab=VDD}
@@ -239,8 +249,13 @@ T {latch inverter, minimum} 2830 338 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 2690 240 0 0 {name=lw_ST_2690_240 lab=ST}
 C {devices/gnd.sym} 2820 400 0 0 {name=ls_VSS_2820_400 lab=VSS}
 C {devices/lab_pin.sym} 2900 240 0 1 {name=l27 lab=STB}
-T {powers the latch load while
-selected} 2430 48 0 0 0.15 0.15 {}
+T {powers the latch load from
+the rail while selected, so the
+load takes a share of the
+divider current, not of VDD;
+its n-well and MPLD's sit on
+VDD, since a deselected
+driver holds SY and ST at VDD} 2430 48 0 0 0.15 0.15 {}
 T {latch load, about a third of
 the divider current} 2430 188 0 0 0.15 0.15 {}
 T {copy of the divider diode,
@@ -253,8 +268,9 @@ T {BUFFERS} 620 -260 0 0 0.35 0.35 {layer=4}
 T {LINE PULL-DOWN} 1060 -260 0 0 0.35 0.35 {layer=4}
 T {DIVIDER} 1620 -260 0 0 0.35 0.35 {layer=4}
 T {VM goes to the trimmed ladder (wlladder) that every driver of the
-phase shares. A deselected driver leaves its MND and MNDT off
-there, but their sources still load VM.} 1300 460 0 0 0.2 0.2 {}
+phase shares, and VP to that ladder's current source. A deselected
+driver leaves its MND and MNDT off on VM and its MPDIV off on VP,
+but their sources still load both.} 1300 460 0 0 0.2 0.2 {}
 T {BOOST STOPPED BY THE DIVIDER CURRENT} 1840 -540 0 0 0.35 0.35 {layer=4}
 T {MNDT mirrors the divider diode, so the latch trips as the diode starts to take
 the current near V_WL, at any code and corner.} 1840 -495 0 0 0.2 0.2 {}

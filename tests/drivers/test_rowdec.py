@@ -67,7 +67,7 @@ class RowDecoder(unittest.TestCase):
         ladders = [line.split() for line in lines if line.split() and line.split()[-1] == "wlladder"]
         self.assertEqual(len(ladders), 3)
         for fields in ladders:
-            self.assertEqual(fields[2:5], ["TRIMWLB0", "TRIMWLB1", "TRIMWLB2"])
+            self.assertEqual(fields[4:7], ["TRIMWLB0", "TRIMWLB1", "TRIMWLB2"])
 
     def test_one_ladder_a_phase(self):
         lines = committed_lines()
@@ -81,6 +81,24 @@ class RowDecoder(unittest.TestCase):
                 phase = re.match(r"X(RW|W|REF)\d*$", fields[0]).group(1)
                 shared.setdefault(phase, set()).add(fields[4])
         self.assertEqual(shared, {"RW": {"VMRW"}, "W": {"VMW"}, "REF": {"VMREF"}})
+
+    def test_one_rail_a_phase_from_its_ladder(self):
+        # each ladder's current source feeds its phase's rail, and every driver of the
+        # phase takes its divider current from that rail; all sources share the bias PB
+        lines = committed_lines()
+        ladders = {line.split()[0]: line.split()[1:4] for line in lines
+                   if line.split() and line.split()[-1] == "wlladder"}
+        self.assertEqual(ladders, {"XLRW": ["VMRW", "VPRW", "PB"], "XLW": ["VMW", "VPW", "PB"],
+                                   "XLREF": ["VMREF", "VPREF", "PB"]})
+        rails = {}
+        for line in lines:
+            fields = line.split()
+            if fields and fields[-1] == "wldrv":
+                phase = re.match(r"X(RW|W|REF)\d*$", fields[0]).group(1)
+                rails.setdefault(phase, set()).add(fields[5])
+        self.assertEqual(rails, {"RW": {"VPRW"}, "W": {"VPW"}, "REF": {"VPREF"}})
+        header = next(line.split() for line in lines if line.startswith(".subckt rowdec "))
+        self.assertEqual(header[-3:], ["PB", "VDD", "VSS"])
 
     def test_gates_are_leaf_schematics(self):
         lines = committed_lines()

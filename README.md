@@ -12,7 +12,8 @@ Every block is on transistors, the sequencer runs co-simulated, and nothing is d
 - **CSA.** Copies of the two feed currents drive CSO and CSOB. Each node gets its own line's copy and loses the other's through an NMOS mirror, so only the difference is integrated. Both nodes start from NMOS followers at about VDD - Vtn, where the copies and mirrors are saturated.
 - **Read timing.** One block for the macro (rdctl) derives everything from sense_en and sae through inverter delays: a start pulse that pulls the feed gates down (0.8 ns at tt), the holder release (1.2 ns), the CSA release (2.3 ns) and the strobe, about 1.4 ns after sae, so the integration spans both word-line edges. The CSA is never released from REF.
 - **VSA.** A latch on CSO and CSOB with a PMOS and an NMOS cross-coupled pair resolves the differential at any common mode. A NAND hold latch, opened only while the strobe is high, drives dout. A 16-device VSA passed its block bench but read every 1 as 0 in the march at ff and fs, so the 28-device one stays (doc/failures.md).
-- **Row driver.** A static NAND drives a PMOS pull-up against an NMOS diode over a ladder of three binary NMOS trim segments, with a boost for the rise into 16 cells. An 80 um NMOS holds a deselected line. Only one line of a phase is up at a time, so the 16 WL_RW drivers share one ladder and the 16 WL_W drivers another; REF has its own. The trim is decoded once. Both row enables pass two inverters before the ready gate, so they arrive a gate after the address that changes on the same clock edge.
+- **Row driver.** A static NAND switches a PMOS from the phase's rail onto the line, against an NMOS diode over a ladder of three binary NMOS trim segments, with a boost for the rise into 16 cells. An 80 um NMOS holds a deselected line. Only one line of a phase is up at a time, so the 16 WL_RW drivers share one ladder and one rail, and the 16 WL_W drivers another; REF has its own. The rail's current source sits in the ladder and takes its gate from the bias, so the divider current, and with it V_WL, no longer follows VDD. The trim is decoded once. Both row enables pass two inverters before the ready gate, so they arrive a gate after the address that changes on the same clock edge.
+- **Row-driver bias.** A self-biased current reference (wlbias: two NMOS in weak inversion, a long NMOS resistor with its gate two diode drops above VSS, a PMOS mirror, a start-up inverter and 1 pF on its output) sets the gate PB of the three ladders' current sources and of the replica driver's. It is the macro's second self-biased block after the VDD detector, with its own start-up and supply bench (blk_wlbias). It draws 1.3 to 1.7 uA from VDD in standby, nothing from VDDA.
 - **Write driver.** Each line to be lowered gets a PMOS follower, whose gate bias comes from the V_BL generator's replica. The initial discharge therefore ends on the line's own voltage.
 - **VDD detector.** An NMOS divider and detector hold REFSET at VDD until the supply passes about 1.2 V. A 48 um pull-down then holds REFSET low, and ref_preset raises it again.
 

@@ -61,6 +61,12 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **Trim decode in every driver.** Each of the 32 row drivers carried its own three trim inverters. The row decoder now decodes the trim once and hands the inverted bits to every row driver, which saves 192 devices.
 - **Shared ladder slows the rise at ff and fs.** With one trimmed ladder for the 16 WL_RW drivers and one for the 16 WL_W drivers, the sources of the 15 deselected rows' MND and MNDT load the shared VM, so VM lags the line and the stop latch trips early. That halved the overshoot (35 to 58 mV against 70 to 118) and kept t95 at ss at 1.26 ns, but the top code now takes 3.9 ns at ff and 4.2 ns at fs (1.0 and 0.9 before; 1.4 to 1.9 ns at codes 3 and 4), `make wldrv_bench`. A 3 um MNDT (overshoot back to 85 to 116 mV, still 2.1 ns at fs) and twice the divider current (centre up 25 mV, smaller ss and sf steps) were tried and not kept. The ladders save 180 devices. This is open.
 - **Diode width against the ladder centre.** The ladder sits 90 to 110 mV above the cell's window centre at tt and 150 to 220 mV above it at ff and fs, but within 20 mV of it at ss and sf. Widening the divider diode and its stop copy from 6 to 12 and 24 um lowered every code by 25 to 50 mV a doubling at every corner, ss and sf included, and raised the overshoot to 143 and 234 mV; a stop copy wider than the diode made the ss rise fail (plain ngspice on the row-driver bench, first driver). The offset grows with VDD and temperature, because the PMOS pull-up's current does, so it needs a pull-up current that does not follow VDD. Not adopted.
+- **Divider current that followed VDD.** The PMOS pull-up set the divider current, 18.6 uA at sf to 63.8 uA at ff (`make wldrv_bench`, first driver), so the codes sat 90 to 220 mV above the cell's window at tt, ff and fs and the step ran from 12 to 68 mV. The divider current now comes from a rail per phase (VP), fed by a current source in the ladder whose gate PB comes from a self-biased bias block (wlbias); the driver's MPDIV is only the switch from the rail. The way there, in plain ngspice on copies of the row-driver bench (not kept): with the 6 um diode the tt centre needed 9 to 15 uA, and the line took over 10 ns to settle into its 16 cells; the rail's 0.8 V fall when a line rises kicked PB 58 mV through the source's gate-drain capacitance, and PB took tens of ns to recover, hence 1 pF of decoupling on PB; the diode, its stop copy and the ladder were doubled to carry 40 uA at the same voltages; the latch load moved onto the rail, which took the worst tt overshoot from 102 to 87 mV; and the diode and stop copy got two fingers around a shared source, which halves the junction that the 15 deselected copies hang on VM and took t95 at ss from 1.50 to 1.45 ns. With the bias resistor's gate on VDD the rail current moved 39 to 76 % between 1.62 and 1.98 V; with it on VR, two diode drops above VSS, it moves 9 to 17 % (blk_wlbias). The current that puts codes 3 and 4 around each corner's centre differs by corner (about 20 uA at tt and sf, 26 at ss and 34 at ff with the first driver's sizes), which no single current meets: the ladder misses the centre at ss, ff and fs (below).
+- **Forward-biased wells on the rail.** With the latch load's n-wells on the rail, a deselected driver, which holds ST and SY at VDD, forward-biased their drain junctions into VP. At fs, 85 C, the 15 deselected drivers put 40 uA into the WL_RW rail, and the selected line sat at 0.83 V against 0.71 V in the row-driver bench, whose idle copies carry no latch load (rowdec_check at fs, plain ngspice, device currents). The march read 256 bits wrong at ff and 184 at fs with that fault (`signoff sim signoff/citram4.toml march --corner ff` and `fs`). MPLE and MPLD now have their n-wells on VDD; rowdec_check at fs then gives 0.713 V against the bench's 0.714 V.
+- **Write-1 disturb below 0.79 V at tt.** With the bias set for 40 uA, code 3 was at 0.735 V and code 4 at 0.752 V at tt. The march at code 3 read all 256 bits right, but the adjacent march at code 4 read two written 1s as 0 (`signoff sim signoff/citram4.toml adjacent --corner tt`, with the well fault above still in, which at 25 C moved the lines by a few mV). The WL_W pulse that follows a write of 1 lifts DNB towards V_WL, and inverter A trips at 0.79 V fed from VDDA (doc/cell.md), so the usable top of the tt window lies near 0.75 V, not at the 0.84 V of the stored-0 disturb limit. The bias (resistor MR 7 um long) now sets 34 to 37 uA, which puts codes 3 and 4 at 0.723 and 0.738 V at tt (`make wldrv_bench`, `signoff sim signoff/citram4.toml wlbias`). There the march at code 3 and the adjacent march at code 4 read all 256 bits right, and the trim search passes all 8 codes (`signoff sim signoff/citram4.toml march --corner tt` and `adjacent --corner tt`, one run each). The window is narrow from below too: with MR 7.5 um long (31.5 uA, codes 3 and 4 at 0.712 and 0.725 V) the adjacent march read four 0s in column 1 as 1, and with MR 8 um long (28 uA, 0.702 and 0.714 V) one 0 in column 15 (same benches, one run each). Lower was also worse for the sense bench: the sense bench at tt gave a balance of 4.8 % and a line split of 7.4 mV with codes 3 and 4 at 0.723 and 0.738 V (35 uA), 13.8 % and 8.8 mV at 0.712 and 0.725 V (31.5 uA), and 26.3 % and 10.2 mV at 0.702 and 0.714 V (28 uA), against 15.5 % and 6.4 mV at 0.735 and 0.752 V (`signoff sim signoff/citram4.toml sense --corner tt --samples 0`, one run each; the last with the well fault above still in).
+- **No read at ff on the lowered ladder.** The bias that puts codes 3 and 4 below the write-1 disturb at tt puts them about 100 mV below the window centre at ff (0.664 and 0.683 V against 0.775) and 45 to 60 mV below it at fs, because one divider current serves every corner and the NMOS diode's voltage falls at the fast corners. Probed in the march at ff, code 2 (bias resistor 7.5 um long, `signoff sim signoff/citram4.toml march --corner ff` with CSO, CSOB and the lines saved, not kept), CSO and CSOB fell together from 1.87 to 1.04 V during the integration and stood about 1 mV apart at the strobe, and the lines sat 100 to 180 mV below VDDA. The adjacent march at ff then read 258 bits wrong and at fs 224 (bias resistor 8 um long, one run each); with the PMOS pull-up's higher ladder it read 224 and 207 wrong there, and the march at ff 16 (clean-clone run of commit fffde24). The standing sink and the feed carry more current at ff than the CSA's copies and mirrors can hold at a common mode, while the cell's read current at 0.65 V is too small to pull the pair apart. The ladder needs a per-corner offset (a current that tracks the NMOS threshold), or the CSA a common-mode hold that works at ff; both are corner work, and this is open.
+- **Line split at the lower V_WL.** With codes 3 and 4 below the write-1 disturb at tt, the read current of a 0 is smaller, and BL and BLB end 8.8 mV apart at the strobe at tt against 4.5 mV with the old ladder at 0.83 V (sense bench, numbers above). The follower's loop gain of 5 to 14 dB (fvf_loop) does not hold the lines within 5 mV of each other at that current, so the row sense_line_split_typical, met before, is not met now. A feed with more loop gain is the cure; this is open.
+- **REF on the replica driver.** REF driven by refdrv, the four-times driver with its own rail, came within 2.8 mV of WL_RW at tt and 13.0 mV at ss 1.5 ns after enable, against 37.1 and 105.8 mV with a row driver. But at tt the data-0 differential fell to 449.9 mV and the balance rose to 25.5 % against the 20 % allowed (`signoff sim signoff/citram4.toml sense --corner tt,ss --samples 0`, with the well fault above still in). REF keeps a row driver; matching the reference charge to a faster REF is read-timing work.
 - **REF driver scaled to its load.** Copies of the row driver and its ladder scaled 2, 3 and 4 times, with the deselected-row load on their VM scaled alike, were put on REF in an exploration deck of REF and WL_RW with all 16 columns (plain ngspice, not kept). REF came within 55, 35 and 38 mV of WL_RW at ss 1.5 ns after enable, against 128 mV with the row driver, but it then settled 12 to 45 mV below WL_RW, and at fs the lag grew to 71 to 97 mV. Not adopted; REF keeps a row driver with its own ladder.
 - **Previous row raised at ss.** The sequencer registers the address and raises wl_rw_en on one clock edge, and the ready gate put the enable one gate ahead of the inverted address bits, against the plan's rule. The race bench (`make rowdec_race`, back-to-back reads of every row) showed the previous row rising 27 to 45 mV at ss at every access where only addr0 changed, and 0.65 mV at tt. Two inverters now put both row enables behind the address, and no other line rises more than 0.02 mV at tt and ss.
 - **Write driver settling.** The lowered line settles within 20 mV of V_BL in 5 to 6 ns on a heavy line, against 2 ns. VBL_BIAS carries the gates of 16 drivers and itself settles about 3 ns after write_en. Widening the follower did not help. This is open.
