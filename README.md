@@ -69,31 +69,33 @@ The trim search's 8 codes at tt overstate the window. Codes 4 to 7 sit above the
 
 ### Sense bench, nominal
 
-Both copies of one row with the other 15 columns on its lines, each read over its harder background, no mismatch, at the code of the bench's own trim search (`signoff sim signoff/citram4.toml sense --corner C --samples 0`, schematic, with the first ladder per driver). With the shared ladders the same bench gives 673.2 / 612.7 mV at tt (split 4.5 mV, level 56.6 mV, share 100.8%, REF lag 16.7 mV) and -442.1 / 647.8 mV at ss (REF lag 105.7 mV); the other corners were not rerun. Line level is the mean of BL and BLB below VDDA at the strobe; split is BL against BLB there. At ss and sf no code passes, so the bench uses the fallback code 3.
+Both copies of one row with the other 15 columns on its lines, each read over its harder background, no mismatch, at the code of the bench's own trim search (`signoff sim signoff/citram4.toml sense --corner C --samples 0`, schematic, commit 8d6f62d, one run a corner, up to 13 ngspice runs on the machine at once). Line level is the mean of BL and BLB below VDDA at the strobe; split is BL against BLB there. REF lag is REF against WL_RW at the far end of the row 1.5 ns after enable. The one-slice trim search passes codes 0 to 6 at ss, 1 to 4 at sf, 2 to 4 at ff and 0 to 3 at fs, but at ss and sf the bench's read of a 0 still comes out 1 (data 0 negative).
 
-| corner | code | data 0 (mV) | data 1 (mV) | line level (mV) | split (mV) | charge share (%) | REF lag (mV) | CPU |
+| corner | code | data 0 (mV) | data 1 (mV) | line level (mV) | split (mV) | charge share (%) | REF lag (mV) | CPU: trim search, reads |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 | 666.4 | 600.3 | 56.6 | 4.5 | 100.8 | 59.7 | 2.1 min |
-| ss | 3 | -438.7 | 641.8 | 41.0 | 12.6 | 52.9 | 133.4 | 2.0 min |
-| sf | 3 | -366.6 | 503.6 | 48.0 | 18.7 | 40.6 | 86.7 | 2.5 min |
-| ff | 1 | 553.2 | 396.3 | 66.3 | 9.4 | 101.6 | 28.2 | 1.4 min |
-| fs | 1 | 649.0 | 480.4 | 58.5 | 3.3 | 102.0 | 41.7 | 1.5 min |
+| tt | 3 | 589.8 | 561.4 | 48.5 | 7.4 | 99.6 | 35.5 | 4.9, 0.6 min |
+| ss | 3 | -440.6 | 639.5 | 41.2 | 11.5 | 55.8 | 94.0 | 5.2, 0.5 min |
+| sf | 2 | -412.7 | 558.6 | 47.6 | 15.0 | 51.3 | 11.2 | 3.6, 1.0 min |
+| ff | 3 | 186.0 | 303.4 | 61.0 | 16.6 | 96.6 | 15.1 | 4.1, 0.7 min |
+| fs | 1 | 198.8 | 208.1 | 49.7 | 21.1 | 85.9 | 22.7 | 3.2, 0.5 min |
+
+With the PMOS pull-up's ladder, 60 to 220 mV higher, the same bench gave 666.4 / 600.3 mV at tt with a split of 4.5 mV (commit fffde24). The ladder now sits below the write-1 disturb at tt, and the smaller read current splits the lines more (doc/failures.md).
 
 ### Row driver and REF
 
-`make wldrv_bench` (plain ngspice, 16 cells storing 0 on the line and the other 15 drivers of the phase deselected on the shared ladder, about 20 s a corner). Drift is each code at 25 C against the corner's temperature.
+`make wldrv_bench` (plain ngspice, 16 cells storing 0 on the line and the other 15 drivers of the phase deselected on the shared ladder and rail, commit 8d6f62d). Centre is the mean of codes 3 and 4. Drift is each code at 25 C against the corner's temperature.
 
-| corner | codes 0 to 7 (V) | step min / max (mV) | centre (V) | overshoot (mV) | t95 (ns) | drift (mV) |
-|---|---|---|---|---|---|---|
-| tt | 0.729 to 0.970 | 33.4 / 35.8 | 0.848 | 35.2 | 1.32 | 0 |
-| ss | 0.765 to 0.870 | 14.1 / 15.7 | 0.816 | 57.1 | 1.27 | 33.4 |
-| sf | 0.682 to 0.768 | 11.9 / 12.6 | 0.724 | 57.7 | 0.73 | 31.8 |
-| ff | 0.696 to 1.112 | 54.4 / 62.9 | 0.909 | 38.1 | 3.85 | 76.4 |
-| fs | 0.781 to 1.206 | 52.1 / 68.4 | 1.007 | 34.9 | 4.21 | 64.5 |
+| corner | codes 0 to 7 (V) | step min / max (mV) | centre (V) | cell window centre (V) | overshoot (mV) | t95 (ns) | drift (mV) | CPU |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.678 to 0.783 | 14.4 / 15.2 | 0.730 | 0.785 | 49.7 | 0.68 | 0 | 39 s |
+| ss | 0.754 to 0.837 | 11.1 / 12.5 | 0.795 | 0.84 | 22.2 | 1.27 | 47.9 | 41 s |
+| sf | 0.690 to 0.771 | 11.2 / 11.9 | 0.730 | 0.735 | 5.2 | 1.12 | 55.0 | 39 s |
+| ff | 0.611 to 0.737 | 16.9 / 19.0 | 0.673 | 0.775 | 89.2 | 0.43 | 40.0 | 37 s |
+| fs | 0.680 to 0.816 | 18.9 / 20.0 | 0.748 | 0.80 | 79.3 | 0.57 | 40.7 | 35 s |
 
-The rise is budgeted at ss, where it meets 1.5 ns. At ff and fs the top codes settle slowly through the shared ladder (1.4 to 1.9 ns at codes 3 and 4). The cell's window centre at tt is about 0.74 V (doc/cell.md), so codes 3 and 4 sit about 90 and 125 mV above it.
+The cell window centres are from doc/cell.md. At tt the ladder sits 55 mV below the centre on purpose: a written 1 is lost above about 0.75 V there (doc/failures.md). The divider current is 34 to 37 uA at every corner from the bias and moves 9 to 17 % from 1.62 to 1.98 V (`signoff sim signoff/citram4.toml wlbias --corner tt,ss,sf,ff,fs`, rows bias_supply and bias_startup, start-up 0 to 0.39 us after a 10 us ramp). The step no longer moves 5 times over the corners, but it is half the 30 mV asked for; overshoot, step and drift stay open (signoff/pending).
 
-REF is within 16.7 mV of WL_RW at tt and 105.7 mV at ss at the far end of the row 1.5 ns after enable (`signoff sim signoff/citram4.toml sense --corner C --samples 0`). REF has a row driver and a ladder of its own. Drivers two to four times larger, with their ladder load scaled alike, came within 35 to 55 mV at ss but settled 12 to 45 mV below WL_RW, and the four-times driver once pushed REF to 1.1 V in the macro and flipped the reference cells, so none is used (doc/failures.md).
+REF is within 35.5 mV of WL_RW at tt and 94.0 mV at ss at the far end of the row 1.5 ns after enable (sense bench above). REF has a row driver and a ladder of its own. The replica driver refdrv on REF came within 2.8 and 13.0 mV but put the tt balance at 25.5 %; drivers two to four times larger with their ladder load scaled came within 35 to 55 mV at ss but settled 12 to 45 mV below WL_RW, and the four-times driver with a boost once pushed REF to 1.1 V in the macro and flipped the reference cells, so none is used on REF (doc/failures.md).
 
 ### Read loop
 
