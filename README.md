@@ -103,7 +103,7 @@ REF is within 35.5 mV of WL_RW at tt and 94.0 mV at ss at the far end of the row
 
 ### CPU and size
 
-The macro has 3,258 kit devices (`make devices`): 1,024 cells, 176 in the reference row, 903 in the read paths with their shared bias and timing, 832 in the row decoder with its 33 drivers and three ladders, 323 in the write path, detector and gating. The first cut had 4,089; the budget is 3,000.
+The macro has 3,274 kit devices (`make devices`, commit 8d6f62d): 1,024 cells, 176 in the reference row, 904 in the read paths with their shared bias and timing, 835 in the row decoder with its 33 drivers and three ladders, 12 in the row drivers' bias, 323 in the write path, detector and gating. The first cut had 4,089; the budget is 3,000.
 
 | bench run | CPU time | run |
 |---|---|---|
