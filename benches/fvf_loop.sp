@@ -122,9 +122,11 @@ cbb2b blb2_8 VSS 2.4f
 
 * The row drivers' bias (wlbias) is a self-biased loop: with the default 100 iterations the
 * operating point fell back to gmin stepping, which dropped the nodesets and left every
-* cell metastable, so the direct solve gets more iterations and the bias a starting guess.
+* cell metastable, so the direct solve gets more iterations and the bias a starting guess
+* on PB alone. Guesses on the bias's inner nodes as well led the direct solve at tt and fs
+* to a point with every cell metastable and 48 to 111 uA in the feed.
 .option itl1=1000
-.nodeset v(pb)={vdd-1.15} v(xwlbias.ng)=0.5 v(xwlbias.vr)=1.2 v(xwlbias.su)=0
+.nodeset v(pb)={vdd-1.15}
 
 .control
 set num_threads=1

@@ -101,7 +101,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - The read path passes 4% of the cell's charge to the CSA, inverted, on a common mode that falls 0.7 V.
      - fatal
      - Each line is held by a flipped follower: a PMOS sensing device with its source on the line and a standing sink on its drain, which drives the gate of a PMOS feed from VDDA. The feed carries the cell current and nothing else takes it, because the standby holder is off while sensing. Copies of the two feeds drive a fully differential CSA.
-     - Sense bench prints charge_share_pct (row sense_charge_share_typical, 101% at tt); loop bench fvf_loop (row read_loop_phase_margin, 66 to 107 degrees). Met at tt.
+     - Sense bench prints charge_share_pct (row sense_charge_share_typical, 99.6% at tt); loop bench fvf_loop (row read_loop_phase_margin, 69.5 to 118.2 degrees at the five corners, clean-clone .ci/run). Met at tt.
    * - F2
      - The equaliser waits for REF to cross a threshold, so T1 vanishes at ss.
      - fatal

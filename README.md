@@ -37,35 +37,37 @@ Leaf schematics of the read path, the line drivers, the ladder and the row decod
 
 ## Results
 
-Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit fffde24: tests 10 passed, 0 failed, SIGNOFF OPEN (every missed row on the pending list), 65 minutes. Later commits changed only documents and the pending list. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
+Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit CICOMMIT: tests 10 passed, 0 failed, CIVERDICT, CIMIN minutes. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
 | function_typical | march.errors | 0 bits | 0 at code 3, met | tt | schematic | CI |
-| function | march.errors | 0 bits | tt 0, fs 0 (code 1), ff 16 (code 1), ss 256, sf 256 (fallback code 3), not met | every corner | schematic | CI |
-| trim_adjacent | adjacent.errors | 0 bits | tt 7 (code 4), ff 224, fs 207 (code 2), ss 256, sf 256, not met | every corner | schematic | CI |
+| function | march.errors | 0 bits | tt 0 (code 3), ff 99 (code 3), ss 256 (code 3), sf 257 (code 2), fs 488 (code 1), not met | every corner | schematic | CI |
+| trim_adjacent | adjacent.errors | 0 bits | tt 0 (code 4), fs 34 (code 2), ff 104 (code 4), ss 256 (code 4), sf 256 (code 3); met at tt, not met | every corner | schematic | CI |
 | access_time | access.read_ns | 15 ns | no time: reads of 0 fail at ss, not met | ss | schematic | CI |
-| read_power | power.read_uw | 300 uW | 174.52, met | tt | schematic | CI |
-| standby_leakage | leakage.array_ua | 5 uA | 1.0111, met | ff | schematic | CI |
-| sense_differential | sense.diff_mv | 60 mV | ss -790.3 to +527.1 (2 of 30 at 60 mV or more); sf -741.4 to +317.9 (2 of 30), not met | ss, sf | schematic | CI |
+| read_power | power.read_uw | 300 uW | 117.02, met | tt | schematic | CI |
+| standby_leakage | leakage.array_ua | 5 uA | 1.0156, met | ff | schematic | CI |
+| sense_differential | sense.diff_mv | 60 mV | ss -760.2 to +511.3 (3 of 30 at 60 mV or more); sf -698.7 to +192.3 (2 of 30), not met | ss, sf | schematic | CI |
 | refset_release | por.release_v | 0.9 to 1.55 V | 1.061 to 1.4295, met | every corner | schematic | CI |
 | reference_preset | por.preset_failures | 0 cells | 0, met | every corner | schematic | CI |
 | sequencer_reset | sequencer_reset.unknown_outputs | 0 bits | 0, met | none | RTL in Icarus | CI |
 | sequencer_routed and slacks | sequencer_flow | 0 markers, slack 0 ns or more | 0 markers; setup slow 0.3606, hold slow 0.6537, setup fast 3.1023, hold fast 0.2081 ns, met | flow corners | stock flow | CI |
 | sequencer_bench, model_window, model_agreement, stretch_50mhz | | | not built | | | signoff/pending |
 | window_error_budget (project, R1 and R3) | cell.window_mv | 220 mV | tt 200, ss 100, sf 70, ff 130, fs 150, not met | every corner | schematic | CI (doc/cell.md) |
-| trim_window_budget (project, R3) | march.trim_window_codes | 6 codes | tt 8, ff 3, fs 3, ss 0, sf 0, not met | every corner | schematic | CI |
-| read_loop_phase_margin (project, F1) | fvf_loop.phase_margin_deg | 45 deg | 66.1 (ss) to 104.9 (sf), met | every corner | schematic | CI |
-| sense_typical (project) | sense.diff_mv | 200 mV | 596.86, met | tt | schematic | CI |
-| sense_balance_typical (project, F3) | sense.balance_pct | 20 % | 11.78, met | tt | schematic | CI |
-| sense_line_split_typical (project, P1) | sense.line_split_mv | 5 mV | 4.45, met | tt | schematic | CI |
-| sense_charge_share_typical (project, F1) | sense.charge_share_pct | 80 % | 100.78, met | tt | schematic | CI |
-| ref_tracking_slow (project, F4) | sense.ref_lag_mv | 10 mV | 105.79, not met | ss | schematic | CI |
-| row_driver_overshoot (project, F6) | wldrv.overshoot_worst_mv | 20 mV | 34.9 (fs) to 57.7 (sf), not met | every corner | schematic | CI |
-| row_driver_step_low, step_high (project, F5) | wldrv step | 25 to 35 mV | 11.9 (sf) to 68.4 (fs), not met at ss, sf, ff, fs | every corner | schematic | CI |
-| row_driver_rise_slow (project, O4) | wldrv.t95_worst_ns | 1.5 ns | 1.2645, met | ss | schematic | CI |
+| trim_window_budget (project, R3) | march.trim_window_codes | 6 codes | tt 8, ss 7, sf 4, fs 4, ff 3, not met | every corner | schematic | CI |
+| read_loop_phase_margin (project, F1) | fvf_loop.phase_margin_deg | 45 deg | PMLOW (ff) to PMHIGH (ss), met | every corner | schematic | CI |
+| sense_typical (project) | sense.diff_mv | 200 mV | 561.41 (data 1; data 0 589.8), met | tt | schematic | CI |
+| sense_balance_typical (project, F3) | sense.balance_pct | 20 % | 4.82, met | tt | schematic | CI |
+| sense_line_split_typical (project, P1) | sense.line_split_mv | 5 mV | 7.43, not met | tt | schematic | CI |
+| sense_charge_share_typical (project, F1) | sense.charge_share_pct | 80 % | 99.59, met | tt | schematic | CI |
+| ref_tracking_slow (project, F4) | sense.ref_lag_mv | 10 mV | 93.96, not met | ss | schematic | CI |
+| row_driver_overshoot (project, F6) | wldrv.overshoot_worst_mv | 20 mV | 7.2 (sf) to 88.5 (ff), not met | every corner | schematic | CI |
+| row_driver_step_low, step_high (project, F5) | wldrv step | 25 to 35 mV | 11.0 (ss) to 20.0 (fs): step_low not met at any corner, step_high met | every corner | schematic | CI |
+| row_driver_rise_slow (project, O4) | wldrv.t95_worst_ns | 1.5 ns | 1.2652, met | ss | schematic | CI |
+| bias_startup (project) | wlbias.start_us | 1 us | 0 to 0.39, met | every corner | schematic | CI |
+| bias_supply (project) | wlbias.supply_pct | 20 % | 8.95 (fs) to 16.73 (ss), met | every corner | schematic | CI |
 
-The trim search's 8 codes at tt overstate the window. Codes 4 to 7 sit above the cell's disturb limit there and pass the one-slice search by chance, and the march at code 4 reads a few 1s wrong from run to run (0 in the clean-clone run of commit 7eecb41 with a 16-device VSA, 7 in CI), see doc/failures.md.
+The trim search's 8 codes at tt overstate the window. Codes 5 to 7 sit at 0.75 V and above, where the adjacent march lost written 1s with the ladder 11 mV higher, and pass the one-slice search by chance (doc/failures.md). At fs the march reads the word of the row before from row 1 on, which is not traced yet.
 
 ### Sense bench, nominal
 
@@ -99,7 +101,7 @@ REF is within 35.5 mV of WL_RW at tt and 94.0 mV at ss at the far end of the row
 
 ### Read loop
 
-`fvf_loop` (CI): DC loop gain 5 to 14 dB, unity gain at 200 to 580 MHz, phase margin 66 to 105 degrees, a read-current step settles to within 5 mV in 1.5 to 4.3 ns.
+`fvf_loop` (CI): DC loop gain 4.8 (ss) to 12.0 dB (tt), unity gain at 143 to 277 MHz, phase margin 69.5 (ff) to 118.2 degrees (ss), and a read-current step settles to within 5 mV in 3.3 (sf) to 6.3 ns (fs). With the ladder 60 to 220 mV higher (commit fffde24) the gain was 5 to 14 dB and the settling 1.5 to 4.3 ns.
 
 ### CPU and size
 
@@ -107,17 +109,18 @@ The macro has 3,274 kit devices (`make devices`, commit 8d6f62d): 1,024 cells, 1
 
 | bench run | CPU time | run |
 |---|---|---|
-| march (and adjacent), 64 accesses | 14.0 to 17.9 min with seven runs at once, after a trim search of 1.9 to 4.1 min | CI, ngspice time in each run's log |
-| access, 8 accesses | 2.2 to 2.4 min after its trim search | CI |
-| power, 8 accesses | 2.6 min after its trim search | CI |
+| march (and adjacent), 64 accesses | 15.4 to 17.9 min with seven runs at once, after a trim search of 3.0 to 4.5 min | CI, ngspice time in each run's log |
+| access, 8 accesses | 2.3 to 2.6 min after its trim search of 3.9 to 4.0 min | CI |
+| power, 8 accesses | 2.8 min after its trim search of 3.7 min | CI |
 | leakage | 0.6 min | CI |
-| sense, one sample | 4.3 min: trim search 3.7 min (it now carries the deselected rows on each ladder), reads 0.5 min | CI, mean of 62 runs |
-| cell, one corner | 7 s | `signoff sim ... cell --corner tt` |
-| fvf_loop, one corner | 4 s | `signoff sim ... fvf_loop --corner tt` |
-| wldrv, one corner | 15 to 21 s | `make wldrv_bench` |
+| sense, one sample | 4.4 min: trim search 3.7 min (2.7 to 4.9), reads 0.6 min (0.3 to 1.6) | CI, mean of 62 runs |
+| cell, one corner | 8 s | `signoff sim ... cell --corner tt` |
+| fvf_loop, one corner | 6 s | `signoff sim ... fvf_loop --corner tt` |
+| wlbias, one corner | 2 s | `signoff sim ... wlbias --corner tt` |
+| wldrv, one corner | 35 to 41 s | `make wldrv_bench` |
 | vsa, one corner | 23 to 27 s | `make vsa_bench` |
 | rowdec_race, one corner | 2.4 to 3.1 min | `make rowdec_race` |
-| whole `.ci/run` | 65 min on 8 cores, against 60 allowed and 30 aimed at | CI |
+| whole `.ci/run` | CIMIN min on 8 cores, against 60 allowed and 30 aimed at | CI |
 
 Seven macro runs now share the memory (2.7 GB each), but each of them runs slower with seven at once, and the sense samples grew, so the sign-off did not get shorter. What is not met or not built is in `signoff/pending`, which CI prints.
 

@@ -36,10 +36,11 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **REF kick.** The 2x2 pass device of the reference cell pushed about 10 fC into BLB at each REF edge, several times the ss signal. The pass is now one 1.68/0.5 NMOS. A minimum 0.42/0.15 pass made the reference flip during reads at ss and sf, because its higher threshold raised the trip point of that inverter. With one cell-sized pass the reference still flipped at ss at 0.8 V (static 10 ns read, line 50 mV below VDDA), while the cell holds to about 0.89 V, because the series PMOS pair of the current path is weakened by body effect. The pass is now twice the cell width and the current-path PMOS 0.55 um wide (0.42 in the cell), which gives I_R about equal to I_C at tt.
 - **Every read in the macro returned the same word.** The first march at tt with the new read path read 263 of 512 bits wrong, all columns alike (signoff sim march at tt). The shared strobe, driven by a 2/1 um inverter into the 16 VSAs, rose so slowly that the latch footer pulled both nodes down before the pairs regenerated, and the hold latch kept its old state. The strobe now has two buffer stages and a 10/5 um output, and the same access program then read every word right (plain ngspice on the access deck with probes, tt, code 3).
 - **Operating points with metastable cells.** The loop bench's operating point left its unset cells between their states, and they drew tens of uA from the lines. Every latch in the bench now has a `.nodeset` and a `.ic`. A static read also flips a cell at V_WL, so the bench draws its read current through a copy of the cell's read path.
+- **Operating point lost again with the row drivers' bias.** With wlbias in the loop bench and `.nodeset` guesses on its inner nodes as well as on PB, the direct solve at tt and fs settled with every cell of the open-loop copy at about 0.73 V on both nodes. The feed then carried 48 uA at tt and 111 uA at fs, the sensing drain sat at 36 mV, and the loop gain was -25 and -45 dB, so the phase-margin row had no value at either corner in the clean-clone run of commit 74381b5. The bench now guesses PB alone. That brings every cell to its state and the feed to 2.1 to 4.6 uA at the five corners (`signoff sim signoff/citram4.toml fvf_loop --corner tt,ss,sf,ff,fs`).
 - **Reads of 0 lost at ss and sf.** At ss the cell current is about 0.2 uA, 1 fC over T2, while the reference kick at the fall of REF (its RN node recharged from BLB) is several fC and arrives in the integration window. The trim search at ss finds no passing code: every read of a 0 comes out 1 (plain ngspice on the trim deck at ss, code 3). This is open, with the ss and sf rows.
 - **Divide by a zero cell charge.** In 9 of the 30 sf mismatch samples of the clean-clone run of commit 9edb2f0 the read cell flipped, carried no charge, and the charge-share line divided by zero, which voided the sample's differential too. The share is now printed only when the cell carried charge.
 - **Adjacent code at tt.** The march at code 4, next to the production code 3, reads a few bits wrong at tt, and different ones from run to run: a 0 in column 0 of rows 8 and 12 (clean-clone run of commit 9edb2f0), four 1s in columns 8 to 14 of row 12 in the inverse pass (clean-clone run of commit b9acd1c), two 0s in column 13 of rows 1 and 3 with the shared ladders (`signoff sim signoff/citram4.toml adjacent --corner tt`), none with the shared ladders and a 16-device VSA (clean-clone run of commit 7eecb41), and seven 1s in rows 9 and 0 of the inverse pass (clean-clone run of commit fffde24). Probing the b9acd1c case in plain ngspice showed the mechanism. A 1 is written in the WL_RW phase of a write and then sees the same access's WL_W pulse, which passes V_WL into DNB through MNB. Above about 0.79 V, the trip point of inverter A fed from VDDA at tt, DNB no longer follows the word line. It stops one threshold below DN, DN sags to about 1.46 V, and the cell sits at its trip point and drifts. At code 4 (0.865 V) four cells of the far half fell over about 1.8 ns into the pulse, when the 0s of the odd columns flipped, while column 0 drifted on and held. The trim deck's cell sits at the same point at codes 4 and 7, but its drift does not finish within the 10 ns pulse, so the search passes all eight codes at tt. The cell bench puts the disturb limit at 0.84 V at tt, between codes 3 and 4, so codes 4 to 7 pass the search by chance. The cure is a ladder whose codes 3 and 4 straddle the tt window centre (0.74 V, about three codes below today's), which is the open ladder item. Placing the trim deck's slice at the far end of the row instead of next to the drivers changed nothing (plain ngspice on the trim deck, codes 3, 4, 5 and 7). This is open.
-- **Loop gain.** The follower's loop gain is only 5 to 14 dB (fvf_loop), because the feed works in triode and the sensing device is short. The lines meet the 5 mV split at tt (4.5 mV) but not at ss and sf. This is open.
+- **Loop gain.** The follower's loop gain was only 5 to 14 dB (fvf_loop, commit fffde24; 4.8 to 12.0 dB on the lowered ladder), because the feed works in triode and the sensing device is short. The lines meet the 5 mV split at tt (4.5 mV) but not at ss and sf. This is open.
 
 - **VSA stack lost to the output pull-up at fs.** The first 16-device VSA had 0.84 um strobe gates, 0.42 um data devices and a 0.64 um output PMOS. At fs, 1.98 V, 85 C, the stack could not pull DOUT below the keeper's trip point, DOUT hung near 1.1 V and 9 of 18 decisions were wrong (`make vsa_bench`). The strobe gates are now 1.26 um, the data devices 0.56 um and the output PMOS 0.5 um, and the keeper NMOS has L = 1, which raises its trip point.
 - **Gate load on the integrating nodes slowed the VSA at ss.** With 0.84 um data devices the latch took 1.03 ns to resolve 30 mV at a 0.6 V common mode at ss. At 0.56 um it takes 0.89 ns, and the load on CSO falls from 3.8 to 3.3 fF (3.6 fF with the 28-device VSA).
@@ -65,6 +66,7 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **Forward-biased wells on the rail.** With the latch load's n-wells on the rail, a deselected driver, which holds ST and SY at VDD, forward-biased their drain junctions into VP. At fs, 85 C, the 15 deselected drivers put 40 uA into the WL_RW rail, and the selected line sat at 0.83 V against 0.71 V in the row-driver bench, whose idle copies carry no latch load (rowdec_check at fs, plain ngspice, device currents). The march read 256 bits wrong at ff and 184 at fs with that fault (`signoff sim signoff/citram4.toml march --corner ff` and `fs`). MPLE and MPLD now have their n-wells on VDD; rowdec_check at fs then gives 0.713 V against the bench's 0.714 V.
 - **Write-1 disturb below 0.79 V at tt.** With the bias set for 40 uA, code 3 was at 0.735 V and code 4 at 0.752 V at tt. The march at code 3 read all 256 bits right, but the adjacent march at code 4 read two written 1s as 0 (`signoff sim signoff/citram4.toml adjacent --corner tt`, with the well fault above still in, which at 25 C moved the lines by a few mV). The WL_W pulse that follows a write of 1 lifts DNB towards V_WL, and inverter A trips at 0.79 V fed from VDDA (doc/cell.md), so the usable top of the tt window lies near 0.75 V, not at the 0.84 V of the stored-0 disturb limit. The bias (resistor MR 7 um long) now sets 34 to 37 uA, which puts codes 3 and 4 at 0.723 and 0.738 V at tt (`make wldrv_bench`, `signoff sim signoff/citram4.toml wlbias`). There the march at code 3 and the adjacent march at code 4 read all 256 bits right, and the trim search passes all 8 codes (`signoff sim signoff/citram4.toml march --corner tt` and `adjacent --corner tt`, one run each). The window is narrow from below too: with MR 7.5 um long (31.5 uA, codes 3 and 4 at 0.712 and 0.725 V) the adjacent march read four 0s in column 1 as 1, and with MR 8 um long (28 uA, 0.702 and 0.714 V) one 0 in column 15 (same benches, one run each). Lower was also worse for the sense bench: the sense bench at tt gave a balance of 4.8 % and a line split of 7.4 mV with codes 3 and 4 at 0.723 and 0.738 V (35 uA), 13.8 % and 8.8 mV at 0.712 and 0.725 V (31.5 uA), and 26.3 % and 10.2 mV at 0.702 and 0.714 V (28 uA), against 15.5 % and 6.4 mV at 0.735 and 0.752 V (`signoff sim signoff/citram4.toml sense --corner tt --samples 0`, one run each; the last with the well fault above still in).
 - **No read at ff on the lowered ladder.** The bias that puts codes 3 and 4 below the write-1 disturb at tt puts them about 100 mV below the window centre at ff (0.664 and 0.683 V against 0.775) and 45 to 60 mV below it at fs, because one divider current serves every corner and the NMOS diode's voltage falls at the fast corners. Probed in the march at ff, code 2 (bias resistor 7.5 um long, `signoff sim signoff/citram4.toml march --corner ff` with CSO, CSOB and the lines saved, not kept), CSO and CSOB fell together from 1.87 to 1.04 V during the integration and stood about 1 mV apart at the strobe, and the lines sat 100 to 180 mV below VDDA. The adjacent march at ff then read 258 bits wrong and at fs 224 (bias resistor 8 um long, one run each); with the PMOS pull-up's higher ladder it read 224 and 207 wrong there, and the march at ff 16 (clean-clone run of commit fffde24). The standing sink and the feed carry more current at ff than the CSA's copies and mirrors can hold at a common mode, while the cell's read current at 0.65 V is too small to pull the pair apart. The ladder needs a per-corner offset (a current that tracks the NMOS threshold), or the CSA a common-mode hold that works at ff; both are corner work, and this is open.
+- **Reads of the row before at fs.** In the march at fs, code 1, of the clean-clone run of commit 74381b5, row 0 read right, and rows 1, 2 and 3 returned FFFF, 5555 and AAAA against 5555, AAAA and 5555, and so on: 248 zeros read as 1 and 240 ones read as 0 (read from march.data with the bench's strobes). Before the bias (commit fffde24) the same march at fs read every bit right at code 1. A word that belongs to the row before points at the row decoder's address timing, or at the write of one row landing on two, at fs. This is not traced yet, and it is open.
 - **Line split at the lower V_WL.** With codes 3 and 4 below the write-1 disturb at tt, the read current of a 0 is smaller, and BL and BLB end 8.8 mV apart at the strobe at tt against 4.5 mV with the old ladder at 0.83 V (sense bench, numbers above). The follower's loop gain of 5 to 14 dB (fvf_loop) does not hold the lines within 5 mV of each other at that current, so the row sense_line_split_typical, met before, is not met now. A feed with more loop gain is the cure; this is open.
 - **REF on the replica driver.** REF driven by refdrv, the four-times driver with its own rail, came within 2.8 mV of WL_RW at tt and 13.0 mV at ss 1.5 ns after enable, against 37.1 and 105.8 mV with a row driver. But at tt the data-0 differential fell to 449.9 mV and the balance rose to 25.5 % against the 20 % allowed (`signoff sim signoff/citram4.toml sense --corner tt,ss --samples 0`, with the well fault above still in). REF keeps a row driver; matching the reference charge to a faster REF is read-timing work.
 - **REF driver scaled to its load.** Copies of the row driver and its ladder scaled 2, 3 and 4 times, with the deselected-row load on their VM scaled alike, were put on REF in an exploration deck of REF and WL_RW with all 16 columns (plain ngspice, not kept). REF came within 55, 35 and 38 mV of WL_RW at ss 1.5 ns after enable, against 128 mV with the row driver, but it then settled 12 to 45 mV below WL_RW, and at fs the lag grew to 71 to 97 mV. Not adopted; REF keeps a row driver with its own ladder.
