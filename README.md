@@ -37,7 +37,7 @@ Leaf schematics of the read path, the line drivers, the ladder and the row decod
 
 ## Results
 
-Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit CICOMMIT: tests 10 passed, 0 failed, CIVERDICT, CIMIN minutes. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
+Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit 0e7182d: tests 10 passed, 0 failed, SIGNOFF OPEN (every missed row on the pending list), 65 minutes; the run of commit 74381b5 gave the same figures, but its read-loop bench had no operating point at tt and fs (doc/failures.md). Later commits changed only documents. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
@@ -109,18 +109,18 @@ The macro has 3,274 kit devices (`make devices`, commit 8d6f62d): 1,024 cells, 1
 
 | bench run | CPU time | run |
 |---|---|---|
-| march (and adjacent), 64 accesses | 15.4 to 17.9 min with seven runs at once, after a trim search of 3.0 to 4.5 min | CI, ngspice time in each run's log |
-| access, 8 accesses | 2.3 to 2.6 min after its trim search of 3.9 to 4.0 min | CI |
-| power, 8 accesses | 2.8 min after its trim search of 3.7 min | CI |
-| leakage | 0.6 min | CI |
-| sense, one sample | 4.4 min: trim search 3.7 min (2.7 to 4.9), reads 0.6 min (0.3 to 1.6) | CI, mean of 62 runs |
+| march (and adjacent), 64 accesses | 14.5 to 17.2 min with seven runs at once, after a trim search of 2.3 to 4.3 min | CI, ngspice time in each run's log |
+| access, 8 accesses | 2.3 to 2.5 min after its trim search of 4.1 to 4.2 min | CI |
+| power, 8 accesses | 2.7 min after its trim search of 4.1 min | CI |
+| leakage | 0.7 min | CI |
+| sense, one sample | 4.3 min: trim search 3.7 min (2.6 to 4.7), reads 0.6 min (0.3 to 1.5) | CI, mean of 62 runs |
 | cell, one corner | 8 s | `signoff sim ... cell --corner tt` |
 | fvf_loop, one corner | 6 s | `signoff sim ... fvf_loop --corner tt` |
 | wlbias, one corner | 2 s | `signoff sim ... wlbias --corner tt` |
 | wldrv, one corner | 35 to 41 s | `make wldrv_bench` |
 | vsa, one corner | 23 to 27 s | `make vsa_bench` |
 | rowdec_race, one corner | 2.4 to 3.1 min | `make rowdec_race` |
-| whole `.ci/run` | CIMIN min on 8 cores, against 60 allowed and 30 aimed at | CI |
+| whole `.ci/run` | 65 min on 8 cores, against 60 allowed and 30 aimed at | CI |
 
 Seven macro runs now share the memory (2.7 GB each), but each of them runs slower with seven at once, and the sense samples grew, so the sign-off did not get shorter. What is not met or not built is in `signoff/pending`, which CI prints.
 
