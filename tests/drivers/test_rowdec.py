@@ -16,6 +16,17 @@ def committed_lines():
         return handle.read().splitlines()
 
 
+def driver_nets_by_phase(lines, index):
+    """Nets at one port position of the word-line drivers, gathered by phase (RW, W, REF)."""
+    nets = {}
+    for line in lines:
+        fields = line.split()
+        if fields and fields[-1] == "wldrv":
+            phase = re.match(r"X(RW|W|REF)\d*$", fields[0]).group(1)
+            nets.setdefault(phase, set()).add(fields[index])
+    return nets
+
+
 class RowDecoder(unittest.TestCase):
 
     def test_committed_netlist_matches_generator(self):
@@ -74,13 +85,7 @@ class RowDecoder(unittest.TestCase):
         ladders = {line.split()[0]: line.split()[1] for line in lines
                    if line.split() and line.split()[-1] == "wlladder"}
         self.assertEqual(ladders, {"XLRW": "VMRW", "XLW": "VMW", "XLREF": "VMREF"})
-        shared = {}
-        for line in lines:
-            fields = line.split()
-            if fields and fields[-1] == "wldrv":
-                phase = re.match(r"X(RW|W|REF)\d*$", fields[0]).group(1)
-                shared.setdefault(phase, set()).add(fields[4])
-        self.assertEqual(shared, {"RW": {"VMRW"}, "W": {"VMW"}, "REF": {"VMREF"}})
+        self.assertEqual(driver_nets_by_phase(lines, 4), {"RW": {"VMRW"}, "W": {"VMW"}, "REF": {"VMREF"}})
 
     def test_one_rail_a_phase_from_its_ladder(self):
         # each ladder's current source feeds its phase's rail, and every driver of the
@@ -90,13 +95,7 @@ class RowDecoder(unittest.TestCase):
                    if line.split() and line.split()[-1] == "wlladder"}
         self.assertEqual(ladders, {"XLRW": ["VMRW", "VPRW", "PB"], "XLW": ["VMW", "VPW", "PB"],
                                    "XLREF": ["VMREF", "VPREF", "PB"]})
-        rails = {}
-        for line in lines:
-            fields = line.split()
-            if fields and fields[-1] == "wldrv":
-                phase = re.match(r"X(RW|W|REF)\d*$", fields[0]).group(1)
-                rails.setdefault(phase, set()).add(fields[5])
-        self.assertEqual(rails, {"RW": {"VPRW"}, "W": {"VPW"}, "REF": {"VPREF"}})
+        self.assertEqual(driver_nets_by_phase(lines, 5), {"RW": {"VPRW"}, "W": {"VPW"}, "REF": {"VPREF"}})
         header = next(line.split() for line in lines if line.startswith(".subckt rowdec "))
         self.assertEqual(header[-3:], ["PB", "VDD", "VSS"])
 
