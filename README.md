@@ -37,7 +37,7 @@ Leaf schematics of the read path, the line drivers, the ladder and the row decod
 
 ## Results
 
-Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit 0e7182d: tests 10 passed, 0 failed, SIGNOFF OPEN (every missed row on the pending list), 65 minutes; the run of commit 74381b5 gave the same figures, but its read-loop bench had no operating point at tt and fs (doc/failures.md). Later commits changed only documents. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
+Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit 0e7182d: tests 10 passed, 0 failed, SIGNOFF OPEN (every missed row on the pending list), 65 minutes; the run of commit 74381b5 gave the same figures, but its read-loop bench had no operating point at tt and fs (doc/failures.md). The clean-clone run of commit 8051158, which only folds two loops of a decoder test into one helper, gave the same figures: tests 10 passed, 0 failed, SIGNOFF OPEN, 72 minutes. Later commits changed only documents. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
@@ -120,7 +120,7 @@ The macro has 3,274 kit devices (`make devices`, commit 8d6f62d): 1,024 cells, 1
 | wldrv, one corner | 35 to 41 s | `make wldrv_bench` |
 | vsa, one corner | 23 to 27 s | `make vsa_bench` |
 | rowdec_race, one corner | 2.4 to 3.1 min | `make rowdec_race` |
-| whole `.ci/run` | 65 min on 8 cores, against 60 allowed and 30 aimed at | CI |
+| whole `.ci/run` | 65 and 72 min on 8 cores (commits 0e7182d and 8051158), against 60 allowed and 30 aimed at | CI |
 
 Seven macro runs now share the memory (2.7 GB each), but each of them runs slower with seven at once, and the sense samples grew, so the sign-off did not get shorter. What is not met or not built is in `signoff/pending`, which CI prints.
 
