@@ -252,13 +252,25 @@ def access_figures(waves, vdd):
     return {"read_ns": delay * 1e9}
 
 
+# The decoder, drivers, timing and VSAs all run on VDD in every read, so a macro
+# VDD pin that carries less than this over the reads is not feeding them: the
+# periphery then hangs on some other net of the deck, and its current goes unmetered.
+MACRO_VDD_FLOOR_UA = 1.0
+
+
 def power_figures(waves, vdd):
     """Reads 3 to 6, whole cycles from the start of one read to that of another."""
     starts = measure.crossings(waves.time, waves["pin_sense_en"], vdd / 2, "rise")
     if len(starts) != READ_PROGRAM_ACCESSES - 2:
         raise BenchError(f"the power run holds {len(starts)} reads, not {READ_PROGRAM_ACCESSES - 2}")
-    power = measure.read_power(waves.time, [waves["vvddm#branch"], waves["vvdda#branch"]], vdd, starts[2], starts[5])
-    return {"read_uw": power * 1e6}
+    start, stop = starts[2], starts[5]
+    vdd_ua = -measure.integral(waves.time, waves["vvddm#branch"], start, stop) / (stop - start) * 1e6
+    if vdd_ua < MACRO_VDD_FLOOR_UA:
+        raise BenchError(f"the macro's VDD pin carries {vdd_ua:.4g} uA over the reads, "
+                         f"under {MACRO_VDD_FLOOR_UA} uA: its periphery is fed from another net")
+    vdda_ua = measure.supply_current(waves.time, waves["vvdda#branch"], start, stop) * 1e6
+    power = measure.read_power(waves.time, [waves["vvddm#branch"], waves["vvdda#branch"]], vdd, start, stop)
+    return {"read_uw": power * 1e6, "vdd_ua": vdd_ua, "vdda_ua": vdda_ua}
 
 
 def leakage_figures(waves, _vdd):
@@ -440,7 +452,14 @@ def command_access(args):
 
 
 def command_power(args):
-    read_program_figure(args, "read_uw", 2)
+    header, netlist, vdd, workdir = environment()
+    code, _, _ = trim_search(header, netlist, vdd, workdir)
+    waves = run_macro_deck(args.bench, workdir, args.bench, header, netlist, code)
+    figures = power_figures(waves, vdd)
+    print(f"trim_code = {code}")
+    print(f"read_uw = {figures['read_uw']:.2f}")
+    print(f"vdd_ua = {figures['vdd_ua']:.2f}")
+    print(f"vdda_ua = {figures['vdda_ua']:.2f}")
 
 
 def command_leakage(args):

@@ -297,22 +297,22 @@ C {sky130_fd_pr/pfet_01v8.sym} 1100 490 0 0 {name=MPT0 L=0.15 W=0.42 nf=1 ad=0.1
 C {sky130_fd_pr/nfet_01v8.sym} 1100 630 0 0 {name=MNI0 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 T {static, minimum} 1130 518 0 0 0.15 0.15 {}
 T {static, minimum} 1160 658 0 0 0.15 0.15 {}
-C {devices/vdd.sym} 1120 460 0 0 {name=ls_VDD_1120_460 lab=VDD}
-C {devices/gnd.sym} 1120 660 0 0 {name=ls_VSS_1120_660 lab=VSS}
+C {devices/lab_pin.sym} 1120 460 0 0 {name=lr_VDD_1120_460 lab=VDD}
+C {devices/lab_pin.sym} 1120 660 0 0 {name=lr_VSS_1120_660 lab=VSS}
 C {devices/lab_wire.sym} 1240 560 0 0 {name=lw_TB0_1240_560 lab=TB0}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 770 0 0 {name=MPT1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 910 0 0 {name=MNI1 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 T {static, minimum} 1130 798 0 0 0.15 0.15 {}
 T {static, minimum} 1160 938 0 0 0.15 0.15 {}
-C {devices/vdd.sym} 1120 740 0 0 {name=ls_VDD_1120_740 lab=VDD}
-C {devices/gnd.sym} 1120 940 0 0 {name=ls_VSS_1120_940 lab=VSS}
+C {devices/lab_pin.sym} 1120 740 0 0 {name=lr_VDD_1120_740 lab=VDD}
+C {devices/lab_pin.sym} 1120 940 0 0 {name=lr_VSS_1120_940 lab=VSS}
 C {devices/lab_wire.sym} 1240 840 0 0 {name=lw_TB1_1240_840 lab=TB1}
 C {sky130_fd_pr/pfet_01v8.sym} 1100 1050 0 0 {name=MPT2 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1100 1190 0 0 {name=MNI2 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 T {static, minimum} 1130 1078 0 0 0.15 0.15 {}
 T {static, minimum} 1160 1218 0 0 0.15 0.15 {}
-C {devices/vdd.sym} 1120 1020 0 0 {name=ls_VDD_1120_1020 lab=VDD}
-C {devices/gnd.sym} 1120 1220 0 0 {name=ls_VSS_1120_1220 lab=VSS}
+C {devices/lab_pin.sym} 1120 1020 0 0 {name=lr_VDD_1120_1020 lab=VDD}
+C {devices/lab_pin.sym} 1120 1220 0 0 {name=lr_VSS_1120_1220 lab=VSS}
 C {devices/lab_wire.sym} 1240 1120 0 0 {name=lw_TB2_1240_1120 lab=TB2}
 C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPBO L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MNBS L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
@@ -347,7 +347,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2800 310 0 0 {name=MNSI L=0.15 W=0.42 nf=1 ad=0.1
 T {latch inverter, minimum} 2830 198 0 0 0.15 0.15 {}
 T {latch inverter, minimum} 2830 338 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 2690 240 0 0 {name=lw_ST_2690_240 lab=ST}
-C {devices/gnd.sym} 2820 400 0 0 {name=ls_VSS_2820_400 lab=VSS}
+C {devices/lab_pin.sym} 2820 400 0 0 {name=lr_VSS_2820_400 lab=VSS}
 C {devices/lab_pin.sym} 2900 240 0 1 {name=l27 lab=STB}
 T {powers the latch load from
 the rail while selected; n-well

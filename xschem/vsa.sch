@@ -213,8 +213,8 @@ C {devices/lab_pin.sym} 190 100 0 1 {name=l4 lab=VSS}
 C {devices/lab_pin.sym} -80 230 0 0 {name=l5 lab=SAE}
 C {devices/lab_pin.sym} 300 -130 0 0 {name=l6 lab=SAEB}
 C {devices/lab_pin.sym} 300 130 0 0 {name=l7 lab=SAE}
-C {devices/gnd.sym} 360 -80 0 0 {name=ls_VSS_360_-80 lab=VSS}
-C {devices/vdd.sym} 360 80 0 0 {name=ls_VDD_360_80 lab=VDD}
+C {devices/lab_pin.sym} 360 -80 0 0 {name=lr_VSS_360_-80 lab=VSS}
+C {devices/lab_pin.sym} 360 80 0 0 {name=lr_VDD_360_80 lab=VDD}
 T {header, wider than the pair
 so the pair sets the current} 10 -202 0 0 0.15 0.15 {}
 T {footer} 10 258 0 0 0.15 0.15 {}

@@ -247,7 +247,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2800 310 0 0 {name=MNSI L=0.15 W=0.42 nf=1 ad=0.1
 T {latch inverter, minimum} 2830 198 0 0 0.15 0.15 {}
 T {latch inverter, minimum} 2830 338 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 2690 240 0 0 {name=lw_ST_2690_240 lab=ST}
-C {devices/gnd.sym} 2820 400 0 0 {name=ls_VSS_2820_400 lab=VSS}
+C {devices/lab_pin.sym} 2820 400 0 0 {name=lr_VSS_2820_400 lab=VSS}
 C {devices/lab_pin.sym} 2900 240 0 1 {name=l27 lab=STB}
 T {powers the latch load from
 the rail while selected, so the

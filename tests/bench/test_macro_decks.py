@@ -198,7 +198,24 @@ class ReadProgramFigures(unittest.TestCase):
         self.assertAlmostEqual(bench.access_figures(self.waves(), 1.8)["read_ns"], 6.05, delta=0.06)
 
     def test_power(self):
-        self.assertAlmostEqual(bench.power_figures(self.waves(), 2.0)["read_uw"], 10.0, delta=0.1)
+        figures = bench.power_figures(self.waves(), 2.0)
+        self.assertAlmostEqual(figures["read_uw"], 10.0, delta=0.1)
+        self.assertAlmostEqual(figures["vdd_ua"], 2.0, delta=0.02)
+        self.assertAlmostEqual(figures["vdda_ua"], 3.0, delta=0.03)
+
+    def test_power_needs_current_on_the_macro_vdd_pin(self):
+        # the macro's periphery joined to another net: its VDD source carries nothing
+        waves = self.waves()
+        for floating in (0.0, -1e-12, 1e-9):
+            waves.vectors["vvddm#branch"] = [floating] * len(waves.time)
+            with self.subTest(floating), self.assertRaisesRegex(bench.BenchError, "VDD pin"):
+                bench.power_figures(waves, 2.0)
+
+    def test_power_on_vdda_alone_is_not_taken(self):
+        waves = self.waves()
+        waves.vectors["vvdda#branch"] = [0.0] * len(waves.time)
+        with self.assertRaises(measure.MeasureError):
+            bench.power_figures(waves, 2.0)
 
     def test_power_needs_every_read(self):
         waves = self.waves()

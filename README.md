@@ -45,7 +45,7 @@ Every transistor figure is from the schematic with estimated wire loads; nothing
 | function | march.errors | 0 bits | tt 0 (code 3), ff 99 (code 3), ss 256 (code 3), sf 257 (code 2), fs 488 (code 1), not met | every corner | schematic | CI |
 | trim_adjacent | adjacent.errors | 0 bits | tt 0 (code 4), fs 34 (code 2), ff 104 (code 4), ss 256 (code 4), sf 256 (code 3); met at tt, not met | every corner | schematic | CI |
 | access_time | access.read_ns | 15 ns | no time: reads of 0 fail at ss, not met | ss | schematic | CI |
-| read_power | power.read_uw | 300 uW | 117.02, met | tt | schematic | CI |
+| read_power | power.read_uw | 300 uW | 470.40, not met | tt | schematic | `signoff sim signoff/citram4.toml power --corner tt` |
 | standby_leakage | leakage.array_ua | 5 uA | 1.0156, met | ff | schematic | CI |
 | sense_differential | sense.diff_mv | 60 mV | ss -760.2 to +511.3 (3 of 30 at 60 mV or more); sf -698.7 to +192.3 (2 of 30), not met | ss, sf | schematic | CI |
 | refset_release | por.release_v | 0.9 to 1.55 V | 1.061 to 1.4295, met | every corner | schematic | CI |
