@@ -55,6 +55,15 @@ plots: netlists wldrv_bench
 	done
 	python3 scripts/plot_window.py "build/cell_logs/{corner}.log" "build/benches/blk_wldrv_{corner}.log" doc/window.png
 
+# PLOTS OF THE HAND-DRAWN LEAVES
+DRAWN := blbias csa vsa rdbias rdctl wldrv wlladder refdrv rdinv rdand2 rdand2x wlbias
+.PHONY: schematic_plots
+schematic_plots: $(DRAWN:%=doc/schematics/%.png)
+
+doc/schematics/%.png: xschem/%.sch scripts/plot_schematic.py
+	@mkdir -p $(HOME)/.xschem
+	python3 scripts/plot_schematic.py $< $@
+
 # KIT DEVICES OF THE MACRO
 .PHONY: devices
 devices: netlists

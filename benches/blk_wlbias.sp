@@ -13,7 +13,7 @@ vss vss 0 0
 
 * BIAS AND ITS LOAD
 * The bias gate PB carries the current sources of the three macro ladders and of the
-* read bias's replica driver (four times a ladder's). The WL_RW ladder's source feeds a
+* read bias's replica driver (the same as a ladder's). The WL_RW ladder's source feeds a
 * 0 V meter into a node held at 1.1 V, the rail's level while a line is up; the
 * other three sources sit idle with their rails at VDD, as in standby.
 xbias pb vdd vss wlbias
@@ -22,11 +22,8 @@ vrail vp vpm 0
 vhold vpm 0 1.1
 xlw vmw vdd pb vdd vdd vdd vdd vss wlladder
 xlref vmref vdd pb vdd vdd vdd vdd vss wlladder
-* replica driver's source: four ladder sources in parallel
-xlr1 vmr1 vdd pb vdd vdd vdd vdd vss wlladder
-xlr2 vmr2 vdd pb vdd vdd vdd vdd vss wlladder
-xlr3 vmr3 vdd pb vdd vdd vdd vdd vss wlladder
-xlr4 vmr4 vdd pb vdd vdd vdd vdd vss wlladder
+* replica driver's source
+xlr vmr vdd pb vdd vdd vdd vdd vss wlladder
 
 .control
 set num_threads=1

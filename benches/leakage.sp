@@ -9,9 +9,10 @@ citram4 leakage: the macro idle after reset, word lines grounded
 * library and its access count, the stop time), the library itself and clock.txt,
 * all written by scripts/citram4_bench.py. ngspice runs in that folder.
 * KLU factors the macro's matrix about three times faster than ngspice's default
-* SPARSE 1.3. Device bypass reuses the last evaluation of a device whose terminal
-* voltages moved less than the tolerances, and most of the array is idle at any time.
-.option klu bypass=1
+* SPARSE 1.3. Device bypass stays off: reusing the last evaluation of a device
+* whose terminals moved little let a write at tt flip five half-selected cells
+* of its column inside one time step (doc/failures.md).
+.option klu bypass=0
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include ../spice/slice.sp

@@ -10,9 +10,10 @@ citram4 march: checkerboard and its inverse through the co-simulated sequencer
 * library and its access count, the stop time), the library itself and clock.txt,
 * all written by scripts/citram4_bench.py. ngspice runs in that folder.
 * KLU factors the macro's matrix about three times faster than ngspice's default
-* SPARSE 1.3. Device bypass reuses the last evaluation of a device whose terminal
-* voltages moved less than the tolerances, and most of the array is idle at any time.
-.option klu bypass=1
+* SPARSE 1.3. Device bypass stays off: reusing the last evaluation of a device
+* whose terminals moved little let a write at tt flip five half-selected cells
+* of its column inside one time step (doc/failures.md).
+.option klu bypass=0
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include ../spice/slice.sp
@@ -150,7 +151,9 @@ save dout_valid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout
 + xmacro.wlw4_15 xmacro.wlw5_15 xmacro.wlw6_15 xmacro.wlw7_15 xmacro.wlw8_15 xmacro.wlw9_15
 + xmacro.wlw10_15 xmacro.wlw11_15 xmacro.wlw12_15 xmacro.wlw13_15 xmacro.wlw14_15
 + xmacro.wlw15_15
-tran 1n $&tstop
+* Steps of at most 0.2 ns: with the 1 ns cap alone, a write at tt flipped cells
+* that held their data, inside one 0.5 ns step (doc/failures.md).
+tran 1n $&tstop 0 0.2n
 wrdata march.data dout_valid dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10
 + dout11 dout12 dout13 dout14 dout15 xmacro.wlw0_15 xmacro.wlw1_15 xmacro.wlw2_15 xmacro.wlw3_15
 + xmacro.wlw4_15 xmacro.wlw5_15 xmacro.wlw6_15 xmacro.wlw7_15 xmacro.wlw8_15 xmacro.wlw9_15

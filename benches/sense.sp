@@ -8,7 +8,9 @@ citram4 sense: CSA differential of a 0 and a 1, each over its harder column back
 * code and the starting data.
 
 * MODELS, CELLS AND THE PROGRAM
-.option klu bypass=1
+* Device bypass stays off: with it, a write in the march at tt flipped five
+* half-selected cells of its column inside one time step (doc/failures.md).
+.option klu bypass=0
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include ../spice/slice.sp

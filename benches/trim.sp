@@ -11,7 +11,9 @@ citram4 trim search: one slice and its full row at every V_WL code, 25 C
 * the codes to try and the starting data.
 
 * MODELS, CELLS AND THE PROGRAM
-.option klu bypass=1
+* Device bypass stays off: with it, a write in the march at tt flipped five
+* half-selected cells of its column inside one time step (doc/failures.md).
+.option klu bypass=0
 .include $SIGNOFF_HEADER
 .temp 25
 .include $SIGNOFF_NETLIST

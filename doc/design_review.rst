@@ -115,8 +115,8 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - F4
      - REF is under-driven.
      - serious
-     - The reference row's load fell with the single pass device. A driver four times the row driver (refdrv) tracked REF within 30 mV, but its boost pushed REF to 1.1 V in the macro and flipped the reference cells. Drivers two to four times the row driver with their ladder load scaled alike tracked within 35 to 55 mV at ss but settled 12 to 45 mV low. REF keeps a row driver with a ladder of its own, and refdrv drives only the replica sink line.
-     - Sense bench prints ref_lag_mv (row ref_tracking_slow at ss): 94.0 mV at ss, 35.5 mV at tt (`signoff sim signoff/citram4.toml sense --corner ss` and `tt`, `--samples 0`). Open.
+     - The reference row's load fell with the single pass device. A driver four times the row driver tracked REF within 30 mV, but its boost pushed REF to 1.1 V in the macro and flipped the reference cells. Drivers two to four times the row driver with their ladder load scaled alike tracked within 35 to 55 mV at ss but settled 12 to 45 mV low. REF keeps a row driver with a ladder of its own. The replica sink line has a row driver and ladder of its own (refdrv).
+     - Sense bench prints ref_lag_mv (row ref_tracking_slow at ss): 95.2 mV at ss, 34.5 mV at tt (`signoff sim signoff/citram4.toml sense --corner ss` and `tt`, `--samples 0`). Open.
    * - F5
      - The V_WL ladder is off centre and does not track.
      - serious
@@ -192,3 +192,8 @@ The plan was reviewed before design work by readers who saw only the requirement
      - serious
      - Start-up inverter on the two-diode node VR with a kick device on PB; the bias resistor's gate on VR, not VDD; 1 pF on PB against the rails' steps; the latch load's wells on VDD so that deselected drivers cannot feed the rail.
      - ``blk_wlbias`` (rows bias_startup and bias_supply at every corner, also a 100 ns ramp), fault wlbias_resistor_gate, ``rowdec_check`` at fs against the row-driver bench (0.713 against 0.714 V).
+   * - Power metering
+     - Global rail labels joined the macro's VDD to the bench's unmetered node.
+     - serious
+     - Rails on the ports; the power bench fails below 1 uA on the macro's VDD pin.
+     - Power bench at tt: 338.04 uW against 300. Open.

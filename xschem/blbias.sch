@@ -87,7 +87,7 @@ N 870 -40 950 -40 {lab=SBP}
 N 870 140 950 140 {lab=SBN}
 C {sky130_fd_pr/pfet_01v8.sym} -850 -200 0 0 {name=MPL L=0.15 W=0.94 nf=1 ad=0.2726 as=0.2726 pd=2.46 ps=2.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} -850 -40 0 0 {name=MAL L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} -850 140 0 0 {name=NAL L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} -850 140 0 0 {name=NAL L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} -550 -200 0 0 {name=MHL L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} -200 -40 0 0 {name=MXL L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} -200 140 0 0 {name=NBL L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
@@ -95,8 +95,9 @@ C {devices/lab_pin.sym} -740 -40 0 1 {name=l1 lab=VDDA}
 T {sensing device, its source is the line.
 Wide, so it runs near weak inversion
 and the line sits near VDDA} -820 -12 0 0 0.15 0.15 {}
-T {standing sink, a quarter of a cell
-NMOS at V_WL, a few uA at tt} -820 168 0 0 0.15 0.15 {}
+T {standing sink, an eighth of a cell
+NMOS at V_WL. L 2 halves the standing
+current of L 1 and the power it costs} -820 168 0 0 0.15 0.15 {}
 T {feed, in triode about 60 mV below
 VDDA. Carries the cell current
 and the sink current} -820 -172 0 0 0.15 0.15 {}
@@ -110,7 +111,7 @@ word-line and REF rise kicks, off from
 about 1 ns into sensing and in writes} -520 -172 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 850 -200 0 1 {name=MPR L=0.15 W=0.94 nf=1 ad=0.2726 as=0.2726 pd=2.46 ps=2.46 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 850 -40 0 1 {name=MAR L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 850 140 0 1 {name=NAR L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 850 140 0 1 {name=NAR L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 550 -200 0 1 {name=MHR L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -40 0 1 {name=MXR L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 200 140 0 1 {name=NBR L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}

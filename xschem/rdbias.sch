@@ -48,8 +48,8 @@ N 320 120 340 120 {lab=SBN}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -120 0 0 {name=MRX L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -120 0 0 {name=MR L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 0 120 0 0 {name=NRB L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=NR1 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 360 120 0 0 {name=NR2 L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 200 120 0 0 {name=NR1 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 360 120 0 0 {name=NR2 L=2 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 T {The sensing devices of every line carry the sink current at half the current
 density of MR, so each line settles about nVt ln 2 below VDDA plus what the
 feed needs.} -100 -330 0 0 0.2 0.2 {}

@@ -214,12 +214,12 @@ N 2600 240 2690 240 {lab=ST}
 N 2690 240 2760 240 {lab=ST}
 N 2820 240 2900 240 {lab=STB}
 C {devices/lab_pin.sym} 1880 -380 0 0 {name=l1 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MPE L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -80 0 0 {name=MPA L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 440 -80 0 0 {name=MPB L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 70 0 0 {name=MNE L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 190 0 0 {name=MNA L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 0 310 0 0 {name=MNB L=0.15 W=2.52 nf=1 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -80 0 0 {name=MPE L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -80 0 0 {name=MPA L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 440 -80 0 0 {name=MPB L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 70 0 0 {name=MNE L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 190 0 0 {name=MNA L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 0 310 0 0 {name=MNB L=0.15 W=1.26 nf=1 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 20 130 0 0 {name=lw_NX1_20_130 lab=NX1}
 C {devices/lab_wire.sym} 20 250 0 0 {name=lw_NX2_20_250 lab=NX2}
 C {devices/lab_pin.sym} 110 70 0 1 {name=l2 lab=VSS}
@@ -237,38 +237,39 @@ the single width for a
 balanced fall} 30 98 0 0 0.15 0.15 {}
 T {series NAND stack} 30 218 0 0 0.15 0.15 {}
 T {series NAND stack} 30 338 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -70 0 0 {name=MPS L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 700 70 0 0 {name=MNS L=0.15 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -70 0 0 {name=MPS L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 700 70 0 0 {name=MNS L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 T {first stage, fanout
 about 5 into the second} 730 -42 0 0 0.15 0.15 {}
 T {first stage} 730 98 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 600 0 0 0 {name=lw_X_600_0 lab=X}
-C {sky130_fd_pr/pfet_01v8.sym} 940 -70 0 0 {name=MPG L=0.15 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 940 70 0 0 {name=MNG L=0.15 W=32 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 940 -70 0 0 {name=MPG L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 940 70 0 0 {name=MNG L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 T {drives the pull-down gate
 and the divider switches} 970 -42 0 0 0.15 0.15 {}
 T {turns the pull-down off
 fast, which starts the
 rise} 970 98 0 0 0.15 0.15 {}
 C {devices/lab_wire.sym} 840 0 0 0 {name=lw_SEL_840_0 lab=SEL}
-C {sky130_fd_pr/nfet_01v8.sym} 1160 70 0 0 {name=MNPD L=0.15 W=80 nf=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1160 70 0 0 {name=MNPD L=0.15 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 1060 0 0 0 {name=lw_PDG_1060_0 lab=PDG}
-T {holds REF low between reads.
-REF carries no cell current
-there, so the row driver's
-width is kept} 1190 98 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -70 0 0 {name=MPDIV L=0.15 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+T {holds SBN low between reads.
+SBN carries no cell current,
+so a tenth of the row driver's
+80 um, whose gate charge
+cost 7 uA at 25 MHz} 1190 98 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -70 0 0 {name=MPDIV L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1650 -70 0 0 {name=l6 lab=PDG}
 T {switch from the rail VPR,
-four times the row driver's} 1730 -42 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1740 330 0 1 {name=MND L=0.15 W=48 nf=2 ad=13.92 as=6.96 pd=97.16 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+the row driver's} 1730 -42 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1740 330 0 1 {name=MND L=0.15 W=12 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1630 330 0 0 {name=l7 lab=VSS}
 T {diode at minimum length,
 because its gate area is the
 largest load on the line} 1710 358 0 1 0.15 0.15 {}
 C {devices/lab_wire.sym} 1560 420 0 0 {name=lw_VM_1560_420 lab=VM}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 560 0 0 {name=MNT0 L=0.15 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 560 2 1 {name=MNR0 L=0.5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 560 0 0 {name=MNT0 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 560 2 1 {name=MNR0 L=0.5 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 1560 700 0 0 {name=lw_R1_1560_700 lab=R1}
 C {devices/lab_pin.sym} 1490 560 0 1 {name=l8 lab=VSS}
 C {devices/lab_pin.sym} 1810 560 0 1 {name=l9 lab=VSS}
@@ -278,16 +279,16 @@ against the segment
 resistance} 1410 588 0 0 0.15 0.15 {}
 T {trim segment of one step,
 shorted below code 1} 1730 588 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 840 0 0 {name=MNT1 L=0.15 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 840 2 1 {name=MNR1 L=1 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 840 0 0 {name=MNT1 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 840 2 1 {name=MNR1 L=1 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 1560 980 0 0 {name=lw_R2_1560_980 lab=R2}
 C {devices/lab_pin.sym} 1490 840 0 1 {name=l11 lab=VSS}
 C {devices/lab_pin.sym} 1810 840 0 1 {name=l12 lab=VSS}
 C {devices/lab_pin.sym} 1640 840 0 0 {name=l13 lab=VDD}
 T {bypass of segment 1} 1410 868 0 0 0.15 0.15 {}
 T {trim segment of two steps} 1730 868 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1380 1120 0 0 {name=MNT2 L=0.15 W=64 nf=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 1120 2 1 {name=MNR2 L=2 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1380 1120 0 0 {name=MNT2 L=0.15 W=16 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 1120 2 1 {name=MNR2 L=2 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1810 1120 0 1 {name=l14 lab=VSS}
 C {devices/lab_pin.sym} 1640 1120 0 0 {name=l15 lab=VDD}
 T {bypass of segment 2} 1410 1148 0 0 0.15 0.15 {}
@@ -314,9 +315,9 @@ T {static, minimum} 1160 1218 0 0 0.15 0.15 {}
 C {devices/lab_pin.sym} 1120 1020 0 0 {name=lr_VDD_1120_1020 lab=VDD}
 C {devices/lab_pin.sym} 1120 1220 0 0 {name=lr_VSS_1120_1220 lab=VSS}
 C {devices/lab_wire.sym} 1240 1120 0 0 {name=lw_TB2_1240_1120 lab=TB2}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPBO L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MNBS L=0.15 W=12 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2180 -100 0 0 {name=MPBP L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1900 -300 0 0 {name=MPBO L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 1900 -100 0 0 {name=MNBS L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2180 -100 0 0 {name=MPBP L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 2060 -200 0 0 {name=lw_BX_2060_-200 lab=BX}
 C {devices/lab_pin.sym} 1970 -100 0 1 {name=l17 lab=VSS}
 C {devices/lab_pin.sym} 2290 -100 0 1 {name=l18 lab=VDD}
@@ -332,9 +333,9 @@ T {PMOS half of the boost,
 reaches the upper codes at
 1.62 V where the follower
 cannot} 2210 -72 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 20 0 0 {name=MPLE L=0.15 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 160 0 0 {name=MPLD L=1 W=1.68 nf=1 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=MNDT L=0.15 W=48 nf=2 ad=13.92 as=6.96 pd=97.16 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 20 0 0 {name=MPLE L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 160 0 0 {name=MPLD L=1 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 330 0 0 {name=MNDT L=0.15 W=12 nf=2 ad=3.48 as=1.74 pd=25.16 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X mult=1}
 C {sky130_fd_pr/pfet_01v8.sym} 2580 120 0 0 {name=MPSR L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 C {devices/lab_wire.sym} 2420 90 0 0 {name=lw_SY_2420_90 lab=SY}
 C {devices/lab_pin.sym} 2510 160 0 1 {name=l22 lab=VDD}
@@ -362,7 +363,7 @@ deselected} 2610 148 0 0 0.15 0.15 {}
 T {ROW NAND} -120 -260 0 0 0.35 0.35 {layer=4}
 T {BUFFERS} 620 -260 0 0 0.35 0.35 {layer=4}
 T {LINE PULL-DOWN} 1060 -260 0 0 0.35 0.35 {layer=4}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MPCS L=0.5 W=62.16 nf=1 ad=18.0264 as=18.0264 pd=124.9 ps=124.9 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 -200 0 0 {name=MPCS L=0.5 W=15.54 nf=1 ad=4.5066 as=4.5066 pd=31.66 ps=31.66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
 N 1520 -230 1520 -260 {lab=VDD}
 C {devices/lab_pin.sym} 1520 -260 0 1 {name=l41 lab=VDD}
 N 1520 -200 1560 -200 {lab=VDD}
@@ -373,14 +374,14 @@ N 1400 -160 1440 -160 {lab=PB}
 C {devices/lab_pin.sym} 1440 -160 0 1 {name=l44 lab=PB}
 N 1520 -170 1520 -140 {lab=VPR}
 C {devices/lab_pin.sym} 1520 -140 0 1 {name=l45 lab=VPR}
-T {rail source, four times a
-ladder's (wlladder MPCS),
-set by the bias (wlbias)} 1570 -240 0 0 0.15 0.15 {}
+T {rail source, a ladder's
+(wlladder MPCS), set by
+the bias (wlbias)} 1570 -240 0 0 0.15 0.15 {}
 T {DIVIDER} 1620 -260 0 0 0.35 0.35 {layer=4}
 T {TRIM INVERTERS} 900 440 0 0 0.35 0.35 {layer=4}
 T {BOOST STOPPED BY THE DIVIDER CURRENT} 1840 -540 0 0 0.35 0.35 {layer=4}
 T {MNDT mirrors the divider diode, so the latch trips as the diode starts to take
 the current near V_WL, at any code and corner.} 1840 -495 0 0 0.2 0.2 {}
-T {The row driver with its buffers, divider and boost four times as wide and its NAND twice,
-because REF carries 16 reference cells whose RNB nodes hang about 18 fF each on it, four
-to five times a word line's load. The divider ratios and so the codes are the row driver's.} -120 -370 0 0 0.2 0.2 {}
+T {The row driver with a ladder and rail source of its own, at the row driver's sizes but for MNPD. SBN carries
+only the 34 sink gates of the read path, about 115 fF, no more than a word line of 16 cells, and
+no DC current. The divider runs for the whole of sense_en, so its current is the read's largest.} -120 -370 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ Every block is on transistors, the sequencer runs co-simulated, and nothing is d
 
 - **Cell.** The NMOS are 0.84/0.5 um and the PMOS 0.42/0.15 um. L = 0.5 um puts the NMOS in the kit's reverse short-channel dip, which keeps the cell writable at ss, -40 C (doc/cell.md). A write lowers the bit line by 0.35 V (V_BL code 3).
 - **Reference.** The reference cell's current path is two parallel branches of two cell-sized devices in series, so its current is about a cell's with half the mismatch. Its other inverter, which only passes REF to the gates, is a single pair, which keeps the kick of each REF edge about a quarter of the first cut's. A preset NMOS on RNB sets it while REFSET is high.
-- **Bit-line feed.** Each line is held by a flipped follower. A PMOS sensing device has its source on the line and a standing sink on its drain, and that node drives the gate of a PMOS feed from VDDA. The feed works in triode 40 to 70 mV below VDDA and carries the cell current, because nothing else takes it while sensing. A replica of the sensing device at twice its current density sets the sensing level, the same for both lines. The sink gates sit on a replica line at the read code, driven for the whole of sense_en, so the standing current follows the die. Standby holders keep the lines at VDDA between reads and through the word-line and REF rise.
+- **Bit-line feed.** Each line is held by a flipped follower. A PMOS sensing device has its source on the line and a standing sink on its drain, and that node drives the gate of a PMOS feed from VDDA. The feed works in triode 40 to 70 mV below VDDA and carries the cell current, because nothing else takes it while sensing. A replica of the sensing device at twice its current density sets the sensing level, the same for both lines. The sink gates sit on a replica line (SBN) at the read code, driven for the whole of sense_en by a copy of the row driver with a ladder of its own (refdrv), so the standing current follows the die. Standby holders keep the lines at VDDA between reads and through the word-line and REF rise.
 - **CSA.** Copies of the two feed currents drive CSO and CSOB. Each node gets its own line's copy and loses the other's through an NMOS mirror, so only the difference is integrated. Both nodes start from NMOS followers at about VDD - Vtn, where the copies and mirrors are saturated.
 - **Read timing.** One block for the macro (rdctl) derives everything from sense_en and sae through inverter delays: a start pulse that pulls the feed gates down (0.8 ns at tt), the holder release (1.2 ns), the CSA release (2.3 ns) and the strobe, about 1.4 ns after sae, so the integration spans both word-line edges. The CSA is never released from REF.
 - **VSA.** A latch on CSO and CSOB with a PMOS and an NMOS cross-coupled pair resolves the differential at any common mode. A NAND hold latch, opened only while the strobe is high, drives dout. A 16-device VSA passed its block bench but read every 1 as 0 in the march at ff and fs, so the 28-device one stays (doc/failures.md).
@@ -33,20 +33,20 @@ Every block is on transistors, the sequencer runs co-simulated, and nothing is d
  200 MHz clk -> citram4_seq (SystemVerilog) -> addr, din, phase enables
 ```
 
-Leaf schematics of the read path, the line drivers, the ladder and the row decoder's gates are drawn by hand in xschem (plots in doc/schematics/). The cell, reference cell, write path, detector and write gate are still typed out from device tables by scripts/mksch.py.
+Leaf schematics of the read path, the line drivers, the ladder and the row decoder's gates are drawn by hand in xschem (plots in doc/schematics/, typed out by `make schematic_plots`). The cell, reference cell, write path, detector and write gate are still typed out from device tables by scripts/mksch.py.
 
 ## Results
 
-Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit 0e7182d: tests 10 passed, 0 failed, SIGNOFF OPEN (every missed row on the pending list), 65 minutes; the run of commit 74381b5 gave the same figures, but its read-loop bench had no operating point at tt and fs (doc/failures.md). The clean-clone run of commit 8051158, which only folds two loops of a decoder test into one helper, gave the same figures: tests 10 passed, 0 failed, SIGNOFF OPEN, 72 minutes. Later commits changed only documents. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
+Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit 0e7182d: tests 10 passed, 0 failed, SIGNOFF OPEN (every missed row on the pending list), 65 minutes; the run of commit 74381b5 gave the same figures, but its read-loop bench had no operating point at tt and fs (doc/failures.md). The clean-clone run of commit 8051158, which only folds two loops of a decoder test into one helper, gave the same figures: tests 10 passed, 0 failed, SIGNOFF OPEN, 72 minutes. Since then the replica driver and the standing sinks have changed, and every deck runs with device bypass off and the macro decks with steps of at most 0.2 ns (doc/failures.md). A row that names a `signoff sim` run has its figure from this circuit and these decks; a figure marked CI has not been rerun on them yet. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
-| function_typical | march.errors | 0 bits | 0 at code 3, met | tt | schematic | CI |
-| function | march.errors | 0 bits | tt 0 (code 3), ff 99 (code 3), ss 256 (code 3), sf 257 (code 2), fs 488 (code 1), not met | every corner | schematic | CI |
-| trim_adjacent | adjacent.errors | 0 bits | tt 0 (code 4), fs 34 (code 2), ff 104 (code 4), ss 256 (code 4), sf 256 (code 3); met at tt, not met | every corner | schematic | CI |
+| function_typical | march.errors | 0 bits | 0 at code 3, met | tt | schematic | `signoff sim signoff/citram4.toml march --corner tt` |
+| function | march.errors | 0 bits | tt 0 (code 3; `signoff sim signoff/citram4.toml march --corner tt`), ff 99 (code 3), ss 256 (code 3), sf 257 (code 2), fs 488 (code 1), not met | every corner | schematic | CI |
+| trim_adjacent | adjacent.errors | 0 bits | tt 0 (code 4; `signoff sim signoff/citram4.toml adjacent --corner tt`), fs 34 (code 2), ff 104 (code 4), ss 256 (code 4), sf 256 (code 3); met at tt, not met | every corner | schematic | CI |
 | access_time | access.read_ns | 15 ns | no time: reads of 0 fail at ss, not met | ss | schematic | CI |
-| read_power | power.read_uw | 300 uW | 470.40, not met | tt | schematic | `signoff sim signoff/citram4.toml power --corner tt` |
-| standby_leakage | leakage.array_ua | 5 uA | 1.0156, met | ff | schematic | CI |
+| read_power | power.read_uw | 300 uW | 338.04 (133.06 uA on VDD, 54.74 uA on VDDA), not met | tt | schematic | `signoff sim signoff/citram4.toml power --corner tt` |
+| standby_leakage | leakage.array_ua | 5 uA | 0.9948, met | ff | schematic | `signoff sim signoff/citram4.toml leakage --corner ff` |
 | sense_differential | sense.diff_mv | 60 mV | ss -760.2 to +511.3 (3 of 30 at 60 mV or more); sf -698.7 to +192.3 (2 of 30), not met | ss, sf | schematic | CI |
 | refset_release | por.release_v | 0.9 to 1.55 V | 1.061 to 1.4295, met | every corner | schematic | CI |
 | reference_preset | por.preset_failures | 0 cells | 0, met | every corner | schematic | CI |
@@ -55,31 +55,31 @@ Every transistor figure is from the schematic with estimated wire loads; nothing
 | sequencer_bench, model_window, model_agreement, stretch_50mhz | | | not built | | | signoff/pending |
 | window_error_budget (project, R1 and R3) | cell.window_mv | 220 mV | tt 200, ss 100, sf 70, ff 130, fs 150, not met | every corner | schematic | CI (doc/cell.md) |
 | trim_window_budget (project, R3) | march.trim_window_codes | 6 codes | tt 8, ss 7, sf 4, fs 4, ff 3, not met | every corner | schematic | CI |
-| read_loop_phase_margin (project, F1) | fvf_loop.phase_margin_deg | 45 deg | PMLOW (ff) to PMHIGH (ss), met | every corner | schematic | CI |
-| sense_typical (project) | sense.diff_mv | 200 mV | 561.41 (data 1; data 0 589.8), met | tt | schematic | CI |
-| sense_balance_typical (project, F3) | sense.balance_pct | 20 % | 4.82, met | tt | schematic | CI |
-| sense_line_split_typical (project, P1) | sense.line_split_mv | 5 mV | 7.43, not met | tt | schematic | CI |
-| sense_charge_share_typical (project, F1) | sense.charge_share_pct | 80 % | 99.59, met | tt | schematic | CI |
-| ref_tracking_slow (project, F4) | sense.ref_lag_mv | 10 mV | 93.96, not met | ss | schematic | CI |
+| read_loop_phase_margin (F1) | fvf_loop.phase_margin_deg | 45 deg | 66.8 (ff) to 116.1 (ss), met | every corner | schematic | `signoff sim signoff/citram4.toml fvf_loop` |
+| sense_typical (project) | sense.diff_mv | 200 mV | 391.25 (data 1; data 0 402.99), met | tt | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
+| sense_balance_typical (project, F3) | sense.balance_pct | 20 % | 2.91, met | tt | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
+| sense_line_split_typical (project, P1) | sense.line_split_mv | 5 mV | 12.36, not met | tt | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
+| sense_charge_share_typical (project, F1) | sense.charge_share_pct | 80 % | 97.24, met | tt | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
+| ref_tracking_slow (project, F4) | sense.ref_lag_mv | 10 mV | 95.19, not met | ss | schematic | `signoff sim signoff/citram4.toml sense --corner ss --samples 0` |
 | row_driver_overshoot (project, F6) | wldrv.overshoot_worst_mv | 20 mV | 7.2 (sf) to 88.5 (ff), not met | every corner | schematic | CI |
 | row_driver_step_low, step_high (project, F5) | wldrv step | 25 to 35 mV | 11.0 (ss) to 20.0 (fs): step_low not met at any corner, step_high met | every corner | schematic | CI |
 | row_driver_rise_slow (project, O4) | wldrv.t95_worst_ns | 1.5 ns | 1.2652, met | ss | schematic | CI |
-| bias_startup (project) | wlbias.start_us | 1 us | 0 to 0.39, met | every corner | schematic | CI |
-| bias_supply (project) | wlbias.supply_pct | 20 % | 8.95 (fs) to 16.73 (ss), met | every corner | schematic | CI |
+| bias_startup | wlbias.start_us | 1 us | 0 to 0.20, met | every corner | schematic | `signoff sim signoff/citram4.toml wlbias --corner tt,ss,sf,ff,fs` |
+| bias_supply (project) | wlbias.supply_pct | 20 % | 8.95 (fs) to 16.70 (ss), met | every corner | schematic | `signoff sim signoff/citram4.toml wlbias --corner tt,ss,sf,ff,fs` |
 
 The trim search's 8 codes at tt overstate the window. Codes 5 to 7 sit at 0.75 V and above, where the adjacent march lost written 1s with the ladder 11 mV higher, and pass the one-slice search by chance (doc/failures.md). At fs the march reads the word of the row before from row 1 on, which is not traced yet.
 
 ### Sense bench, nominal
 
-Both copies of one row with the other 15 columns on its lines, each read over its harder background, no mismatch, at the code of the bench's own trim search (`signoff sim signoff/citram4.toml sense --corner C --samples 0`, schematic, commit 8d6f62d, one run a corner, up to 13 ngspice runs on the machine at once). Line level is the mean of BL and BLB below VDDA at the strobe; split is BL against BLB there. REF lag is REF against WL_RW at the far end of the row 1.5 ns after enable. The one-slice trim search passes codes 0 to 6 at ss, 1 to 4 at sf, 2 to 4 at ff and 0 to 3 at fs, but at ss and sf the bench's read of a 0 still comes out 1 (data 0 negative).
+Both copies of one row with the other 15 columns on its lines, each read over its harder background, no mismatch, at the code of the bench's own trim search (`signoff sim signoff/citram4.toml sense --corner C --samples 0`, schematic, one run a corner, up to five macro or sense runs on the machine at once). Line level is the mean of BL and BLB below VDDA at the strobe; split is BL against BLB there. REF lag is REF against WL_RW at the far end of the row 1.5 ns after enable. The one-slice trim search passes codes at every corner, but at ss and sf the bench's read of a 0 still comes out 1 (data 0 negative). The CPU of the sf run was not kept.
 
 | corner | code | data 0 (mV) | data 1 (mV) | line level (mV) | split (mV) | charge share (%) | REF lag (mV) | CPU: trim search, reads |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3 | 589.8 | 561.4 | 48.5 | 7.4 | 99.6 | 35.5 | 4.9, 0.6 min |
-| ss | 3 | -440.6 | 639.5 | 41.2 | 11.5 | 55.8 | 94.0 | 5.2, 0.5 min |
-| sf | 2 | -412.7 | 558.6 | 47.6 | 15.0 | 51.3 | 11.2 | 3.6, 1.0 min |
-| ff | 3 | 186.0 | 303.4 | 61.0 | 16.6 | 96.6 | 15.1 | 4.1, 0.7 min |
-| fs | 1 | 198.8 | 208.1 | 49.7 | 21.1 | 85.9 | 22.7 | 3.2, 0.5 min |
+| tt | 3 | 403.0 | 391.3 | 45.0 | 12.4 | 97.2 | 34.5 | 4.5, 0.5 min |
+| ss | 3 | -265.7 | 383.1 | 38.6 | 20.4 | 37.5 | 95.2 | 7.0, 0.4 min |
+| sf | 3 | -281.1 | 385.7 | 45.6 | 22.5 | 29.7 | 17.9 | not kept |
+| ff | 4 | 206.5 | 228.7 | 57.4 | 20.3 | 94.5 | 24.3 | 5.4, 0.4 min |
+| fs | 3 | 307.1 | 283.2 | 49.3 | 17.3 | 94.5 | 27.4 | 5.6, 0.4 min |
 
 With the PMOS pull-up's ladder, 60 to 220 mV higher, the same bench gave 666.4 / 600.3 mV at tt with a split of 4.5 mV (commit fffde24). The ladder now sits below the write-1 disturb at tt, and the smaller read current splits the lines more (doc/failures.md).
 
@@ -95,13 +95,13 @@ With the PMOS pull-up's ladder, 60 to 220 mV higher, the same bench gave 666.4 /
 | ff | 0.611 to 0.737 | 16.9 / 19.0 | 0.673 | 0.775 | 89.2 | 0.43 | 40.0 | 37 s |
 | fs | 0.680 to 0.816 | 18.9 / 20.0 | 0.748 | 0.80 | 79.3 | 0.57 | 40.7 | 35 s |
 
-The cell window centres are from doc/cell.md. At tt the ladder sits 55 mV below the centre on purpose: a written 1 is lost above about 0.75 V there (doc/failures.md). The divider current is 34 to 37 uA at every corner from the bias and moves 9 to 17 % from 1.62 to 1.98 V (`signoff sim signoff/citram4.toml wlbias --corner tt,ss,sf,ff,fs`, rows bias_supply and bias_startup, start-up 0 to 0.39 us after a 10 us ramp). The step no longer moves 5 times over the corners, but it is half the 30 mV asked for; overshoot, step and drift stay open (signoff/pending).
+The cell window centres are from doc/cell.md. At tt the ladder sits 55 mV below the centre on purpose: a written 1 is lost above about 0.75 V there (doc/failures.md). The divider current is 34 to 37 uA at every corner from the bias and moves 9 to 17 % from 1.62 to 1.98 V (`signoff sim signoff/citram4.toml wlbias --corner tt,ss,sf,ff,fs`, rows bias_supply and bias_startup, start-up 0 to 0.20 us after a 10 us ramp). The step no longer moves 5 times over the corners, but it is half the 30 mV asked for; overshoot, step and drift stay open (signoff/pending).
 
-REF is within 35.5 mV of WL_RW at tt and 94.0 mV at ss at the far end of the row 1.5 ns after enable (sense bench above). REF has a row driver and a ladder of its own. The replica driver refdrv on REF came within 2.8 and 13.0 mV but put the tt balance at 25.5 %; drivers two to four times larger with their ladder load scaled came within 35 to 55 mV at ss but settled 12 to 45 mV below WL_RW, and the four-times driver with a boost once pushed REF to 1.1 V in the macro and flipped the reference cells, so none is used on REF (doc/failures.md).
+REF is within 34.5 mV of WL_RW at tt and 95.2 mV at ss at the far end of the row 1.5 ns after enable (sense bench above). REF has a row driver and a ladder of its own. A driver four times the row driver with its own rail came within 2.8 and 13.0 mV on REF but put the tt balance at 25.5 %; drivers two to four times larger with their ladder load scaled came within 35 to 55 mV at ss but settled 12 to 45 mV below WL_RW, and the four-times driver with a boost once pushed REF to 1.1 V in the macro and flipped the reference cells, so none is used on REF (doc/failures.md).
 
 ### Read loop
 
-`fvf_loop` (CI): DC loop gain 4.8 (ss) to 12.0 dB (tt), unity gain at 143 to 277 MHz, phase margin 69.5 (ff) to 118.2 degrees (ss), and a read-current step settles to within 5 mV in 3.3 (sf) to 6.3 ns (fs). With the ladder 60 to 220 mV higher (commit fffde24) the gain was 5 to 14 dB and the settling 1.5 to 4.3 ns.
+`signoff sim signoff/citram4.toml fvf_loop` at the five corners: DC loop gain 5.2 (ss) to 12.6 dB (tt), unity gain at 115 to 231 MHz, phase margin 66.8 (ff) to 116.1 degrees (ss), and a read-current step settles to within 5 mV in 6.4 (sf) to 7.6 ns (fs). With the standing sinks at L 1 um, twice their current, the step settled in 3.6 to 5.5 ns (doc/failures.md). With the ladder 60 to 220 mV higher (commit fffde24) the gain was 5 to 14 dB and the settling 1.5 to 4.3 ns.
 
 ### CPU and size
 

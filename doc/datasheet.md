@@ -58,6 +58,7 @@ A die's codes are found at 25 C and at the die's own supply, then frozen. Hold t
 
 - After power-up the VDD detector holds REFSET at VDD until the supply passes about 1.2 V (0.9 to 1.55 V over corners), so every reference cell presets with RN high. The sequencer holds its outputs low until ready has passed its synchroniser, then pulses ref_preset once.
 - The bit lines sit at VDDA in standby. While sensing they sit 50 to 150 mV lower, so the first cut does not meet the rule that they stay within 5 mV of standby.
-- The sensing bias is on from sense_en to the delayed strobe, about 11.5 ns of each read. No current flows into the V_WL dividers, the V_BL generator or the sensing bias between accesses.
-- The row drivers' current bias (wlbias) runs whenever VDD is up and draws 1.3 to 1.7 uA from VDD, nothing from VDDA (blk_wlbias, schematic, every corner). Its output is within 5 % of its final value no later than 0.39 us after the end of a 10 us supply ramp, and 1.5 to 1.6 us after the end of a 100 ns ramp; an access in that time gets a divider current up to three to five times the nominal one, so the first access should wait that long after a fast ramp.
+- The sensing bias, with the replica line that sets the standing sinks, is on for the whole of sense_en, 15 ns of each read. No current flows into the V_WL dividers, the V_BL generator or the sensing bias between accesses.
+- Reads at 25 MHz draw 338.04 uW from VDD and VDDA together at tt, 1.8 V and 25 C, sequencer excluded, each dout loaded by 20 fF and a buffer input (power bench, schematic). That is above the 300 uW limit (signoff/pending).
+- The row drivers' current bias (wlbias) runs whenever VDD is up and draws 1.3 to 1.7 uA from VDD, nothing from VDDA (blk_wlbias, schematic, every corner). Its output is within 5 % of its final value no later than 0.20 us after the end of a 10 us supply ramp, and 1.39 to 1.54 us after the end of a 100 ns ramp, against its value at the end of the bench's 2 us window; an access in that time gets a divider current up to 3.7 to 5.5 times the nominal one, so the first access should wait that long after a fast ramp.
 - V_WL at code 0 to 7 (row-driver bench, schematic): 0.678 to 0.783 V at tt, 0.754 to 0.837 V at ss, 0.690 to 0.771 V at sf, 0.611 to 0.737 V at ff and 0.680 to 0.816 V at fs (`make wldrv_bench`). The divider current is 34 to 37 uA and moves 9 to 17 % between 1.62 and 1.98 V at one process and temperature (blk_wlbias).

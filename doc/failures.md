@@ -44,7 +44,7 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 
 - **VSA stack lost to the output pull-up at fs.** The first 16-device VSA had 0.84 um strobe gates, 0.42 um data devices and a 0.64 um output PMOS. At fs, 1.98 V, 85 C, the stack could not pull DOUT below the keeper's trip point, DOUT hung near 1.1 V and 9 of 18 decisions were wrong (`make vsa_bench`). The strobe gates are now 1.26 um, the data devices 0.56 um and the output PMOS 0.5 um, and the keeper NMOS has L = 1, which raises its trip point.
 - **Gate load on the integrating nodes slowed the VSA at ss.** With 0.84 um data devices the latch took 1.03 ns to resolve 30 mV at a 0.6 V common mode at ss. At 0.56 um it takes 0.89 ns, and the load on CSO falls from 3.8 to 3.3 fF (3.6 fF with the 28-device VSA).
-- **VSA rails as global nets.** The 28-device VSA parked its header and footer through xschem's vdd and gnd symbols, which write `.GLOBAL VDD VSS`. A bench that powered it from a supply of another name left its rails floating. The VSA now uses only pins and labels.
+- **VSA rails as global nets.** The 28-device VSA parked its header and footer through xschem's vdd and gnd symbols, which write `.GLOBAL VDD VSS`. A bench that powered it from a supply of another name left its rails floating. Two of those symbols stayed in the VSA, and refdrv and wldrv had them too, until the power deck showed the fault (Read power, below).
 - **Kick of the hold stage.** The 16-device VSA's set stacks see opposite levels on Q and DOUT, so switching them on at the strobe puts 3 to 6 mV onto CSO and CSOB in the direction of a change of state (the 28-device VSA's was symmetric). Every decision of `make vsa_bench` at every corner was still right at 25 to 30 mV.
 - **16-device VSA wrong in the macro at ff and fs.** With it the march read every 1 as 0 at ff and fs (256 wrong bits each, clean-clone `.ci/run` of commit 7eecb41), where the 28-device VSA read 16 and 0 wrong with the same ladders (clean-clone run of commit fffde24). A probed rerun of the march at ff to its third read (plain ngspice) showed that at the strobe of a 1 CSO sat at 0.32 V and CSOB at 0.77 V, and the latch still resolved CSO high: CSO rose from 0.31 to 1.05 V in the one 0.18 ns time step across the strobe edge. The likely cause is the footer node, which sits at VDD between strobes, so the pair NMOS whose gate is the higher node conducts into the lower node while the footer falls. A time-step effect was not ruled out. The block bench decides only +-30 mV, so it did not see this. The 28-device VSA is back. A block-bench case with a wide differential at a low common mode is still to be added.
 
@@ -73,6 +73,15 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **Previous row raised at ss.** The sequencer registers the address and raises wl_rw_en on one clock edge, and the ready gate put the enable one gate ahead of the inverted address bits, against the plan's rule. The race bench (`make rowdec_race`, back-to-back reads of every row) showed the previous row rising 27 to 45 mV at ss at every access where only addr0 changed, and 0.65 mV at tt. Two inverters now put both row enables behind the address, and no other line rises more than 0.02 mV at tt and ss.
 - **Write driver settling.** The lowered line settles within 20 mV of V_BL in 5 to 6 ns on a heavy line, against 2 ns. VBL_BIAS carries the gates of 16 drivers and itself settles about 3 ns after write_en. Widening the follower did not help. This is open.
 
+## Read power
+
+- **Read power metered on VDDA alone.** vsa, refdrv and wldrv drew a rail with xschem's vdd or gnd symbol, so their netlists declared `.GLOBAL VDD` and `.GLOBAL VSS`. A global node overrides every port of that name, so the macro's VDD joined the power deck's own VDD node, which feeds the bench's buffers and has no meter. The source on the macro's VDD pin carried nothing, and read_power gave 117.02 uW, the VDDA part alone (clean-clone run of commit 0e7182d). With the rails drawn on the ports, the same deck gives 470.40 uW at tt, 196.42 uA on VDD and 64.91 uA on VDDA (`signoff sim signoff/citram4.toml power --corner tt`, commit ae032e4). The power bench now fails when the macro's VDD pin carries less than 1 uA over the reads.
+- **Replica driver four times a row driver.** refdrv drives the sink gates (SBN) for the whole of sense_en. It was the four-times driver once tried on REF, with a 140 uA divider. A copy of the power deck with 0 V meters on each block's supply (tt, code 3) gave 84.9 uA for it out of 258 uA. SBN carries only the 34 sink gates, about 115 fF, and no DC current. At the row driver's sizes refdrv draws 29.5 uA and read power falls to 368.42 uW (`signoff sim signoff/citram4.toml power --corner tt`). Its 80 um pull-down then cost 7 uA in gate charge; at 8 um the deck gives 360.50 uW. With the row driver's pull-down the march at tt read six 0s in column 5 as 1. The same march with CSO and CSOB of every column saved (plain ngspice in the run folder, same program) gave column 5 the full differential of a stored 1 (-614 to -628 mV) in six of its eight even rows of the inverse pass, and +198 and +259 mV in the other two, so those cells still held the 1 of the first pass. That points at the write of 0 over 1 in that column, not at the read.
+- **Standing sinks halved.** The line sinks and the replica's two sinks went from 0.42/1 to 0.42/2 um, which gives 339.95 uW, 134.43 uA on VDD and 54.43 uA on VDDA (`signoff sim signoff/citram4.toml power --corner tt`). The same deck with device bypass off and steps of at most 0.2 ns (see 'Held cells flipped inside one time step') gives 338.04 uW, 133.06 and 54.74 uA. The follower loop keeps 66.8 to 116.1 degrees of phase margin, but a read-current step now settles in 6.4 to 7.6 ns against 3.6 to 5.5 (fvf_loop), and the tt lines split 12.06 mV at the strobe against 8.53.
+- **Shorter start pulse.** With the two delay stages that set BST at L 0.35 um instead of 0.7 the pulse halves, and the power deck's VDDA current doubled to 133.1 uA (477.99 uW), so the pulse stays. The start pulse pulls every feed gate and SBP low while the holders still hold the lines, and the feeds, sensing devices and CSA copies then conduct about 1 pC a read from VDDA, about 25 uA. Not traced further.
+- **Quarter-current replica driver.** Ladder, rail source, diode and detector at a quarter of the row driver's widths, with the latch load at L 4 um, overshot to 0.97 V and settled 40 mV above the read code, and the power deck gave 395.71 uW. Not adopted; the latch load needs its own sizing at that current.
+- **Meters moved the bias.** The first copies of the power deck with 0 V meters on the block supplies solved their operating point through gmin stepping, which left PB at 0.49 V drifting to 0.76 V over the run against 0.650 V settled, and gave 279.73 uW for the circuit that the plain deck measures at 368.42 uW. With `.nodeset v(xmacro.pb)` and `itl1=1000` the metered copy holds PB at 0.64 to 0.65 V and its figures add up to the plain deck's. The plain macro decks reach 0.650 V without the guess (PB saved in a rerun of the power deck), but nothing in them checks it.
+
 ## VDD detector
 
 - **Early release and 1 mA of standby current.** The first detector drove the REFSET pull-up from the wrong phase and mixed READY with READY_N in the preset NOR, so the pull-up and pull-down fought. Once that was fixed, a single NMOS diode released at 0.75 to 1.03 V. A sense node loaded only by leakage released anywhere from 0.75 to 1.9 V, following temperature. A matched pair of diodes at VDD/2 either never released or released at once, depending on the detector's leakage against its load at low supply. The detector now divides VDD with a wide diode over a stack of ten long sinks. Its PMOS load switches off once released, which gives the hysteresis, and an NMOS hold-down keeps READY low at low supply. It releases at 1.06 to 1.43 V over the corners (por bench).
@@ -88,7 +97,8 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 
 - **Line-drop measure voided every macro run.** ngspice's `max()` takes two arguments, so the march's line `max(w0, ..., w15)` was an error, and the bench, which treats any ngspice error as a failed run, printed no figure for march and adjacent. The largest far-end rise is now kept row by row.
 - **Sign-off run past its time limit.** With six macro runs at once (the memory allows no more), a march at tt took about 57 minutes in the clean-clone run above, and the whole run was heading past 120 minutes. The clock's pulse source set a breakpoint at each 0.1 ns ramp, every 2.5 ns. A sine into the same kit buffer gives the same sharp edge at the buffer's output and sets no breakpoints. Over the first 400 ns of the march at tt that cut the transient iterations from 18,852 to 13,867 (plain ngspice on the march deck). A digital d_osc clock cut them to 10,864, but the Icarus shim then reported time reversal, since the analog side stepped back after the sequencer had moved on, so it is not used. Looser vntol and abstol gave 13,541, no gain, and were dropped. With the sine clock the clean-clone run of commit 260608a still had not finished after 100 minutes: six marches at once took about 52 minutes each, the ten marches and adjacent runs need two such waves, and each of the 30 sense samples spends about 10 minutes, most of it in its own trim search. This is open. The macro needs fewer devices (the 33 row dividers alone are a quarter of them) or the benches a cheaper deck.
-- **Cutting the sign-off run.** Each kit device carries its own copy of the 48 binned models of its subcircuit, about 0.8 MB, so a macro deck is memory-bound at some 25 ms an iteration. Three changes now cut it. (1) Device bypass (`.option bypass=1`) took the first 400 ns of the march from 472 s to 401 s with seven runs at once, and gave the same trim codes and failure counts at every code. (2) The sequencer's clock and reset are a digital d_source, and the sequencer is Verilated into a d_cosim library: Verilator's shim keeps no time of its own, so the rollback that stopped Icarus does no harm. That took the same 400 ns from 15,135 to 10,779 transient iterations. (3) The trim search stops at the first failing code above a pass, three codes at tt instead of eight. Tried and dropped: Gear integration (19,468 iterations, 944 rejected steps), a 0.25 ns step cap (16,840), trapezoid damping xmu=0.3 (15,781), and gminsteps=0, which cut a trim code's operating point from 4,623 to 385 iterations but left the macro at ss, -40 C on a failed source stepping and a transient operating point, after which the read program never ran.
+- **Cutting the sign-off run.** Each kit device carries its own copy of the 48 binned models of its subcircuit, about 0.8 MB, so a macro deck is memory-bound at some 25 ms an iteration. Three changes cut it. (1) Device bypass (`.option bypass=1`) took the first 400 ns of the march from 472 s to 401 s with seven runs at once, and gave the same trim codes and failure counts at every code; it is off again (next entry). (2) The sequencer's clock and reset are a digital d_source, and the sequencer is Verilated into a d_cosim library: Verilator's shim keeps no time of its own, so the rollback that stopped Icarus does no harm. That took the same 400 ns from 15,135 to 10,779 transient iterations. (3) The trim search stops at the first failing code above a pass, three codes at tt instead of eight. Tried and dropped: Gear integration (19,468 iterations, 944 rejected steps), a 0.25 ns step cap (16,840), trapezoid damping xmu=0.3 (15,781), and gminsteps=0, which cut a trim code's operating point from 4,623 to 385 iterations but left the macro at ss, -40 C on a failed source stepping and a transient operating point, after which the read program never ran.
+- **Held cells flipped inside one time step.** The march at tt, with the replica driver at the row driver's sizes and the sinks at L 2 um, read five stored 1s in column 11 as 0, in rows 0, 6, 8, 10 and 12 (`signoff sim signoff/citram4.toml march --corner tt`). A copy of the deck with that column's cells saved showed the writes right: the five cells lost their 1 together at 575 ns, when WL_W rose for the write of a 0 to row 13, inside one step of 0.48 ns, while rows 2 and 4, in the same state, kept theirs. Each of them held DNB low through an NMOS with 1.4 V on its gate, so nothing in the circuit flips it there. The same copy with device bypass off kept every cell, and the other line dipped 24 mV at that edge instead of 214. With bypass off the march still read two 1s of row 2 as 0: cells in columns 1 and 3 of row 2, written with the 1 they already held, flipped at 135.6 ns inside one 0.5 ns step of the WL_W phase, while column 5 in the same state did not. Copies of the first 145 ns with that step capped at 0.2 ns or at 0.1 ns, or with xtrtol 1, kept every cell; the 0.2 ns cap took 72 s against 58 s. The sense bench at sf had the same kind of fault: with bypass on, its trim search picked code 1 with both lines 1.5 V down; with bypass off it picked code 3 with the lines 45.6 mV down. The march of commit ae032e4, with the four-times replica driver, read one 1 as 0 at tt with bypass off and the 1 ns cap (column 1 of row 0 in the inverse pass, not probed), where it had read none with bypass on. Every deck now runs with bypass off, and the march, access and power decks step at most 0.2 ns. The march at tt then reads every bit right at code 3 and the adjacent march at code 4 (`signoff sim signoff/citram4.toml march --corner tt`, and `adjacent`); the march took 1,300 CPU-seconds against 1,104 with the 1 ns cap, both with bypass off and runs beside it.
 
 - **Leakage bench stopped by a lint warning.** In the clean-clone run of commit 9e5ef2d the leakage bench, the only one whose program makes no request (ACCESSES = 0), failed: Verilator's UNSIGNED warning on the then constant comparison `32'(index) < ACCESSES` is fatal by default, so the d_cosim library was never built. The comparison is now signed, and `make test` lints the program with -Wall in its three settings (march, read and idle).
 
