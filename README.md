@@ -37,37 +37,37 @@ Leaf schematics of the read path, the line drivers, the ladder and the row decod
 
 ## Results
 
-Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit 0e7182d: tests 10 passed, 0 failed, SIGNOFF OPEN (every missed row on the pending list), 65 minutes; the run of commit 74381b5 gave the same figures, but its read-loop bench had no operating point at tt and fs (doc/failures.md). The clean-clone run of commit 8051158, which only folds two loops of a decoder test into one helper, gave the same figures: tests 10 passed, 0 failed, SIGNOFF OPEN, 72 minutes. Since then the replica driver and the standing sinks have changed, and every deck runs with device bypass off and the macro decks with steps of at most 0.2 ns (doc/failures.md). A row that names a `signoff sim` run has its figure from this circuit and these decks; a figure marked CI has not been rerun on them yet. `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
+Every transistor figure is from the schematic with estimated wire loads; nothing is extracted. Each figure names the run that made it. "CI" is the clean-clone `.ci/run` of commit 3b89323, read from its bench logs: tests 10 passed, 0 failed, but the run did not pass. Each sense sample at sf was stopped at the bench's 30-minute limit inside its nominal trim search, and the run was heading past 120 minutes (signoff/pending, march-cpu). Rows marked "CI 0e7182d" are from the clean-clone run of commit 0e7182d (tests 10 passed, SIGNOFF OPEN, 65 minutes; commit 8051158 gave the same figures in 72); the cell and row-driver benches behind them have not changed since. Since that run the replica driver and the standing sinks have changed, every deck runs with device bypass off, and the macro decks step at most 0.2 ns (doc/failures.md). `signoff sim CONFIG BENCH --corner C` runs one bench at one corner.
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
-| function_typical | march.errors | 0 bits | 0 at code 3, met | tt | schematic | `signoff sim signoff/citram4.toml march --corner tt` |
-| function | march.errors | 0 bits | tt 0 (code 3; `signoff sim signoff/citram4.toml march --corner tt`), ff 99 (code 3), ss 256 (code 3), sf 257 (code 2), fs 488 (code 1), not met | every corner | schematic | CI |
-| trim_adjacent | adjacent.errors | 0 bits | tt 0 (code 4; `signoff sim signoff/citram4.toml adjacent --corner tt`), fs 34 (code 2), ff 104 (code 4), ss 256 (code 4), sf 256 (code 3); met at tt, not met | every corner | schematic | CI |
+| function_typical | march.errors | 0 bits | 0 at code 3, met | tt | schematic | CI |
+| function | march.errors | 0 bits | tt 0 (code 3), ff 232 (code 4), ss 256 (code 3), sf 256 (code 3), fs 475 (code 3), not met | every corner | schematic | CI |
+| trim_adjacent | adjacent.errors | 0 bits | tt 0 (code 4), fs 0 (code 4), ff 0 (code 5), ss 256 (code 2), sf 256 (code 2); met at tt, ff and fs, not met | every corner | schematic | CI |
 | access_time | access.read_ns | 15 ns | no time: reads of 0 fail at ss, not met | ss | schematic | CI |
-| read_power | power.read_uw | 300 uW | 338.04 (133.06 uA on VDD, 54.74 uA on VDDA), not met | tt | schematic | `signoff sim signoff/citram4.toml power --corner tt` |
-| standby_leakage | leakage.array_ua | 5 uA | 0.9948, met | ff | schematic | `signoff sim signoff/citram4.toml leakage --corner ff` |
-| sense_differential | sense.diff_mv | 60 mV | ss -760.2 to +511.3 (3 of 30 at 60 mV or more); sf -698.7 to +192.3 (2 of 30), not met | ss, sf | schematic | CI |
-| refset_release | por.release_v | 0.9 to 1.55 V | 1.061 to 1.4295, met | every corner | schematic | CI |
-| reference_preset | por.preset_failures | 0 cells | 0, met | every corner | schematic | CI |
-| sequencer_reset | sequencer_reset.unknown_outputs | 0 bits | 0, met | none | RTL in Icarus | CI |
-| sequencer_routed and slacks | sequencer_flow | 0 markers, slack 0 ns or more | 0 markers; setup slow 0.3606, hold slow 0.6537, setup fast 3.1023, hold fast 0.2081 ns, met | flow corners | stock flow | CI |
+| read_power | power.read_uw | 300 uW | 338.04 (133.06 uA on VDD, 54.74 uA on VDDA), not met | tt | schematic | CI |
+| standby_leakage | leakage.array_ua | 5 uA | 1.0029, met | ff | schematic | CI |
+| sense_differential | sense.diff_mv | 60 mV | ss -701.8 to +356.6 (5 of 30 at 60 mV or more); sf no figure (samples stopped at the bench's time limit), not met | ss, sf | schematic | CI |
+| refset_release | por.release_v | 0.9 to 1.55 V | 1.061 to 1.4295, met | every corner | schematic | `signoff sim signoff/citram4.toml por` |
+| reference_preset | por.preset_failures | 0 cells | 0, met | every corner | schematic | `signoff sim signoff/citram4.toml por` |
+| sequencer_reset | sequencer_reset.unknown_outputs | 0 bits | 0, met | none | RTL in Icarus | CI 0e7182d |
+| sequencer_routed and slacks | sequencer_flow | 0 markers, slack 0 ns or more | 0 markers; setup slow 0.3606, hold slow 0.6537, setup fast 3.1023, hold fast 0.2081 ns, met | flow corners | stock flow | CI 0e7182d |
 | sequencer_bench, model_window, model_agreement, stretch_50mhz | | | not built | | | signoff/pending |
-| window_error_budget (project, R1 and R3) | cell.window_mv | 220 mV | tt 200, ss 100, sf 70, ff 130, fs 150, not met | every corner | schematic | CI (doc/cell.md) |
-| trim_window_budget (project, R3) | march.trim_window_codes | 6 codes | tt 8, ss 7, sf 4, fs 4, ff 3, not met | every corner | schematic | CI |
+| window_error_budget (project, R1 and R3) | cell.window_mv | 220 mV | tt 200, ss 100, sf 70, ff 130, fs 150, not met | every corner | schematic | CI 0e7182d (doc/cell.md) |
+| trim_window_budget (project, R3) | march.trim_window_codes | 6 codes | tt 8, ss 0, sf 0, fs 8, ff 6, not met | every corner | schematic | CI |
 | read_loop_phase_margin (F1) | fvf_loop.phase_margin_deg | 45 deg | 66.8 (ff) to 116.1 (ss), met | every corner | schematic | `signoff sim signoff/citram4.toml fvf_loop` |
 | sense_typical (project) | sense.diff_mv | 200 mV | 391.25 (data 1; data 0 402.99), met | tt | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
 | sense_balance_typical (project, F3) | sense.balance_pct | 20 % | 2.91, met | tt | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
 | sense_line_split_typical (project, P1) | sense.line_split_mv | 5 mV | 12.36, not met | tt | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
 | sense_charge_share_typical (project, F1) | sense.charge_share_pct | 80 % | 97.24, met | tt | schematic | `signoff sim signoff/citram4.toml sense --corner tt --samples 0` |
 | ref_tracking_slow (project, F4) | sense.ref_lag_mv | 10 mV | 95.19, not met | ss | schematic | `signoff sim signoff/citram4.toml sense --corner ss --samples 0` |
-| row_driver_overshoot (project, F6) | wldrv.overshoot_worst_mv | 20 mV | 7.2 (sf) to 88.5 (ff), not met | every corner | schematic | CI |
-| row_driver_step_low, step_high (project, F5) | wldrv step | 25 to 35 mV | 11.0 (ss) to 20.0 (fs): step_low not met at any corner, step_high met | every corner | schematic | CI |
-| row_driver_rise_slow (project, O4) | wldrv.t95_worst_ns | 1.5 ns | 1.2652, met | ss | schematic | CI |
+| row_driver_overshoot (project, F6) | wldrv.overshoot_worst_mv | 20 mV | 7.2 (sf) to 88.5 (ff), not met | every corner | schematic | CI 0e7182d |
+| row_driver_step_low, step_high (project, F5) | wldrv step | 25 to 35 mV | 11.0 (ss) to 20.0 (fs): step_low not met at any corner, step_high met | every corner | schematic | CI 0e7182d |
+| row_driver_rise_slow (project, O4) | wldrv.t95_worst_ns | 1.5 ns | 1.2652, met | ss | schematic | CI 0e7182d |
 | bias_startup | wlbias.start_us | 1 us | 0 to 0.20, met | every corner | schematic | `signoff sim signoff/citram4.toml wlbias --corner tt,ss,sf,ff,fs` |
 | bias_supply (project) | wlbias.supply_pct | 20 % | 8.95 (fs) to 16.70 (ss), met | every corner | schematic | `signoff sim signoff/citram4.toml wlbias --corner tt,ss,sf,ff,fs` |
 
-The trim search's 8 codes at tt overstate the window. Codes 5 to 7 sit at 0.75 V and above, where the adjacent march lost written 1s with the ladder 11 mV higher, and pass the one-slice search by chance (doc/failures.md). At fs the march reads the word of the row before from row 1 on, which is not traced yet.
+The trim search's 8 codes at tt overstate the window. Codes 5 to 7 sit at 0.75 V and above, where the adjacent march lost written 1s with the ladder 11 mV higher, and pass the one-slice search by chance (doc/failures.md). The ff and fs misses of this circuit are not traced; the review traced the earlier ones to latches deciding inside one time step (design review S3), and the macro decks still step up to 0.2 ns across each strobe.
 
 ### Sense bench, nominal
 
@@ -109,18 +109,18 @@ The macro has 3,274 kit devices (`make devices`, commit 8d6f62d): 1,024 cells, 1
 
 | bench run | CPU time | run |
 |---|---|---|
-| march (and adjacent), 64 accesses | 14.5 to 17.2 min with seven runs at once, after a trim search of 2.3 to 4.3 min | CI, ngspice time in each run's log |
-| access, 8 accesses | 2.3 to 2.5 min after its trim search of 4.1 to 4.2 min | CI |
-| power, 8 accesses | 2.7 min after its trim search of 4.1 min | CI |
-| leakage | 0.7 min | CI |
-| sense, one sample | 4.3 min: trim search 3.7 min (2.6 to 4.7), reads 0.6 min (0.3 to 1.5) | CI, mean of 62 runs |
+| march (and adjacent), 64 accesses | 21.7 to 25.6 min with up to eight runs at once, after a trim search of 5.4 to 7.5 min (28.6 to 29.5 at sf, where no code passes and all eight are tried) | CI, ngspice time in each run's log |
+| access, 8 accesses | 3.4 to 3.5 min after its trim search of 7.5 min | CI |
+| power, 8 accesses | 3.5 min after its trim search of 5.6 min | CI |
+| leakage | 0.6 min | CI |
+| sense, one sample | 8.4 min at ss (7.6 to 9.0), almost all of it the nominal trim search; at sf no code passes, the search tries all eight, and the samples passed the bench's 30-minute limit | CI, 30 samples at ss |
 | cell, one corner | 8 s | `signoff sim ... cell --corner tt` |
 | fvf_loop, one corner | 6 s | `signoff sim ... fvf_loop --corner tt` |
 | wlbias, one corner | 2 s | `signoff sim ... wlbias --corner tt` |
 | wldrv, one corner | 35 to 41 s | `make wldrv_bench` |
 | vsa, one corner | 23 to 27 s | `make vsa_bench` |
 | rowdec_race, one corner | 2.4 to 3.1 min | `make rowdec_race` |
-| whole `.ci/run` | 65 and 72 min on 8 cores (commits 0e7182d and 8051158), against 60 allowed and 30 aimed at | CI |
+| whole `.ci/run` | 65 and 72 min on 8 cores (commits 0e7182d and 8051158); the run of commit 3b89323 did not pass (signoff/pending, march-cpu); 60 allowed and 30 aimed at | CI |
 
 Seven macro runs now share the memory (2.7 GB each), but each of them runs slower with seven at once, and the sense samples grew, so the sign-off did not get shorter. What is not met or not built is in `signoff/pending`, which CI prints.
 
