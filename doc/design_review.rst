@@ -175,8 +175,8 @@ The plan was reviewed before design work by readers who saw only the requirement
    * - P4
      - A sense sample with its own nominal trim search costs minutes.
      - serious
-     - The trim search steps at 100 ps and stops above its window.
-     - README, CPU table.
+     - The samples of a corner share one nominal trim search, which steps at 100 ps and stops above its window.
+     - ``signoff sim signoff/citram4.toml sense --corner tt --samples 2``: one search for three runs. README, CPU table.
    * - P5
      - The device budget had no room for what the rules demand.
      - serious

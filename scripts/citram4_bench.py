@@ -2,6 +2,8 @@
 """Trim search and macro benches of citram4, run as signoff command benches."""
 import argparse
 import fcntl
+import hashlib
+import json
 import os
 import time
 import re
@@ -411,9 +413,44 @@ def nominal_header(header, workdir):
     return str(target)
 
 
+# One nominal search a corner. Every mismatch sample runs the same trim search with
+# mismatch off, so the first sample of a corner to reach it runs it and the others
+# wait for its result, kept beside the samples' folders of the same signoff run.
+PROCESS_SWITCH_OFF = re.compile(r"^\.param\s+MC_PR_SWITCH\s*=\s*0\s*$", re.MULTILINE | re.IGNORECASE)
+
+
+def nominal_trim_key(header_text, netlist_text, vdd):
+    """Key of a nominal trim search: the header without its comments, and without its
+    seed where process variation is off too, the cells and the supply."""
+    seed_matters = not PROCESS_SWITCH_OFF.search(header_text)
+    lines = [line for line in header_text.splitlines() if not line.startswith("*")
+             and (seed_matters or not line.lower().startswith(".option seed"))]
+    digest = hashlib.sha256("\n".join(lines).encode())
+    digest.update(netlist_text.encode())
+    digest.update(f"{vdd:.6f}".encode())
+    return digest.hexdigest()[:16]
+
+
+def shared_trim_search(header, netlist, vdd, workdir, search=None):
+    """trim_search on the nominal header, run once for all runs that share its key."""
+    search = search or trim_search
+    folder = Path(workdir).resolve().parent / "nominal-trim"
+    folder.mkdir(parents=True, exist_ok=True)
+    key = nominal_trim_key(Path(header).read_text(), Path(netlist).read_text(), vdd)
+    result = folder / f"{key}.json"
+    with open(folder / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if result.exists():
+            kept = json.loads(result.read_text())
+            return kept["code"], kept["window"], {int(code): count for code, count in kept["failures"].items()}
+        code, window, failures = search(header, netlist, vdd, workdir)
+        result.write_text(json.dumps({"code": code, "window": list(window), "failures": failures}))
+        return code, window, failures
+
+
 def command_sense(_args):
     header, netlist, vdd, workdir = environment()
-    code, window, _ = trim_search(nominal_header(header, workdir), netlist, vdd, workdir)
+    code, window, _ = shared_trim_search(nominal_header(header, workdir), netlist, vdd, workdir)
     figures = run_sense_deck(header, netlist, vdd, workdir, code)
     for key in ("diff0_mv", "diff1_mv", "line_drop_mv", "line_split_mv", "line_level_mv", "ref_lag_mv",
                 "read_errors"):

@@ -184,6 +184,60 @@ class NominalHeader(unittest.TestCase):
             self.nominal("* tt\n.temp 25\n")
 
 
+class SharedTrimSearch(unittest.TestCase):
+    """Mismatch samples of one corner share one nominal trim search (review case S12)."""
+    HEADER = "* tt sample {n}\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH={pr}\n.temp 25\n.option seed={n}\n"
+
+    def key(self, n, pr=0, temp=25, cells="x1 a b cell\n", vdd=1.8):
+        text = self.HEADER.format(n=n, pr=pr).replace(".temp 25", f".temp {temp}")
+        return bench.nominal_trim_key(text, cells, vdd)
+
+    def test_samples_of_a_corner_share_a_key(self):
+        self.assertEqual(self.key(1), self.key(2))
+
+    def test_seed_counts_with_process_variation(self):
+        self.assertNotEqual(self.key(1, pr=1), self.key(2, pr=1))
+
+    def test_corner_cells_and_supply_count(self):
+        self.assertNotEqual(self.key(1), self.key(1, temp=85))
+        self.assertNotEqual(self.key(1), self.key(1, cells="x1 a b other\n"))
+        self.assertNotEqual(self.key(1), self.key(1, vdd=1.62))
+
+    def test_second_sample_reuses_the_search(self):
+        calls = []
+
+        def search(header, netlist, vdd, workdir):
+            calls.append(workdir)
+            return 3, [2, 3, 4], {0: 2, 1: 1, 2: 0, 3: 0, 4: 0, 5: 1}
+
+        with tempfile.TemporaryDirectory() as folder:
+            results = []
+            for n in (1, 2):
+                run = Path(folder) / f"tt_sample_{n}"
+                run.mkdir()
+                header = run / "header_nominal.spice"
+                header.write_text(self.HEADER.format(n=n, pr=0))
+                cells = run / "cells.spice"
+                cells.write_text("x1 a b cell\n")
+                results.append(bench.shared_trim_search(str(header), str(cells), 1.8, str(run), search=search))
+        self.assertEqual(len(calls), 1)
+        self.assertEqual(results[0], results[1])
+        self.assertEqual(results[1][2][5], 1)
+
+    def test_failed_search_keeps_nothing(self):
+        def search(header, netlist, vdd, workdir):
+            raise bench.BenchError("trim search printed no trim_failures_code0")
+
+        with tempfile.TemporaryDirectory() as folder:
+            run = Path(folder) / "tt_sample_1"
+            run.mkdir()
+            (run / "h.spice").write_text(self.HEADER.format(n=1, pr=0))
+            (run / "c.spice").write_text("x1 a b cell\n")
+            with self.assertRaises(bench.BenchError):
+                bench.shared_trim_search(str(run / "h.spice"), str(run / "c.spice"), 1.8, str(run), search=search)
+            self.assertEqual(list((Path(folder) / "nominal-trim").glob("*.json")), [])
+
+
 class NgspiceFailures(unittest.TestCase):
     def test_bad_deck_fails(self):
         with tempfile.TemporaryDirectory() as folder:

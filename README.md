@@ -113,7 +113,7 @@ The macro has 3,274 kit devices (`make devices`, commit 8d6f62d): 1,024 cells, 1
 | access, 8 accesses | 3.4 to 3.5 min after its trim search of 7.5 min | CI |
 | power, 8 accesses | 3.5 min after its trim search of 5.6 min | CI |
 | leakage | 0.6 min | CI |
-| sense, one sample | 8.4 min at ss (7.6 to 9.0), almost all of it the nominal trim search; at sf no code passes, the search tries all eight, and the samples passed the bench's 30-minute limit | CI, 30 samples at ss |
+| sense, one sample | 8.4 min at ss (7.6 to 9.0), almost all of it the nominal trim search that each sample then ran; at sf no code passes, the search tries all eight, and the samples passed the bench's 30-minute limit. The samples of a corner now share one search, not yet timed in CI | CI, 30 samples at ss |
 | cell, one corner | 8 s | `signoff sim ... cell --corner tt` |
 | fvf_loop, one corner | 6 s | `signoff sim ... fvf_loop --corner tt` |
 | wlbias, one corner | 2 s | `signoff sim ... wlbias --corner tt` |
