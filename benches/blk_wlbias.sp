@@ -60,14 +60,16 @@ echo "start_over_pct = $&over_pct"
 echo "rail_at_release_pct = $&release_pct"
 set rail = "$&irail"
 
-* Fast ramp: the same, counted from the end of a 100 ns ramp.
+* Fast ramp: the same, counted from the end of a 100 ns ramp, against the rail current
+* 10 us after the start, by which time it has settled: fast_against_slow_pct compares
+* it with the slow ramp's.
 alterparam tramp=100n
 reset
-tran 1n 2.1u
-meas tran irailf avg i(vrail) from=2u to=2.1u
+tran 1n 10.1u
+meas tran irailf avg i(vrail) from=10u to=10.1u
 let devf = abs(i(vrail)/irailf - 1)
 meas tran tinf when devf=0.05 cross=last
-meas tran imaxf max i(vrail) from=100n to=2.1u
+meas tran imaxf max i(vrail) from=100n to=10.1u
 let start_fast_us = (tinf - 100n)*1e6
 if start_fast_us lt 0
   let start_fast_us = 0

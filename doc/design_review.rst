@@ -197,3 +197,8 @@ The plan was reviewed before design work by readers who saw only the requirement
      - serious
      - Rails on the ports; the power bench fails below 1 uA on the macro's VDD pin.
      - Power bench at tt: 338.04 uW against 300. Open.
+   * - Typical die
+     - The tt figures hold only for the nominal die at 1.8 V and 25 C, not over supply, temperature and mismatch.
+     - serious
+     - The rows and the datasheet say so.
+     - Sense bench at tt, 1.62 V, -40 C: data 0 at -66.7 mV. Open.

@@ -61,7 +61,7 @@ C {devices/lab_pin.sym} 1000 0 0 0 {name=l4_2 lab=ENB}
 N 1060 0 1080 0 {lab=VDD}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l4_3 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 0 0 0 {name=MPR0 L=0.5 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {base drop of about 0.2 V at code 0} 1000 60 0 0 0.15 0.15 {}
+T {always in: with the follower it sets code 0, a 305 mV line drop at tt (235 to 398 mV)} 1000 60 0 0 0.15 0.15 {}
 N 1320 30 1320 50 {lab=RB}
 C {devices/lab_pin.sym} 1320 50 0 0 {name=l5_0 lab=RB}
 N 1320 -30 1320 -50 {lab=RA}
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 1260 0 0 0 {name=l5_2 lab=ENB}
 N 1320 0 1340 0 {lab=VDD}
 C {devices/lab_pin.sym} 1340 0 0 0 {name=l5_3 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 0 0 0 {name=MPR1 L=0.5 W=12.8 nf=1 ad=3.712 as=3.712 pd=26.18 ps=26.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {one step of about 50 mV} 1260 60 0 0 0.15 0.15 {}
+T {in while TRIMBL0 is high, a quarter of MPR3's resistance: adds 23 mV at tt (17 to 23)} 1260 60 0 0 0.15 0.15 {}
 N 20 230 20 250 {lab=RC}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l6_0 lab=RC}
 N 20 170 20 150 {lab=RB}
@@ -81,7 +81,7 @@ C {devices/lab_pin.sym} -40 200 0 0 {name=l6_2 lab=ENB}
 N 20 200 40 200 {lab=VDD}
 C {devices/lab_pin.sym} 40 200 0 0 {name=l6_3 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 0 200 0 0 {name=MPR2 L=0.5 W=6.4 nf=1 ad=1.856 as=1.856 pd=13.38 ps=13.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {two steps} -40 260 0 0 0.15 0.15 {}
+T {in while TRIMBL1 is high, half of MPR3's resistance: adds 50 mV at tt (36 to 50)} -40 260 0 0 0.15 0.15 {}
 N 280 230 280 250 {lab=VR}
 C {devices/lab_pin.sym} 280 250 0 0 {name=l7_0 lab=VR}
 N 280 170 280 150 {lab=RC}
@@ -91,7 +91,7 @@ C {devices/lab_pin.sym} 220 200 0 0 {name=l7_2 lab=ENB}
 N 280 200 300 200 {lab=VDD}
 C {devices/lab_pin.sym} 300 200 0 0 {name=l7_3 lab=VDD}
 C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=MPR3 L=0.5 W=3.2 nf=1 ad=0.928 as=0.928 pd=6.98 ps=6.98 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X mult=1}
-T {four steps} 220 260 0 0 0.15 0.15 {}
+T {in while TRIMBL2 is high: adds 101 mV at tt (64 to 101)} 220 260 0 0 0.15 0.15 {}
 N 540 230 540 250 {lab=RB}
 C {devices/lab_pin.sym} 540 250 0 0 {name=l8_0 lab=RB}
 N 540 170 540 150 {lab=RA}

@@ -6,7 +6,7 @@ Every block is on transistors, the sequencer runs co-simulated, and nothing is d
 
 ## Design
 
-- **Cell.** The NMOS are 0.84/0.5 um and the PMOS 0.42/0.15 um. L = 0.5 um puts the NMOS in the kit's reverse short-channel dip, which keeps the cell writable at ss, -40 C (doc/cell.md). A write lowers the bit line by 0.35 V (V_BL code 3).
+- **Cell.** The NMOS are 0.84/0.5 um and the PMOS 0.42/0.15 um. L = 0.5 um puts the NMOS in the kit's reverse short-channel dip, which keeps the cell writable at ss, -40 C (doc/cell.md). A write lowers the bit line to V_BL; at the design code 3 the generator lowers it by 375 mV at tt and 283 to 455 mV over the corners (`make wdrv_bench`, doc/cell.md).
 - **Reference.** The reference cell's current path is two parallel branches of two cell-sized devices in series, so its current is about a cell's with half the mismatch. Its other inverter, which only passes REF to the gates, is a single pair, which keeps the kick of each REF edge about a quarter of the first cut's. A preset NMOS on RNB sets it while REFSET is high.
 - **Bit-line feed.** Each line is held by a flipped follower. A PMOS sensing device has its source on the line and a standing sink on its drain, and that node drives the gate of a PMOS feed from VDDA. The feed works in triode 40 to 70 mV below VDDA and carries the cell current, because nothing else takes it while sensing. A replica of the sensing device at twice its current density sets the sensing level, the same for both lines. The sink gates sit on a replica line (SBN) at the read code, driven for the whole of sense_en by a copy of the row driver with a ladder of its own (refdrv), so the standing current follows the die. Standby holders keep the lines at VDDA between reads and through the word-line and REF rise.
 - **CSA.** Copies of the two feed currents drive CSO and CSOB. Each node gets its own line's copy and loses the other's through an NMOS mirror, so only the difference is integrated. Both nodes start from NMOS followers at about VDD - Vtn, where the copies and mirrors are saturated.
@@ -41,9 +41,9 @@ Every transistor figure is from the schematic with estimated wire loads; nothing
 
 | row | figure | limit | result | corner | source | run |
 |---|---|---|---|---|---|---|
-| function_typical | march.errors | 0 bits | 0 at code 3, met | tt | schematic | CI |
-| function | march.errors | 0 bits | tt 0 (code 3), ff 232 (code 4), ss 256 (code 3), sf 256 (code 3), fs 475 (code 3), not met | every corner | schematic | CI |
-| trim_adjacent | adjacent.errors | 0 bits | tt 0 (code 4), fs 0 (code 4), ff 0 (code 5), ss 256 (code 2), sf 256 (code 2); met at tt, ff and fs, not met | every corner | schematic | CI |
+| function_typical | march.errors | 0 bits | 0 at code 3, met for the nominal die at 1.8 V and 25 C | tt | schematic | CI |
+| function | march.errors | 0 bits | tt 0 (code 3) for the nominal die at 1.8 V and 25 C, but a typical die fails reads of 0 at 1.62 V and -40 C and with mismatch single columns read 0 as 1 (below); ff 232 (code 4), ss 256 (code 3), sf 256 (code 3), fs 475 (code 3), not met | every corner | schematic | CI |
+| trim_adjacent | adjacent.errors | 0 bits | tt 0 (code 4) for the nominal die at 1.8 V and 25 C, fs 0 (code 4), ff 0 (code 5), ss 256 (code 2), sf 256 (code 2); met at tt, ff and fs, not met; a typical die fails as in function | every corner | schematic | CI |
 | access_time | access.read_ns | 15 ns | no time: reads of 0 fail at ss, not met | ss | schematic | CI |
 | read_power | power.read_uw | 300 uW | 338.04 (133.06 uA on VDD, 54.74 uA on VDDA), not met | tt | schematic | CI |
 | standby_leakage | leakage.array_ua | 5 uA | 1.0029, met | ff | schematic | CI |
@@ -66,6 +66,8 @@ Every transistor figure is from the schematic with estimated wire loads; nothing
 | row_driver_rise_slow (project, O4) | wldrv.t95_worst_ns | 1.5 ns | 1.2652, met | ss | schematic | CI 0e7182d |
 | bias_startup | wlbias.start_us | 1 us | 0 to 0.20, met | every corner | schematic | `signoff sim signoff/citram4.toml wlbias --corner tt,ss,sf,ff,fs` |
 | bias_supply (project) | wlbias.supply_pct | 20 % | 8.95 (fs) to 16.70 (ss), met | every corner | schematic | `signoff sim signoff/citram4.toml wlbias --corner tt,ss,sf,ff,fs` |
+
+The tt figures are for the nominal die at 1.8 V and 25 C. A typical die fails reads of 0 at 1.62 V and -40 C: trimmed at 25 C and 1.62 V (codes 0 to 2 pass, code 1 taken), the sense bench at -40 C gives -66.7 mV for data 0 and one read wrong (`signoff sim signoff/citram4.toml sense --corner tt --at vdd=1.62 --at temp=-40 --samples 0`), against +52.7 mV at 1.62 V and 25 C, +128.5 at 1.8 V and -40 C and +414.1 at 1.98 V and 85 C (the same bench with --at vdd and temp set to each point). With the kit's mismatch at tt, 1.8 V and 25 C, single columns read 0 as 1 (design review, typical die); no project bench runs the whole macro with mismatch, and the sense bench's three tt samples of one slice read right at 397.9 to 549.3 mV (`signoff sim signoff/citram4.toml sense --corner tt --samples 3`).
 
 The trim search's 8 codes at tt overstate the window. Codes 5 to 7 sit at 0.75 V and above, where the adjacent march lost written 1s with the ladder 11 mV higher, and pass the one-slice search by chance (doc/failures.md). The ff and fs misses of this circuit are not traced; the review traced the earlier ones to latches deciding inside one time step (design review S3), and the macro decks still step up to 0.2 ns across each strobe.
 
@@ -116,7 +118,7 @@ The macro has 3,274 kit devices (`make devices`, commit 8d6f62d): 1,024 cells, 1
 | sense, one sample | 8.4 min at ss (7.6 to 9.0), almost all of it the nominal trim search that each sample then ran; at sf no code passes, the search tries all eight, and the samples passed the bench's 30-minute limit. The samples of a corner now share one search, not yet timed in CI | CI, 30 samples at ss |
 | cell, one corner | 8 s | `signoff sim ... cell --corner tt` |
 | fvf_loop, one corner | 6 s | `signoff sim ... fvf_loop --corner tt` |
-| wlbias, one corner | 2 s | `signoff sim ... wlbias --corner tt` |
+| wlbias, one corner | 3 s | `signoff sim ... wlbias --corner tt` |
 | wldrv, one corner | 35 to 41 s | `make wldrv_bench` |
 | vsa, one corner | 23 to 27 s | `make vsa_bench` |
 | rowdec_race, one corner | 2.4 to 3.1 min | `make rowdec_race` |

@@ -25,16 +25,16 @@ Every figure below comes from `signoff sim signoff/citram4.toml cell --corner CO
 | figure | tt 1.8 V 25 C | ss 1.62 V -40 C | sf 1.62 V -40 C | ff 1.98 V 85 C | fs 1.98 V 85 C |
 |---|---|---|---|---|---|
 | trip point fed from VDDA - 50 mV (V) | 0.792 | 0.673 | 0.602 | 0.912 | 0.965 |
-| trip point fed from V_BL, code 3 (V) | 0.654 | 0.531 | 0.462 | 0.777 | 0.833 |
-| write ceiling margin, code 3 (mV) | 91 | -23 | 126 | 195 | 61 |
-| write ceiling margin, code 0 / code 7 (mV) | 158 / 3 | 47 / -121 | 197 / 27 | 266 / 101 | 134 / -36 |
+| trip point fed from V_BL, BL 0.35 V down (V) | 0.654 | 0.531 | 0.462 | 0.777 | 0.833 |
+| write ceiling margin, BL 0.35 V down (mV) | 91 | -23 | 126 | 195 | 61 |
+| write ceiling margin, BL 0.20 / 0.55 V down (mV) | 158 / 3 | 47 / -121 | 197 / 27 | 266 / 101 | 134 / -36 |
 | write limit (V) | 0.64 | 0.79 | 0.70 | 0.70 | 0.72 |
 | disturb limit (V) | 0.93 | 0.89 | 0.77 | 0.85 | 0.88 |
 | window (mV) | 290 | 100 | 70 | 150 | 160 |
 | window centre (V) | 0.785 | 0.84 | 0.735 | 0.775 | 0.80 |
 | reach headroom (mV) | 287 | -34 | 156 | 547 | 450 |
 | read current at the centre (uA) | 5.6 | 0.36 | 0.31 | 8.2 | 5.3 |
-| half-select: stored 0 held with BL at code 7 (V across the latch) | 1.25 | 1.07 | 1.07 | 1.42 | 1.42 |
+| half-select: stored 0 held with BL 0.55 V down (V across the latch) | 1.25 | 1.07 | 1.07 | 1.42 | 1.42 |
 
 ## Window at the sensing level
 
@@ -52,12 +52,37 @@ A line held alone below its partner is what disturbs a stored 0, so holding both
 
 ## V_BL design code
 
-The V_BL codes lower the bit line by 0.20 V (code 0) to 0.55 V (code 7) in 50 mV steps. We use code 3, a 0.35 V drop. A larger drop widens the window at tt, ff and fs, but the write ceiling falls by about 23 mV a code at every corner, and at ss it is already negative at code 3. The sf window stays at about 70 mV whatever the drop, so it does not favour either direction. Code 3 keeps at least 60 mV of ceiling margin at tt, sf, ff and fs.
+The cell bench drives BL from an ideal source 0.20 + 0.05 x code V below VDDA, so its figures at BL 0.20, 0.35 and 0.55 V down stand for codes 0, 3 and 7 of that ideal source, not of the V_BL generator. The write-driver bench (`make wdrv_bench`, benches/blk_wdrv.sp, schematic) runs the generator with 16 write drivers on its bias, the line under test loaded by 16 cells, the reference cell and 16 fF, and each other line by 60 fF. It prints how far BL sits below VDDA 7 to 8.5 ns after write_en rises, inside the WL_RW pulse:
+
+| code | tt (mV) | ss (mV) | sf (mV) | ff (mV) | fs (mV) |
+|---|---|---|---|---|---|
+| 0 | 305 | 235 | 236 | 398 | 380 |
+| 1 | 328 | 252 | 253 | 416 | 398 |
+| 2 | 356 | 272 | 272 | 438 | 421 |
+| 3 | 375 | 284 | 283 | 455 | 438 |
+| 4 | 406 | 304 | 300 | 484 | 469 |
+| 5 | 423 | 313 | 308 | 501 | 487 |
+| 6 | 442 | 324 | 317 | 523 | 510 |
+| 7 | 455 | 330 | 322 | 540 | 528 |
+
+The steps are 13.6 to 30.9 mV at tt, 5.5 to 20.4 mV at ss and sf, and 16.9 to 31.6 mV at ff and fs. TRIMBL0, 1 and 2 alone add 23, 50 and 101 mV at tt and 17, 36 and 64 mV at sf. The generator misses the range that the cell bench assumes and its steps shrink at the cold corners (signoff/pending, write-path).
+
+We use code 3. In the cell bench a larger drop widens the window at tt, ff and fs, but the write ceiling falls by about 23 mV for each 50 mV of drop at every corner. The sf window stays at about 70 mV whatever the drop. The cell bench prints the ceiling margin at every 50 mV of drop from 0.20 to 0.55 V (`signoff sim signoff/citram4.toml cell --corner C`). The generator's code 3 falls between two of those drops, so its margin lies between theirs:
+
+| corner | code 3 drop (mV) | bench drops either side (V) | ceiling margin there (mV) |
+|---|---|---|---|
+| tt | 375 | 0.35 / 0.40 | 91 / 69 |
+| ss | 284 | 0.25 / 0.30 | 25 / 1 |
+| sf | 283 | 0.25 / 0.30 | 174 / 150 |
+| ff | 455 | 0.45 / 0.50 | 147 / 124 |
+| fs | 438 | 0.40 / 0.45 | 36 / 12 |
+
+So code 3 keeps at least 69 mV of ceiling margin at tt, sf and ff, but only 12 to 36 mV at fs and 1 to 25 mV at ss, against the 100 mV asked for. The write limit and the window are measured only at a 0.35 V drop. The half-select figure, at 0.55 V down, covers the generator's lowest line, 0.540 V down at ff code 7.
 
 ## Constraints not met
 
-The cell constraints are not all met at ss and sf. The figures and the compromise are in doc/failures.md:
-- the write ceiling margin at ss is -23 mV against the required +100 mV;
+The cell constraints are not all met at ss, sf and fs. The figures and the compromise are in doc/failures.md:
+- the write ceiling margin at ss is -23 mV at a 0.35 V drop and 1 to 25 mV at the generator's code 3, and at fs 12 to 36 mV there, against the required +100 mV;
 - the reach headroom at ss is -34 mV against the required +150 mV, so no NMOS pull-up can reach the ss window centre;
 - the ss and sf windows (100 and 70 mV) are below the 150 mV that the budget allows at the worst corner, and far below the 190 mV full error sum.
 

@@ -52,7 +52,7 @@ Edges in ns from the clock edge that starts the access. Each sits on the 5 ns gr
 
 ## Production trim
 
-A die's codes are found at 25 C and at the die's own supply, then frozen. Hold trim_bl at the design code 3. Step trim_wl up from code 0. At each code, preset the reference row, write both values over both values, read each back (a 0 twice, for read disturb), and check two half-selected cells. Reads fail below the window and disturbs above it, so stop at the first failing code above a passing one. Take the centre of that run of passing codes, the lower of the two middle codes when the run is even. With no passing code the whole ladder is swept and the die fails trim. The benches run this same search (`scripts/citram4_bench.py`, program `TRIM_PROGRAM`) at 25 C before their own test.
+A die's codes are found at 25 C and at the die's own supply, then frozen. Hold trim_bl at the design code 3. Step trim_wl up from code 0. At each code, preset the reference row, write both values over both values, read each back (a 0 twice, for read disturb), and check two half-selected cells. Reads fail below the window and disturbs above it, so stop at the first failing code above a passing one. Take the centre of that run of passing codes, the lower of the two middle codes when the run is even. With no passing code the whole ladder is swept and the die fails trim. A code frozen at 25 C does not hold a typical die at 1.62 V and -40 C: trimmed at 25 C and 1.62 V (code 1), the sense bench at -40 C reads a stored 0 as 1 (README, Results). The benches run this same search (`scripts/citram4_bench.py`, program `TRIM_PROGRAM`) at 25 C before their own test.
 
 ## Operation notes
 
@@ -60,5 +60,6 @@ A die's codes are found at 25 C and at the die's own supply, then frozen. Hold t
 - The bit lines sit at VDDA in standby. While sensing they sit 50 to 150 mV lower, so the first cut does not meet the rule that they stay within 5 mV of standby.
 - The sensing bias, with the replica line that sets the standing sinks, is on for the whole of sense_en, 15 ns of each read. No current flows into the V_WL dividers, the V_BL generator or the sensing bias between accesses.
 - Reads at 25 MHz draw 338.04 uW from VDD and VDDA together at tt, 1.8 V and 25 C, sequencer excluded, each dout loaded by 20 fF and a buffer input (power bench, schematic). That is above the 300 uW limit (signoff/pending).
-- The row drivers' current bias (wlbias) runs whenever VDD is up and draws 1.3 to 1.7 uA from VDD, nothing from VDDA (blk_wlbias, schematic, every corner). Its output is within 5 % of its final value no later than 0.20 us after the end of a 10 us supply ramp, and 1.39 to 1.54 us after the end of a 100 ns ramp, against its value at the end of the bench's 2 us window; an access in that time gets a divider current up to 3.7 to 5.5 times the nominal one, so the first access should wait that long after a fast ramp.
+- The row drivers' current bias (wlbias) runs whenever VDD is up and draws 1.3 to 1.7 uA from VDD, nothing from VDDA (blk_wlbias, schematic, every corner). Its output is within 5 % of its settled value no later than 0.20 us after the end of a 10 us supply ramp, and 1.57 to 1.94 us after the end of a 100 ns ramp, with the settled value taken 10 us after the start of the ramp, where it is within 0.14 % of the slow ramp's. An access in that time gets a divider current up to 3.8 to 5.6 times the nominal one, so the first access should wait 2 us after a fast ramp.
+- V_BL at code 0 to 7 (write-driver bench, schematic, 7 to 8.5 ns after write_en): BL 305 to 455 mV below VDDA at tt, 235 to 330 mV at ss, 236 to 322 mV at sf, 398 to 540 mV at ff and 380 to 528 mV at fs (`make wdrv_bench`).
 - V_WL at code 0 to 7 (row-driver bench, schematic): 0.678 to 0.783 V at tt, 0.754 to 0.837 V at ss, 0.690 to 0.771 V at sf, 0.611 to 0.737 V at ff and 0.680 to 0.816 V at fs (`make wldrv_bench`). The divider current is 34 to 37 uA and moves 9 to 17 % between 1.62 and 1.98 V at one process and temperature (blk_wlbias).

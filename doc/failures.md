@@ -41,6 +41,7 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **Divide by a zero cell charge.** In 9 of the 30 sf mismatch samples of the clean-clone run of commit 9edb2f0 the read cell flipped, carried no charge, and the charge-share line divided by zero, which voided the sample's differential too. The share is now printed only when the cell carried charge.
 - **Adjacent code at tt.** The march at code 4, next to the production code 3, reads a few bits wrong at tt, and different ones from run to run: a 0 in column 0 of rows 8 and 12 (clean-clone run of commit 9edb2f0), four 1s in columns 8 to 14 of row 12 in the inverse pass (clean-clone run of commit b9acd1c), two 0s in column 13 of rows 1 and 3 with the shared ladders (`signoff sim signoff/citram4.toml adjacent --corner tt`), none with the shared ladders and a 16-device VSA (clean-clone run of commit 7eecb41), and seven 1s in rows 9 and 0 of the inverse pass (clean-clone run of commit fffde24). Probing the b9acd1c case in plain ngspice showed the mechanism. A 1 is written in the WL_RW phase of a write and then sees the same access's WL_W pulse, which passes V_WL into DNB through MNB. Above about 0.79 V, the trip point of inverter A fed from VDDA at tt, DNB no longer follows the word line. It stops one threshold below DN, DN sags to about 1.46 V, and the cell sits at its trip point and drifts. At code 4 (0.865 V) four cells of the far half fell over about 1.8 ns into the pulse, when the 0s of the odd columns flipped, while column 0 drifted on and held. The trim deck's cell sits at the same point at codes 4 and 7, but its drift does not finish within the 10 ns pulse, so the search passes all eight codes at tt. The cell bench puts the disturb limit at 0.84 V at tt, between codes 3 and 4, so codes 4 to 7 pass the search by chance. The cure is a ladder whose codes 3 and 4 straddle the tt window centre (0.74 V, about three codes below today's), which is the open ladder item. Placing the trim deck's slice at the far end of the row instead of next to the drivers changed nothing (plain ngspice on the trim deck, codes 3, 4, 5 and 7). This is open.
 - **Loop gain.** The follower's loop gain was only 5 to 14 dB (fvf_loop, commit fffde24; 4.8 to 12.0 dB on the lowered ladder), because the feed works in triode and the sensing device is short. The lines meet the 5 mV split at tt (4.5 mV) but not at ss and sf. This is open.
+- **Reads of 0 lost on a typical die at the cold low-supply end.** The tt runs hold the nominal die at 1.8 V and 25 C. At 1.62 V and -40 C a typical die, trimmed at 25 C and 1.62 V (code 1), gives -66.7 mV for data 0 in the sense bench, a 0 read as 1. At 1.62 V and 25 C it gives +52.7 mV, at 1.8 V and -40 C +128.5 mV and at 1.98 V and 85 C +414.1 mV, so of these four points the read is lost only where the low supply and the cold meet (`signoff sim signoff/citram4.toml sense --corner tt --at vdd=V --at temp=T --samples 0`, one run each). This is open (function).
 
 - **VSA stack lost to the output pull-up at fs.** The first 16-device VSA had 0.84 um strobe gates, 0.42 um data devices and a 0.64 um output PMOS. At fs, 1.98 V, 85 C, the stack could not pull DOUT below the keeper's trip point, DOUT hung near 1.1 V and 9 of 18 decisions were wrong (`make vsa_bench`). The strobe gates are now 1.26 um, the data devices 0.56 um and the output PMOS 0.5 um, and the keeper NMOS has L = 1, which raises its trip point.
 - **Gate load on the integrating nodes slowed the VSA at ss.** With 0.84 um data devices the latch took 1.03 ns to resolve 30 mV at a 0.6 V common mode at ss. At 0.56 um it takes 0.89 ns, and the load on CSO falls from 3.8 to 3.3 fF (3.6 fF with the 28-device VSA).
@@ -71,7 +72,9 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **REF on the replica driver.** REF driven by refdrv, the four-times driver with its own rail, came within 2.8 mV of WL_RW at tt and 13.0 mV at ss 1.5 ns after enable, against 37.1 and 105.8 mV with a row driver. But at tt the data-0 differential fell to 449.9 mV and the balance rose to 25.5 % against the 20 % allowed (`signoff sim signoff/citram4.toml sense --corner tt,ss --samples 0`, with the well fault above still in). REF keeps a row driver; matching the reference charge to a faster REF is read-timing work.
 - **REF driver scaled to its load.** Copies of the row driver and its ladder scaled 2, 3 and 4 times, with the deselected-row load on their VM scaled alike, were put on REF in an exploration deck of REF and WL_RW with all 16 columns (plain ngspice, not kept). REF came within 55, 35 and 38 mV of WL_RW at ss 1.5 ns after enable, against 128 mV with the row driver, but it then settled 12 to 45 mV below WL_RW, and at fs the lag grew to 71 to 97 mV. Not adopted; REF keeps a row driver with its own ladder.
 - **Previous row raised at ss.** The sequencer registers the address and raises wl_rw_en on one clock edge, and the ready gate put the enable one gate ahead of the inverted address bits, against the plan's rule. The race bench (`make rowdec_race`, back-to-back reads of every row) showed the previous row rising 27 to 45 mV at ss at every access where only addr0 changed, and 0.65 mV at tt. Two inverters now put both row enables behind the address, and no other line rises more than 0.02 mV at tt and ss.
-- **Write driver settling.** The lowered line settles within 20 mV of V_BL in 5 to 6 ns on a heavy line, against 2 ns. VBL_BIAS carries the gates of 16 drivers and itself settles about 3 ns after write_en. Widening the follower did not help. This is open.
+- **Write driver settling.** The lowered line settles within 20 mV of V_BL in 4.2 to 6.5 ns on a heavy line, against 2 ns (`make wdrv_bench`, every corner and code). VBL_BIAS carries the gates of 16 drivers and itself settles about 3 ns after write_en. Widening the follower did not help. This is open.
+- **V_BL levels taken from the cell bench.** doc/cell.md gave the codes as 0.20 to 0.55 V below VDDA in 50 mV steps, the cell bench's ideal source, and the generator was not compared with it. The write-driver bench gives 235 to 540 mV in steps of 5.5 to 31.6 mV (`make wdrv_bench`), and at code 3 the write ceiling margin at fs lies between 12 and 36 mV, against 61 mV at the ideal 0.35 V drop (`signoff sim signoff/citram4.toml cell --corner fs`). doc/cell.md now gives the generator's levels; the generator stays open (signoff/pending, write-path).
+- **Bias wait read against an unsettled current.** The bias bench took the fast ramp's settled current from the end of a 2 us window, where it still stood 2.4 to 5.0 % above the slow ramp's, so the wait after a 100 ns ramp read 1.39 to 1.54 us (the deck before the change, plain ngspice at each corner). Taken 10 us after the start, within 0.14 % of the slow ramp's, it reads 1.57 to 1.94 us (`signoff sim signoff/citram4.toml wlbias --corner tt,ss,sf,ff,fs`).
 
 ## Read power
 
