@@ -131,7 +131,7 @@ The plan was reviewed before design work by readers who saw only the requirement
      - The V_BL generator misses its range and the discharge pulse is missing.
      - serious
      - Not in this cut; the write path is rebuilt with the corners.
-     - Listed in signoff/pending.
+     - ``make wdrv_bench`` at every corner and code: 235 to 540 mV in steps of 5.5 to 31.6 mV. The cell bench is not re-run at the generator's drop; doc/cell.md brackets its ceiling margin. Open, listed in signoff/pending.
    * - F8
      - Benches stand ideal parts in for the IP.
      - serious

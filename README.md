@@ -115,14 +115,14 @@ The macro has 3,274 kit devices (`make devices`, commit 8d6f62d): 1,024 cells, 1
 | access, 8 accesses | 3.4 to 3.5 min after its trim search of 7.5 min | CI |
 | power, 8 accesses | 3.5 min after its trim search of 5.6 min | CI |
 | leakage | 0.6 min | CI |
-| sense, one sample | 8.4 min at ss (7.6 to 9.0), almost all of it the nominal trim search that each sample then ran; at sf no code passes, the search tries all eight, and the samples passed the bench's 30-minute limit. The samples of a corner now share one search, not yet timed in CI | CI, 30 samples at ss |
+| sense, one sample | 8.4 min at ss (7.6 to 9.0), almost all of it the nominal trim search that each sample then ran; at sf no code passes, the search tries all eight, and the samples passed the bench's 30-minute limit. The samples of a corner now share one search, run inside the first sample, and the bench's limit is 60 minutes | CI of commit 3b89323, 30 samples at ss |
 | cell, one corner | 8 s | `signoff sim ... cell --corner tt` |
 | fvf_loop, one corner | 6 s | `signoff sim ... fvf_loop --corner tt` |
 | wlbias, one corner | 3 s | `signoff sim ... wlbias --corner tt` |
 | wldrv, one corner | 35 to 41 s | `make wldrv_bench` |
 | vsa, one corner | 23 to 27 s | `make vsa_bench` |
 | rowdec_race, one corner | 2.4 to 3.1 min | `make rowdec_race` |
-| whole `.ci/run` | 65 and 72 min on 8 cores (commits 0e7182d and 8051158); the run of commit 3b89323 did not pass (signoff/pending, march-cpu); 60 allowed and 30 aimed at | CI |
+| whole `.ci/run` | 65 and 72 min on 8 cores (commits 0e7182d and 8051158), 78 min (commit 7b7d149); the runs of commits 3b89323 and 71de542 were stopped when the sf sense samples ran past their limit (signoff/pending, march-cpu); 60 allowed and 30 aimed at | CI |
 
 Seven macro runs now share the memory (2.7 GB each), but each of them runs slower with seven at once, and the sense samples grew, so the sign-off did not get shorter. What is not met or not built is in `signoff/pending`, which CI prints.
 

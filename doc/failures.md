@@ -102,7 +102,7 @@ The second cut replaced the triode holder and PMOS conveyor by a flipped followe
 - **Sign-off run past its time limit.** With six macro runs at once (the memory allows no more), a march at tt took about 57 minutes in the clean-clone run above, and the whole run was heading past 120 minutes. The clock's pulse source set a breakpoint at each 0.1 ns ramp, every 2.5 ns. A sine into the same kit buffer gives the same sharp edge at the buffer's output and sets no breakpoints. Over the first 400 ns of the march at tt that cut the transient iterations from 18,852 to 13,867 (plain ngspice on the march deck). A digital d_osc clock cut them to 10,864, but the Icarus shim then reported time reversal, since the analog side stepped back after the sequencer had moved on, so it is not used. Looser vntol and abstol gave 13,541, no gain, and were dropped. With the sine clock the clean-clone run of commit 260608a still had not finished after 100 minutes: six marches at once took about 52 minutes each, the ten marches and adjacent runs need two such waves, and each of the 30 sense samples spends about 10 minutes, most of it in its own trim search. This is open. The macro needs fewer devices (the 33 row dividers alone are a quarter of them) or the benches a cheaper deck.
 - **Cutting the sign-off run.** Each kit device carries its own copy of the 48 binned models of its subcircuit, about 0.8 MB, so a macro deck is memory-bound at some 25 ms an iteration. Three changes cut it. (1) Device bypass (`.option bypass=1`) took the first 400 ns of the march from 472 s to 401 s with seven runs at once, and gave the same trim codes and failure counts at every code; it is off again (next entry). (2) The sequencer's clock and reset are a digital d_source, and the sequencer is Verilated into a d_cosim library: Verilator's shim keeps no time of its own, so the rollback that stopped Icarus does no harm. That took the same 400 ns from 15,135 to 10,779 transient iterations. (3) The trim search stops at the first failing code above a pass, three codes at tt instead of eight. Tried and dropped: Gear integration (19,468 iterations, 944 rejected steps), a 0.25 ns step cap (16,840), trapezoid damping xmu=0.3 (15,781), and gminsteps=0, which cut a trim code's operating point from 4,623 to 385 iterations but left the macro at ss, -40 C on a failed source stepping and a transient operating point, after which the read program never ran.
 - **Held cells flipped inside one time step.** The march at tt, with the replica driver at the row driver's sizes and the sinks at L 2 um, read five stored 1s in column 11 as 0, in rows 0, 6, 8, 10 and 12 (`signoff sim signoff/citram4.toml march --corner tt`). A copy of the deck with that column's cells saved showed the writes right: the five cells lost their 1 together at 575 ns, when WL_W rose for the write of a 0 to row 13, inside one step of 0.48 ns, while rows 2 and 4, in the same state, kept theirs. Each of them held DNB low through an NMOS with 1.4 V on its gate, so nothing in the circuit flips it there. The same copy with device bypass off kept every cell, and the other line dipped 24 mV at that edge instead of 214. With bypass off the march still read two 1s of row 2 as 0: cells in columns 1 and 3 of row 2, written with the 1 they already held, flipped at 135.6 ns inside one 0.5 ns step of the WL_W phase, while column 5 in the same state did not. Copies of the first 145 ns with that step capped at 0.2 ns or at 0.1 ns, or with xtrtol 1, kept every cell; the 0.2 ns cap took 72 s against 58 s. The sense bench at sf had the same kind of fault: with bypass on, its trim search picked code 1 with both lines 1.5 V down; with bypass off it picked code 3 with the lines 45.6 mV down. The march of commit ae032e4, with the four-times replica driver, read one 1 as 0 at tt with bypass off and the 1 ns cap (column 1 of row 0 in the inverse pass, not probed), where it had read none with bypass on. Every deck now runs with bypass off, and the march, access and power decks step at most 0.2 ns. The march at tt then reads every bit right at code 3 and the adjacent march at code 4 (`signoff sim signoff/citram4.toml march --corner tt`, and `adjacent`); the march took 1,300 CPU-seconds against 1,104 with the 1 ns cap, both with bypass off and runs beside it.
-- **Sense samples past their time limit.** In the clean-clone `.ci/run` of commit 3b89323, with device bypass off, every sense sample at sf that had started was stopped at the bench's 30-minute limit inside its nominal trim search, and the run was heading past 120 minutes. At sf no code passes (the march's search there passed none either), so the search runs all eight codes at about 3.5 CPU-minutes each with eight runs at once, and every sample repeats the same search with mismatch off. An ss sample took 7.6 to 9.0 CPU-minutes. The samples of a corner now share one nominal search: the first to reach it runs it and the others wait for its result, kept in the signoff run's own folder (`signoff sim signoff/citram4.toml sense --corner tt --samples 2` ran one search for its three runs and gave the nominal figures unchanged). A cheaper search is not built, and no clean-clone run has had the shared search yet.
+- **Sense samples past their time limit.** In the clean-clone `.ci/run` of commit 3b89323, with device bypass off, every sense sample at sf that had started was stopped at the bench's 30-minute limit inside its nominal trim search, and the run was heading past 120 minutes. At sf no code passes (the march's search there passed none either), so the search runs all eight codes at about 3.5 CPU-minutes each with eight runs at once, and every sample repeats the same search with mismatch off. An ss sample took 7.6 to 9.0 CPU-minutes. The samples of a corner now share one nominal search: the first to reach it runs it and the others wait for its result, kept in the signoff run's own folder (`signoff sim signoff/citram4.toml sense --corner tt --samples 2` ran one search for its three runs and gave the nominal figures unchanged). A cheaper search is not built. In the clean-clone run of commit 71de542 the first sf sample ran the shared search for 30 minutes beside the macro runs and was stopped at the bench's limit with it unfinished, so the waiting samples were stopped too and the next sample began the search again; the run was stopped by hand after 90 minutes. The sense bench's limit is now 60 minutes, so that the sample that runs the search has the search's time as well as its own.
 
 - **Leakage bench stopped by a lint warning.** In the clean-clone run of commit 9e5ef2d the leakage bench, the only one whose program makes no request (ACCESSES = 0), failed: Verilator's UNSIGNED warning on the then constant comparison `32'(index) < ACCESSES` is fatal by default, so the d_cosim library was never built. The comparison is now signed, and `make test` lints the program with -Wall in its three settings (march, read and idle).
 
